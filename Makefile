@@ -1,0 +1,49 @@
+# indwidref build and test
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BENCHES := top drift drift_card supply load trim startup
+
+.PHONY: all netlists rtl benches test pytest signoff clean
+
+all: netlists rtl benches
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and parallel runs need the undo buffer in memory
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+rtl: build/rtl/test_access_cosim.vvp
+
+build/rtl/test_access_cosim.vvp: rtl/test_access.sv rtl/test_access_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Typical-corner figures of every bench, as a table
+benches: netlists rtl
+	@mkdir -p build/benches
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/indwidref.toml $$bench --corner tt > build/benches/$$bench.log 2>&1 \
+	    || { tail -20 build/benches/$$bench.log; exit 1; }; \
+	done
+	@$(PYTHON) benches/table.py build/benches $(BENCHES)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build spec

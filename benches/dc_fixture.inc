@@ -1,0 +1,23 @@
+* Macro in normal mode at code 16; trim pins from a logic driver, output and pad at 1.2 V
+.include spice/indwidref_analog.spice
+
+vsupply vdd 0 {vdd}
+vlogic vccd 0 {vccd}
+
+vcode4 code4 0 {vccd}
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vtest test 0 0
+rcode4 code4 pin4 2k
+rcode3 code3 pin3 2k
+rcode2 code2 pin2 2k
+rcode1 code1 pin1 2k
+rcode0 code0 pin0 2k
+rtest test pin_test 2k
+
+xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test indwidref_analog
+
+vout iout 0 1.2
+vpad pad 0 1.2

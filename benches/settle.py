@@ -1,0 +1,80 @@
+"""Start-up settling time of the output current, from the waveform the startup deck writes."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CAPTURE_UA = (3.8, 7.8)
+BAND = 0.01
+TAIL_US = 10.0
+TAIL_MOVE = 0.001
+
+
+def read_waveform(path):
+    """Time in us and current in uA from ngspice wrdata columns (time, current)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no waveform; the startup deck did not write it")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append((float(words[0]), float(words[1])))
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: not a time and a current: {line.strip()[:60]!r}") from None
+    if len(rows) < 10:
+        raise ValueError(f"{path}: {len(rows)} points, too few for a settling time")
+    waveform = np.array(rows)
+    return waveform[:, 0] * 1e6, waveform[:, 1] * 1e6
+
+
+def settle_time(time_us, current_ua):
+    """Time after which the current stays within 1% of its final value, and why it may not count.
+
+    A start that ends outside the capture range or still moves in its last 10 us never settled,
+    so the whole run length is returned with the reason.
+    """
+    end = time_us[-1]
+    final = current_ua[-1]
+    if not CAPTURE_UA[0] <= final <= CAPTURE_UA[1]:
+        return end, f"final current {final:.4g} uA lies outside {CAPTURE_UA[0]} to {CAPTURE_UA[1]} uA"
+    if end - time_us[0] < 2 * TAIL_US:
+        return end, f"the run lasts {end - time_us[0]:.3g} us, too short to judge its last {TAIL_US:g} us"
+    tail = current_ua[time_us >= end - TAIL_US]
+    move = (tail.max() - tail.min()) / final
+    if move >= TAIL_MOVE:
+        return end, f"the current still moves {100 * move:.3g}% over the last {TAIL_US:g} us"
+    outside = np.nonzero(np.abs(current_ua - final) > BAND * final)[0]
+    if outside.size == 0:
+        return time_us[0], ""
+    last = outside[-1]
+    if last + 1 >= len(time_us):
+        return end, "the current leaves the 1% band at the last point"
+    # interpolate the last crossing into the band
+    t0, t1 = time_us[last], time_us[last + 1]
+    e0, e1 = abs(current_ua[last] - final), abs(current_ua[last + 1] - final)
+    limit = BAND * final
+    crossing = t0 + (t1 - t0) * (e0 - limit) / (e0 - e1) if e0 != e1 else t1
+    return crossing, ""
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time_us, current_ua = read_waveform(folder / "startup_iout.txt")
+    except ValueError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    settle_us, reason = settle_time(time_us, current_ua)
+    if reason:
+        print(f"settle: never settled: {reason}")
+    print(f"final_ua = {current_ua[-1]:.6g}")
+    print(f"settle_us = {settle_us:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

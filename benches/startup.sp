@@ -1,0 +1,35 @@
+indwidref start-up: vdd from 0 to {vdd} in 10 us, output into a diode-connected NMOS and 2 pF
+.include spice/indwidref_analog.spice
+
+* supplies ramp together from a source with some resistance
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vlogic logic 0 pwl(0 0 10u {vccd})
+rlogic logic vccd 10
+
+* code 16 from a logic driver on vccd
+vcode4 code4 0 pwl(0 0 10u {vccd})
+rcode4 code4 pin4 2k
+rcode3 0 pin3 2k
+rcode2 0 pin2 2k
+rcode1 0 pin1 2k
+rcode0 0 pin0 2k
+rtest 0 pin_test 2k
+
+xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test indwidref_analog
+
+* load: ammeter, diode-connected NMOS and 2 pF of MIM
+vmeas iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap load 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+vpad pad 0 0
+
+.control
+set num_threads=1
+option numdgt=8
+tran 20n 60u 0 50n
+wrdata startup_iout.txt i(vmeas)
+let final_na = 1e9*i(vmeas)[length(i(vmeas))-1]
+print final_na
+.endc
+.end

@@ -1,0 +1,96 @@
+indwidref top: whole macro with its test-access logic, from power-up through normal output, key and pad
+.include spice/indwidref_analog.spice
+
+* vdd ramps first, vccd follows 25 us later
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vlogic logic 0 pwl(0 0 35u 0 37u {vccd})
+rlogic logic vccd 10
+
+* tester: clock from 41 us at 1 MHz, data, reset and trim pins from a pattern file
+vclock clock_src 0 pulse(0 {vccd} 41u 5n 5n 495n 1u)
+rclock clock_src test_clock 1k
+.model tester d_source(input_file="$ROOT/benches/top_tester.txt")
+atester [d_data d_reset d_t4 d_t3 d_t2 d_t1 d_t0] tester
+.model tester_driver dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=5n t_fall=5n)
+adrive [d_data d_reset d_t4 d_t3 d_t2 d_t1 d_t0] [data_src reset_src t4_src t3_src t2_src t1_src t0_src] tester_driver
+rdata data_src test_data 1k
+rreset reset_src reset_n 1k
+rt4 t4_src trim4 1k
+rt3 t3_src trim3 1k
+rt2 t2_src trim2 1k
+rt1 t1_src trim1 1k
+rt0 t0_src trim0 1k
+
+* test-access controller in Icarus Verilog; both bridge thresholds at vccd/2, so an edge clocks once
+.model to_logic adc_bridge(in_low={vccd/2} in_high={vccd/2})
+.model to_analog dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n)
+.model access_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_access_cosim.vvp"]
+ain [trim4 trim3 trim2 trim1 trim0 test_data reset_n test_clock] [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_data d_reset_n d_test_clock] to_logic
+aaccess [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_data d_reset_n d_test_clock] [d_test_mode d_code4 d_code3 d_code2 d_code1 d_code0] access_model
+aout [d_test_mode d_code4 d_code3 d_code2 d_code1 d_code0] [mode_drv code4_drv code3_drv code2_drv code1_drv code0_drv] to_analog
+
+* a standard cell's output resistance and the wire to the macro
+rmode mode_drv test_mode 2k
+rcode4 code4_drv code4 2k
+rcode3 code3_drv code3 2k
+rcode2 code2_drv code2 2k
+rcode1 code1_drv code1 2k
+rcode0 code0_drv code0 2k
+cmode test_mode 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+
+xdut vdd vccd 0 iout pad code4 code3 code2 code1 code0 test_mode indwidref_analog
+
+* output node and tester pad both held at 1.2 V
+vout iout 0 1.2
+vpad pad 0 1.2
+
+.control
+set num_threads=1
+option numdgt=8
+save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0)
+tran 20n 168u 0 100n
+
+* vccd still off: preset to normal mode at code 16
+meas tran preset_iout avg i(vout) from=25u to=30u
+meas tran preset_pad avg i(vpad) from=25u to=30u
+* pins at code 13 once vccd is up
+meas tran code13 avg i(vout) from=45u to=49u
+* normal mode at code 16
+meas tran normal avg i(vout) from=62u to=67u
+meas tran supply avg i(vsupply) from=62u to=67u
+meas tran leak_pad avg i(vpad) from=62u to=67u
+* test mode, override codes on the pad
+meas tran mode_high avg v(test_mode) from=100u to=101u
+meas tran code15 avg i(vpad) from=106u to=110u
+meas tran code16 avg i(vpad) from=122u to=126u
+meas tran code0 avg i(vpad) from=138u to=142u
+meas tran code31 avg i(vpad) from=154u to=158u
+meas tran pad_final avg i(vpad) from=164u to=167u
+meas tran leak_out avg i(vout) from=164u to=167u
+
+let iout_ua = 1e6*normal
+let idd_ua = -1e6*supply
+let pad_error_pct = 100*(pad_final - normal)/normal
+let preset_iout_ua = 1e6*preset_iout
+let preset_pad_na = 1e9*abs(preset_pad)
+let test_mode_v = mode_high
+let units16 = 44
+let steps = vector(6)
+let steps[0] = abs(code13/(normal*41/units16) - 1)
+let steps[1] = abs(code15/(normal*43/units16) - 1)
+let steps[2] = abs(code16/normal - 1)
+let steps[3] = abs(code0/(normal*28/units16) - 1)
+let steps[4] = abs(code31/(normal*59/units16) - 1)
+let steps[5] = abs(pad_final/normal - 1)
+let code_step_error_pct = 100*vecmax(steps)
+let idle_pad_na = 1e9*abs(leak_pad)
+let idle_out_na = 1e9*abs(leak_out)
+print iout_ua idd_ua pad_error_pct preset_iout_ua preset_pad_na test_mode_v code_step_error_pct idle_pad_na idle_out_na
+.endc
+.end

@@ -1,0 +1,28 @@
+* indwidref analog top: core, start-up, output array, steering, level shifters, vccd detector
+
+.subckt indwidref_analog vdd vccd vss iout pad
++ trim_code[4] trim_code[3] trim_code[2] trim_code[1] trim_code[0] test_mode
+
+* reference core and its start-up
+xcore vdd vss pbias a b core
+xstartup vdd vss pbias a startup
+
+* output units and trim legs
+xarray vdd vss pbias
++ trim_hv[4] trim_hv[3] trim_hv[2] trim_hv[1] trim_hv[0]
++ trim_hv_b[4] trim_hv_b[3] trim_hv_b[2] trim_hv_b[1] trim_hv_b[0]
++ drain output_array
+
+* load or tester pad
+xsteering vdd vss drain iout pad test_hv test_hv_b steering
+
+* Until vccd is up the shifters are preset to normal mode at code 16, so bit 4 is preset high.
+xdetect vdd vccd vss preset vccd_detect
+xshift4 vdd vccd vss trim_code[4] vss preset trim_hv[4] trim_hv_b[4] level_shifter
+xshift3 vdd vccd vss trim_code[3] preset vss trim_hv[3] trim_hv_b[3] level_shifter
+xshift2 vdd vccd vss trim_code[2] preset vss trim_hv[2] trim_hv_b[2] level_shifter
+xshift1 vdd vccd vss trim_code[1] preset vss trim_hv[1] trim_hv_b[1] level_shifter
+xshift0 vdd vccd vss trim_code[0] preset vss trim_hv[0] trim_hv_b[0] level_shifter
+xshift_test vdd vccd vss test_mode preset vss test_hv test_hv_b level_shifter
+
+.ends indwidref_analog

@@ -1,0 +1,52 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Start-up: Rpull holds the kick gate high until the core lifts node a} -420 -360 0 0 0.4 0.4 {}
+T {Rpull: res_xhigh_po 0.35 x 1470 um, about 10 Mohm, 0.5 uA while the core runs} -420 -300 0 0 0.2 0.2 {}
+T {Mdisable: 2/1 um, pulls kick to vss once a passes its threshold, far below a in operation} -20 -300 0 0 0.2 0.2 {}
+T {Mkick: 1/2 um, sinks tens of uA from pbias while the core is off, so M3 and M4 turn on} -20 40 0 0 0.2 0.2 {}
+C {iopin.sym} -560 -360 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -560 -330 0 0 {name=p2 lab=vss}
+C {iopin.sym} -560 -300 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -560 -270 0 0 {name=p4 lab=a}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -360 -160 0 0 {name=Rpull
+L=1470
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -360 -190 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -360 -130 0 0 {name=l2 lab=kick}
+C {lab_pin.sym} -380 -160 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 -160 0 0 {name=Mdisable
+W=2
+L=1
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -190 0 0 {name=l4 lab=kick}
+C {lab_pin.sym} 20 -160 0 0 {name=l5 lab=a}
+C {lab_pin.sym} 60 -130 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 60 -160 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 160 0 0 {name=Mkick
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 130 0 0 {name=l8 lab=pbias}
+C {lab_pin.sym} 20 160 0 0 {name=l9 lab=kick}
+C {lab_pin.sym} 60 190 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 60 160 0 0 {name=l11 lab=vss}
