@@ -1,4 +1,4 @@
-* Output at every trim code, then the code nearest 5 uA. Needs the DC fixture.
+* Output at every trim code at 27 C, then the code nearest 5 uA. Needs the DC fixture.
 let logic_high = @vlogic[dc]
 let currents = vector(32)
 let code = 0
@@ -13,9 +13,21 @@ while code < 32
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
-  op
-  let currents[code] = i(vout)
+  dc temp 27 27 1
+  let core = v(xdut.b)
+  let output = i(vout)
+  if core < 0.1 or core > 1.5 or output < 0.5e-6 or output > 30e-6
+    echo Error: false operating point at code $&code
+  end
+  let currents[code] = output
   let code = code + 1
+end
+
+* every step is one unit, so an uneven step is a false operating point
+let steps = currents[1,31] - currents[0,30]
+let unit = mean(steps)
+if vecmin(steps) < 0.5*unit or vecmax(steps) > 1.5*unit
+  echo Error: uneven trim steps, a false operating point in the code sweep
 end
 
 let best = 0

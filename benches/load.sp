@@ -6,6 +6,7 @@ set num_threads=1
 option numdgt=8
 dc vout 0.5 3.0 0.05
 let output = i(vout)
+.include benches/smooth.inc
 let load_ppm_per_v = 1e6*(vecmax(output) - vecmin(output))/mean(output)/2.5
 let low_ua = 1e6*output[0]
 let high_ua = 1e6*output[50]

@@ -1,0 +1,91 @@
+"""Run a plain deck on the signoff header with res_xhigh_po's body coefficient restored from the kit's model card."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(ROOT / "benches"))
+import card_resistor  # noqa: E402
+import settle  # noqa: E402
+
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def inline(path, seen=()):
+    """The deck's lines with the project's .include files read in, as signoff reads a plain deck."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.IGNORECASE)
+        if not match:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+            continue
+        name = match[1].replace("$ROOT", str(ROOT))
+        other = Path(name) if Path(name).is_absolute() else ROOT / name
+        if other in seen or other == path:
+            raise ValueError(f"{path} includes {other} again")
+        if not other.is_file():
+            raise ValueError(f"{path}: no file {other} to include")
+        lines += inline(other, (*seen, path))
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--settle", action="store_true", help="also measure the start-up settling time")
+    arguments = parser.parse_args()
+
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"card_header: {missing} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+
+    try:
+        restored = card_resistor.restore_header(header, folder)
+        body = inline(ROOT / arguments.deck)
+    except (card_resistor.CardError, ValueError, OSError) as error:
+        print(f"card_header: {error}", file=sys.stderr)
+        return 1
+
+    name = arguments.deck.stem
+    deck = [f"* {name} with the card's resistor coefficient", f".include {restored}", f".include {netlist}", *body[1:]]
+    if not any(line.strip().lower() == ".end" for line in deck):
+        deck.append(".end")
+    (folder / f"{name}_card.sp").write_text("\n".join(deck) + "\n")
+
+    run = subprocess.run(["ngspice", "-b", f"{name}_card.sp"], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}_card.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", run.stdout + run.stderr):
+        print(f"card_header: ngspice failed (exit {run.returncode}); see {log}", file=sys.stderr)
+        return 1
+
+    figures = [match.groups() for match in map(FIGURE.match, run.stdout.splitlines()) if match]
+    if not figures:
+        print(f"card_header: the deck printed no figure; see {log}", file=sys.stderr)
+        return 1
+    for figure, value in figures:
+        print(f"{figure} = {value}")
+
+    if arguments.settle:
+        try:
+            time_us, current_ua = settle.read_waveform(folder / "startup_iout.txt")
+        except ValueError as error:
+            print(f"card_header: {error}", file=sys.stderr)
+            return 1
+        settle_us, reason = settle.settle_time(time_us, current_ua)
+        if reason:
+            print(f"settle: never settled: {reason}")
+        print(f"settle_us = {settle_us:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
