@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := top drift drift_card supply load trim startup
+BENCHES := top drift drift_card supply load trim startup startup_card
 
 .PHONY: all netlists rtl benches test pytest signoff clean
 
@@ -33,7 +33,10 @@ benches: netlists rtl
 	  signoff sim signoff/indwidref.toml $$bench --corner tt > build/benches/$$bench.log 2>&1 \
 	    || { tail -20 build/benches/$$bench.log; exit 1; }; \
 	done
-	@$(PYTHON) benches/table.py build/benches $(BENCHES)
+	@for bench in $(BENCHES); do \
+	  grep -h "^$$bench tt" build/benches/$$bench.log | grep -v mismatch \
+	    | sed 's/: /\t/; s/, /\t/g' | tr '\t' '\n' | sed '2,$$s/^/    /'; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,7 @@
-* Macro in normal mode at code 16; trim pins from a logic driver, output and pad at 1.2 V
+* Macro in normal mode at code 16; trim pins from a logic driver, pad at 1.2 V.
+* The deck supplies vdd (vsupply) and the output node (vout).
 .include spice/indwidref_analog.spice
 
-* the ramp serves only a transient that settles a point the DC solver got wrong
-vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vlogic vccd 0 {vccd}
 
 vcode4 code4 0 {vccd}
@@ -20,7 +19,6 @@ rtest test pin_test 2k
 
 xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test indwidref_analog
 
-vout iout 0 1.2
 vpad pad 0 1.2
 
 * The poly resistor's body equation admits false operating points thousands of volts away, so

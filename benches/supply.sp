@@ -1,15 +1,36 @@
-indwidref supply regulation: vdd from 4.5 to 5.5 V at code 16
+indwidref supply regulation: vdd stepped from 4.5 to 5.5 V at code 16
 .include benches/dc_fixture.inc
+
+* Power-up to 4.5 V, then 0.1 V steps every 8 us. A settled transient is used because the
+* poly resistor's model gives false DC solutions on some supply sweeps.
+vsupply vdd 0 pwl(0 0 10u 4.5 25u 4.5
++ 25.1u 4.6 33u 4.6 33.1u 4.7 41u 4.7 41.1u 4.8 49u 4.8 49.1u 4.9 57u 4.9
++ 57.1u 5.0 65u 5.0 65.1u 5.1 73u 5.1 73.1u 5.2 81u 5.2 81.1u 5.3 89u 5.3
++ 89.1u 5.4 97u 5.4 97.1u 5.5 105u 5.5)
+vout iout 0 1.2
 
 .control
 set num_threads=1
 option numdgt=8
-dc vsupply 4.5 5.5 0.05
-let output = i(vout)
+save i(vout) v(vdd)
+tran 20n 105u 0 200n
+setplot const
+let output = vector(11)
+let level = 0
+let start = 0
+let stop = 0
+setplot tran1
+while level < 11
+  let stop = 25e-6 + 8e-6*level
+  let start = stop - 2e-6
+  meas tran settled avg i(vout) from=$&start to=$&stop
+  let output[level] = settled
+  let level = level + 1
+end
 .include benches/smooth.inc
 let line_ppm_per_v = 1e6*(vecmax(output) - vecmin(output))/mean(output)/1.0
 let low_ua = 1e6*output[0]
-let high_ua = 1e6*output[20]
+let high_ua = 1e6*output[10]
 print line_ppm_per_v low_ua high_ua
 .endc
 .end

@@ -78,6 +78,7 @@ let iout_ua = 1e6*normal
 let idd_ua = -1e6*supply
 let pad_error_pct = 100*(pad_final - normal)/normal
 let preset_iout_ua = 1e6*preset_iout
+let preset_error_pct = 100*(preset_iout - normal)/normal
 let preset_pad_na = 1e9*abs(preset_pad)
 let test_mode_v = mode_high
 let units16 = 44
@@ -91,6 +92,6 @@ let steps[5] = abs(pad_final/normal - 1)
 let code_step_error_pct = 100*vecmax(steps)
 let idle_pad_na = 1e9*abs(leak_pad)
 let idle_out_na = 1e9*abs(leak_out)
-print iout_ua idd_ua pad_error_pct preset_iout_ua preset_pad_na test_mode_v code_step_error_pct idle_pad_na idle_out_na
+print iout_ua idd_ua pad_error_pct preset_iout_ua preset_error_pct preset_pad_na test_mode_v code_step_error_pct idle_pad_na idle_out_na
 .endc
 .end

@@ -1,6 +1,10 @@
 indwidref trim: output at every code, 27 C, 5.0 V
 .include benches/dc_fixture.inc
 
+* The ramp serves only a transient that settles a point the DC solver got wrong.
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vout iout 0 1.2
+
 .control
 set num_threads=1
 option numdgt=8
