@@ -17,6 +17,7 @@ print best
 setplot const
 let celsius = vector(34)*5 - 40
 let output = vector(34)
+let share = vector(34)
 let point = 0
 let temperature = 0
 let value = 0
@@ -56,14 +57,17 @@ while index < 34
     end
   end
   let output[point] = value
+  let share[point] = value/@m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
   let index = index + 1
 end
 
 let drift_pct = 100*(vecmax(output) - vecmin(output))/mean(output)
 let middle_range = output[8,28]
 let drift_0_100_pct = 100*(vecmax(middle_range) - vecmin(middle_range))/mean(middle_range)
+* output over the current of M4 (through M2): the copy ratio alone
+let share_drift_pct = 100*(vecmax(share) - vecmin(share))/mean(share)
 let cold_ua = 1e6*output[0]
 let hot_ua = 1e6*output[33]
-print drift_pct drift_0_100_pct cold_ua hot_ua
+print drift_pct drift_0_100_pct share_drift_pct cold_ua hot_ua
 .endc
 .end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and
+the plan, each working concrete cases through it by hand. A second reading of the plan added
+cases 11 to 13. The table keeps each case, its severity, the fix, and the test or run that
+covers it. "Present" means the test or run is in the project now. "To come" means it waits
+for a part that is not built yet, which is then listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ngspice reads res_xhigh_po flat over temperature while the model card gives
+       tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2, so a core compensated against the flat resistor
+       would drift by about 40% on silicon with every row passing.
+     - high
+     - The core is compensated against the card's coefficient. ``design/card_resistor.py``
+       writes a copy of the kit's resistor models with the coefficient restored, and a header
+       that uses it in place of the kit's file.
+     - Present: ``tests/test_card_resistor.py`` reads +17% at -40 C and -22% at 125 C within
+       0.5% on the restored header and a flat resistor on the kit's; ``drift_card`` at every
+       corner.
+   * - 2
+     - The printed second-order condition loses a sign and the curvature terms, has no root
+       with sigma*m > 1, and eq. 9 needs k_m before R1 can be found.
+     - high
+     - ``design/compensate.py`` solves both conditions together from the re-derived eq. 14,
+       reports the no-root and no-strong-inversion cases plainly, and falls back to the
+       general first-order condition.
+     - Present: ``tests/test_compensate.py`` (hand-worked case, no root, sigma*m <= 1
+       rejection, finite-difference check, missing and garbled sweeps).
+   * - 3
+     - Output units at their own density fall in another PMOS model bin than M4, so their
+       share moves with temperature.
+     - medium
+     - M3, M4 and every output unit are one unit device, pfet_g5v0d10v5 W 1 um L 20 um, in
+       one bin.
+     - Present by construction in the schematics. The drift bench does not yet print iout
+       over I(M4).
+   * - 4
+     - The supply budget gave the array all of 2500 ppm/V, while M3's channel-length
+       modulation and the resistors' substrate term add as much again.
+     - high
+     - Resistor bodies sit over n-well at vdd. The unit's own output conductance turned out
+       to dominate, see Design failures.
+     - Present: ``supply`` at every corner. The row is open.
+   * - 5
+     - A trim leg's pass and pull-up devices, driven from the two outputs of one shifter,
+       conduct together during a code change and can stop the core.
+     - medium
+     - ``output_array`` makes non-overlapping drives from cross-coupled NAND gates with a
+       slow feedback, so both switches are off first, and both inputs low keeps both off.
+     - Present: the top bench steps the code through the real shifters and checks every
+       settled current (row ``code_steps``).
+   * - 6
+     - With vccd at 0 during the vdd ramp the shifters resolve by mismatch, so a die can
+       power up in test mode at a random code.
+     - high
+     - ``vccd_detect`` presets every shifter while vccd is below about 1 V: normal mode at
+       code 16.
+     - Present: the top bench holds vccd at 0 for 25 us after the ramp (rows
+       ``power_up_preset_output`` and ``power_up_preset_pad``). The mismatch samples of this
+       case are not run.
+   * - 7
+     - A settling time taken against the run's own last value passes a core that never starts.
+     - high
+     - The measure fails unless the final current lies in 3.8 to 7.8 uA and moves by less
+       than 0.1% over the last 10 us.
+     - Present: ``tests/test_settle.py`` (zero current, unsettled tail, good start, both
+       directions of approach).
+   * - 8
+     - The shifter's input NMOS must beat a PMOS whose overdrive grows with vdd, worst at ss,
+       -40 C, vccd 1.62 V and vdd 5.5 V.
+     - medium
+     - (W/L)n/(W/L)p is 19. The d_cosim bridges use {vccd}.
+     - A scratch run at that crossing flipped in 1.8 ns. It is not kept as a bench yet.
+   * - 9
+     - Without clearing the key window, an exit frame can leave the key behind and the
+       controller re-enters test mode.
+     - medium
+     - The window is cleared on entry and on exit.
+     - To come: the logic bench. A scratch Icarus bench passed both sequences.
+   * - 10
+     - A key sent from the first clock after reset loses bits in the reset synchroniser.
+     - medium
+     - Testers leave two idle clocks after reset_n rises, as the top bench does.
+     - To come: the logic bench.
+   * - 11
+     - The core's temperature slope moves with process, so one fixed R4 cannot hold the drift
+       at both process extremes.
+     - high
+     - None yet. The case holds: the restored-resistor drift reads 8.0% at tt, 11.2% at
+       ss_cold and 12.1% at ff_hot.
+     - ``drift_card`` at every corner. Per-die slope taps are listed as not built.
+   * - 12
+     - A live code change can tie pbias to vdd through a leg's switches and stop the core,
+       and no bench makes one through the real shifters.
+     - high
+     - As case 5, with the top bench raising vccd after vdd with code 13 on the pins, then
+       loading codes 16, 15, 16, 0, 31 and 16.
+     - Present: row ``code_steps``.
+   * - 13
+     - No row judges the extracted core and output array.
+     - medium
+     - A configuration of kind analog for each drawn block, and their extracted netlists in
+       the whole macro at every corner.
+     - To come with the layouts.
