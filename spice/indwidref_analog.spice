@@ -18,6 +18,7 @@ xsteering vdd vss drain iout pad test_hv test_hv_b steering
 
 * Until vccd is up the shifters are preset to normal mode at code 16, so bit 4 is preset high.
 xdetect vdd vccd vss preset vccd_detect
+cwire_preset preset vss 30f
 xshift4 vdd vccd vss trim_code[4] vss preset trim_hv[4] trim_hv_b[4] level_shifter
 xshift3 vdd vccd vss trim_code[3] preset vss trim_hv[3] trim_hv_b[3] level_shifter
 xshift2 vdd vccd vss trim_code[2] preset vss trim_hv[2] trim_hv_b[2] level_shifter
