@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card
 
-.PHONY: all netlists rtl benches test pytest signoff clean
+.PHONY: all netlists rtl benches plots test pytest signoff clean
 
 all: netlists rtl benches
 
@@ -26,17 +26,23 @@ build/rtl/test_access_cosim.vvp: rtl/test_access.sv rtl/test_access_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# Typical-corner figures of every bench, as a table
+# Typical-corner figures of every bench, as a table. signoff sim exits non-zero for a missed
+# row, so a bench counts as broken only when it printed no figures.
 benches: netlists rtl
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/indwidref.toml $$bench --corner tt > build/benches/$$bench.log 2>&1 \
-	    || { tail -20 build/benches/$$bench.log; exit 1; }; \
+	  signoff sim signoff/indwidref.toml $$bench --corner tt > build/benches/$$bench.log 2>&1; \
+	  grep -q "^$$bench tt[^:]*: [a-z_0-9]* *=" build/benches/$$bench.log \
+	    || { tail -20 build/benches/$$bench.log; echo "bench $$bench printed no figures"; exit 1; }; \
 	done
 	@for bench in $(BENCHES); do \
 	  grep -h "^$$bench tt" build/benches/$$bench.log | grep -v mismatch \
 	    | sed 's/: /\t/; s/, /\t/g' | tr '\t' '\n' | sed '2,$$s/^/    /'; \
 	done
+
+# Needs matplotlib, which CI does not install
+plots: netlists
+	$(PYTHON) doc/plot_drift.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

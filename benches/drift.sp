@@ -61,6 +61,8 @@ while index < 34
   let index = index + 1
 end
 
+print celsius output share > drift_curve.txt
+
 let drift_pct = 100*(vecmax(output) - vecmin(output))/mean(output)
 let middle_range = output[8,28]
 let drift_0_100_pct = 100*(vecmax(middle_range) - vecmin(middle_range))/mean(middle_range)
