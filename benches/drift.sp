@@ -62,6 +62,7 @@ while index < 34
 end
 
 print celsius output share > drift_curve.txt
+print celsius share
 
 let drift_pct = 100*(vecmax(output) - vecmin(output))/mean(output)
 let middle_range = output[8,28]

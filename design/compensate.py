@@ -244,13 +244,18 @@ def solve_general(densities, c):
         return result
 
     point, sigma_m = result.roots[0]
+    return take_point(result, point, sigma_m, "general first-order solution")
+
+
+def take_point(result, point, sigma_m, message):
+    """Fill a result from the M1 unit it settled on."""
     result.unit_current = point.current
     result.sigma_m = sigma_m
     result.vgs1 = point.vgs
     result.k_v = point.k_v
     result.k_vv = point.k_vv
     result.gamma = point.gamma
-    result.message = "general first-order solution"
+    result.message = message
     return result
 
 
@@ -275,14 +280,7 @@ def solve_first_order(densities, c, unit_current):
                           f"sigma*m = {shown}, at or below 1, so it is rejected")
         result.rejected.append((unit_current, sigma_m))
         return result
-    result.unit_current = point.current
-    result.sigma_m = sigma_m
-    result.vgs1 = point.vgs
-    result.k_v = point.k_v
-    result.k_vv = point.k_vv
-    result.gamma = point.gamma
-    result.message = "first-order solution, second-order residual left"
-    return result
+    return take_point(result, point, sigma_m, "first-order solution, second-order residual left")
 
 
 def bow_percent(k_i1i1, half_range):

@@ -42,8 +42,9 @@ for a part that is not built yet, which is then listed in ``signoff/pending``.
      - medium
      - M3, M4 and every output unit are one unit device, pfet_g5v0d10v5 W 1 um L 20 um, in
        one bin.
-     - Present by construction in the schematics. The drift bench does not yet print iout
-       over I(M4).
+     - Present: one unit device by construction. The drift benches print iout over I(M4)
+       at each temperature. It moves by 27% on the card's resistor at tt, on purpose, because
+       R4 is tuned so that the output branch cancels the core's own slope.
    * - 4
      - The supply budget gave the array all of 2500 ppm/V, while M3's channel-length
        modulation and the resistors' substrate term add as much again.
