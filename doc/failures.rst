@@ -52,8 +52,8 @@ Cause
 Attempts
    1. R4 units of 90 um (75 mV of degeneration), the drift optimum: 11100 ppm/V at tt.
    2. R4 units of 600 um (0.5 V of degeneration): about 4000 ppm/V at tt and 4490 at ss,
-      -40 C, but the branch drift then rises to about 30%, because the output current
-      follows R4's own temperature coefficient.
+      -40 C. A search of the core with R4 units of 500 um found no drift below 29.6% on the
+      card's resistor, because the output current then follows R4's own coefficient.
    3. Two unit devices stacked in series in each unit: 7900 ppm/V, 6900 with 600 kohm of
       degeneration.
 

@@ -68,7 +68,7 @@ C {lab_pin.sym} 720 -120 0 1 {name=l47 lab=vdd}
 T {W 1 L 20 unit, the same device as M3 and M4. It sits in model bin phv_model.36 (W 0.75 to 1 um, L 8 to 20.2 um),} -600 -40 0 0 0.22 0.22 {}
 T {where L no longer lowers gds. Alone it moves about 17000 ppm/V from 0.5 to 3.0 V at 114 nA, so R4 degenerates it.} -600 -15 0 0 0.22 0.22 {}
 T {R4 unit of 0.35 x 90 um (about 0.6 Mohm, 75 mV at 114 nA) is tuned for the output branch's own temperature compensation.} -600 10 0 0 0.22 0.22 {}
-T {Longer units regulate better (600 um gives about 4000 ppm/V) but the branch then drifts by about 30%.} -600 35 0 0 0.22 0.22 {}
+T {Longer units regulate better (600 um gives about 4000 ppm/V), but with 500 um units the best core found drifts by 30%.} -600 35 0 0 0.22 0.22 {}
 T {leg switches} -600 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -580 200 0 0 {name=MPASS[4:0] W=1 L=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -560 170 0 1 {name=l48 lab=pbias}
