@@ -12,8 +12,9 @@ option numdgt=8
 print best
 
 * Each temperature is solved on its own, from 25 C outwards. A point more than 10% from its
-* neighbour is a false operating point of the poly resistor's model, so that point is settled
-* again by a power-up transient, and the run fails if that does not agree either.
+* neighbour, or the first one from the code sweep's 27 C reading, is a false operating point of
+* the poly resistor's model, so it is settled again by a power-up transient, and the run fails
+* if that does not agree either.
 setplot const
 let celsius = vector(34)*5 - 40
 let output = vector(34)
@@ -41,19 +42,20 @@ while index < 34
   option temp=$&temperature
   op
   let value = i(vout)
+  let neighbour = currents[best]
   if index > 0
     let beside = point - 1
     if point < middle
       let beside = point + 1
     end
     let neighbour = output[beside]
+  end
+  if abs(value/neighbour - 1) > 0.1
+    tran 50n 40u 0 200n
+    let settled = i(vout)
+    let value = settled[length(settled) - 1]
     if abs(value/neighbour - 1) > 0.1
-      tran 50n 40u 0 200n
-      let settled = i(vout)
-      let value = settled[length(settled) - 1]
-      if abs(value/neighbour - 1) > 0.1
-        echo Error: false operating point at $&temperature C
-      end
+      echo Error: false operating point at $&temperature C
     end
   end
   let output[point] = value
