@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := top drift drift_card supply load trim startup startup_card
+BENCHES := top drift drift_card supply load trim startup startup_card preset
 
-.PHONY: all netlists rtl benches plots test pytest signoff clean
+.PHONY: all netlists rtl benches plots test pytest signoff trim-mismatch clean
 
 all: netlists rtl benches
 
@@ -43,6 +43,10 @@ benches: netlists rtl
 # Needs matplotlib, which CI does not install
 plots: netlists
 	$(PYTHON) doc/plot_drift.py
+
+# Longer mismatch run than CI's, outside CI; its record is committed
+trim-mismatch: netlists
+	$(PYTHON) design/record_samples.py trim --samples 100 --output doc/trim_mismatch.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -12,16 +12,19 @@ option numdgt=8
 print best
 
 * Each temperature is solved on its own, from 25 C outwards. A point more than 10% from its
-* neighbour, or the first one from the code sweep's 27 C reading, is a false operating point of
-* the poly resistor's model, so it is settled again by a power-up transient, and the run fails
-* if that does not agree either.
+* neighbour (the first one from the code sweep's 27 C reading), or one that bends the curve by
+* more than 1%, is a false operating point of the poly resistor's model. A unit caught in one
+* loses about 2% of the output and leaves the core alone, so only the bend shows it. Such a
+* point is settled again by a power-up transient, and the run fails if the curve is still bent.
 setplot const
 let celsius = vector(34)*5 - 40
 let output = vector(34)
 let share = vector(34)
+let doubtful = vector(34)*0
 let point = 0
 let temperature = 0
 let value = 0
+let ratio = 0
 let beside = 0
 let neighbour = 0
 let middle = 13
@@ -41,7 +44,8 @@ while index < 34
   let temperature = celsius[point]
   option temp=$&temperature
   op
-  let value = i(vout)
+  let output[point] = i(vout)
+  let share[point] = i(vout)/@m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
   let neighbour = currents[best]
   if index > 0
     let beside = point - 1
@@ -50,17 +54,55 @@ while index < 34
     end
     let neighbour = output[beside]
   end
-  if abs(value/neighbour - 1) > 0.1
-    tran 50n 40u 0 200n
-    let settled = i(vout)
-    let value = settled[length(settled) - 1]
-    if abs(value/neighbour - 1) > 0.1
-      echo Error: false operating point at $&temperature C
-    end
+  if abs(output[point]/neighbour - 1) > 0.1
+    let doubtful[point] = 1
   end
-  let output[point] = value
-  let share[point] = value/@m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
   let index = index + 1
+end
+
+setplot const
+let pass = 0
+let settled_points = 0
+save all @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+while pass < 2
+  let point = 1
+  while point < 33
+    let bend = output[point - 1] - 2*output[point] + output[point + 1]
+    if abs(bend/output[point]) > 0.01
+      let doubtful[point] = 1
+    end
+    let point = point + 1
+  end
+  if abs((output[0] - 2*output[1] + output[2])/output[1]) > 0.01
+    let doubtful[0] = 1
+  end
+  if abs((output[33] - 2*output[32] + output[31])/output[32]) > 0.01
+    let doubtful[33] = 1
+  end
+  if pass = 1 and vecmax(doubtful) > 0
+    echo Error: the drift curve is still bent after its settling transients
+  end
+
+  let point = 0
+  while pass = 0 and point < 34
+    if doubtful[point] > 0
+      let temperature = celsius[point]
+      option temp=$&temperature
+      tran 50n 60u 0 200n
+      meas tran value avg i(vout) from=55u to=60u
+      meas tran earlier avg i(vout) from=45u to=50u
+      meas tran core_current avg @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] from=55u to=60u
+      if abs(value/earlier - 1) > 5e-4
+        echo Error: the settling transient at $&temperature C still moves
+      end
+      let output[point] = value
+      let share[point] = value/core_current
+      let doubtful[point] = 0
+      let settled_points = settled_points + 1
+    end
+    let point = point + 1
+  end
+  let pass = pass + 1
 end
 
 print celsius output share > drift_curve.txt
@@ -73,6 +115,8 @@ let drift_0_100_pct = 100*(vecmax(middle_range) - vecmin(middle_range))/mean(mid
 let share_drift_pct = 100*(vecmax(share) - vecmin(share))/mean(share)
 let cold_ua = 1e6*output[0]
 let hot_ua = 1e6*output[33]
-print drift_pct drift_0_100_pct share_drift_pct cold_ua hot_ua
+
+.include benches/drift_fit.inc
+print drift_pct drift_0_100_pct share_drift_pct cold_ua hot_ua tilt_pct bow_pct settled_points
 .endc
 .end
