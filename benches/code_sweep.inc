@@ -13,8 +13,9 @@ let pass = 0
 
 * Pass 0 solves every code with op. A code whose nodes or current are implausible, or whose
 * current per unit strays by more than 10% from the others, is the poly resistor's false
-* operating point, so pass 1 settles it again with a power-up transient at that code, which
-* has no false solution. The transient's value is its last 5 us, and it must be flat by then.
+* operating point, so pass 1 settles it again with a power-up transient at that code. The
+* transient starts from zero (uic), because an operating point at t = 0 can itself be false and
+* the transient then keeps it. Its value is its last 5 us, and it must be flat by then.
 let doubtful = vector(32)*0
 while pass < 2
   let code = 0
@@ -28,7 +29,7 @@ while pass < 2
         let reading = i(vout)
         let pbias_v = v(xdut.pbias)
       else
-        tran 50n 60u 0 200n
+        tran 50n 60u 0 200n uic
         meas tran core avg v(xdut.b) from=55u to=60u
         meas tran reading avg i(vout) from=55u to=60u
         meas tran earlier avg i(vout) from=45u to=50u

@@ -88,7 +88,7 @@ while pass < 2
     if doubtful[point] > 0
       let temperature = celsius[point]
       option temp=$&temperature
-      tran 50n 60u 0 200n
+      tran 50n 60u 0 200n uic
       meas tran value avg i(vout) from=55u to=60u
       meas tran earlier avg i(vout) from=45u to=50u
       meas tran core_current avg @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] from=55u to=60u

@@ -24,7 +24,8 @@ vpad pad 0 1.2
 set num_threads=1
 option numdgt=8
 save i(vout) i(vpad)
-tran 20n 60u 0 100n
+* from zero, since a false operating point at t = 0 would persist through the ramp
+tran 20n 60u 0 100n uic
 meas tran preset_iout avg i(vout) from=25u to=30u
 meas tran preset_pad avg i(vpad) from=25u to=30u
 meas tran normal avg i(vout) from=55u to=60u

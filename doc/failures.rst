@@ -80,6 +80,29 @@ Fix
    and the drift bench settles a doubtful temperature again with a power-up transient. A
    result that still fails these checks stops the run with an error.
 
+False operating points that survive a transient
+-----------------------------------------------
+
+What failed
+   A 100-sample run of the trim bench at tt gave no value for one sample, whose code sweep
+   stayed uneven after its settling transients. In a 20-sample run of the preset bench one
+   sample powered up at 3.24 uA instead of about 5 uA, with every figure of the run still
+   passing, because the preset and the normal output were equally wrong.
+
+Cause
+   The source node of one unit of the 16 leg sat at -2020 V from the first time step. A
+   transient starts from an operating point at t = 0, and the poly resistor's false solutions
+   exist there too, so the transient carried the dead unit through the whole ramp. A unit
+   caught this way loses about 2% of the output and leaves the core's nodes alone.
+
+Fix
+   Every settling transient in the DC benches and the preset bench starts from zero (``uic``),
+   where the ramp from 0 V can only follow the physical solution. The code sweep also marks
+   both ends of every uneven step and settles them again, and the drift bench settles every
+   point that bends its curve by more than 1%. With this, all 100 samples of the trim bench
+   gave a value (``make trim-mismatch``, first-cut schematics) and the preset sample above
+   reads 5.10 uA.
+
 Start-up and capture on the kit's flat resistor
 -----------------------------------------------
 
