@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset
 
-.PHONY: all netlists rtl benches plots test pytest signoff trim-mismatch clean
+.PHONY: all netlists rtl layout benches plots test pytest signoff trim-mismatch clean
 
 all: netlists rtl benches
 
@@ -19,6 +19,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Drawn blocks: each script reads its block's netlist and writes GDS under build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := core output_array
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl build/xschem/%.spice
+	@mkdir -p $(@D)
+	NETLIST=build/xschem/$*.spice GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 
 rtl: build/rtl/test_access_cosim.vvp
 

@@ -1,4 +1,5 @@
 """Start-up settling time of the output current, from the waveform the startup deck writes."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -31,7 +32,7 @@ def read_waveform(path):
     return waveform[:, 0] * 1e6, waveform[:, 1] * 1e6
 
 
-def settle_time(time_us, current_ua):
+def settle_time(time_us, current_ua, capture_ua=CAPTURE_UA):
     """Time after which the current stays within 1% of its final value, and why it may not count.
 
     A start that ends outside the capture range or still moves in its last 10 us never settled,
@@ -39,8 +40,8 @@ def settle_time(time_us, current_ua):
     """
     end = time_us[-1]
     final = current_ua[-1]
-    if not CAPTURE_UA[0] <= final <= CAPTURE_UA[1]:
-        return end, f"final current {final:.4g} uA lies outside {CAPTURE_UA[0]} to {CAPTURE_UA[1]} uA"
+    if not capture_ua[0] <= final <= capture_ua[1]:
+        return end, f"final current {final:.4g} uA lies outside {capture_ua[0]} to {capture_ua[1]} uA"
     if end - time_us[0] < 2 * TAIL_US:
         return end, f"the run lasts {end - time_us[0]:.3g} us, too short to judge its last {TAIL_US:g} us"
     tail = current_ua[time_us >= end - TAIL_US]
@@ -62,13 +63,17 @@ def settle_time(time_us, current_ua):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--waveform", default="startup_iout.txt")
+    parser.add_argument("--capture", nargs=2, type=float, metavar=("LOW_UA", "HIGH_UA"), default=CAPTURE_UA)
+    arguments = parser.parse_args()
     try:
-        time_us, current_ua = read_waveform(folder / "startup_iout.txt")
+        time_us, current_ua = read_waveform(Path(arguments.folder) / arguments.waveform)
     except ValueError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    settle_us, reason = settle_time(time_us, current_ua)
+    settle_us, reason = settle_time(time_us, current_ua, tuple(arguments.capture))
     if reason:
         print(f"settle: never settled: {reason}")
     print(f"final_ua = {current_ua[-1]:.6g}")

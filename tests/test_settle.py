@@ -83,3 +83,12 @@ def test_garbled_waveform_fails(tmp_path):
 def test_main_exits_non_zero_without_waveform(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["settle.py", str(tmp_path)])
     assert settle.main() == 1
+
+
+def test_capture_range_is_the_callers():
+    current = exponential_start(5.0, 2.0, 12.0)
+    settle_us, reason = settle.settle_time(TIME_US, current)
+    assert "outside" in reason and settle_us == TIME_US[-1]
+    settle_us, reason = settle.settle_time(TIME_US, current, (4.0, 30.0))
+    assert reason == ""
+    assert settle_us == pytest.approx(5.0 + 2.0 * math.log(100), abs=0.02)

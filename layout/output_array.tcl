@@ -1,0 +1,244 @@
+# Output array layout: the unit PMOS in one row with every leg spread about the centre, each
+# under its own R4 unit over an n-well at vdd, and the leg switches with their break-before-make
+# gates in a PMOS row and an NMOS row below. Every net runs on its own metal2 track in the
+# channel its terminals reach, and tracks of one net join on metal3 at the right-hand end.
+# Sizes and connections come from the array's netlist. Units are Magic's internal 5 nm grid.
+
+set netlist $env(NETLIST)
+set gds $env(GDS)
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# units are the W 1 L 20 PMOS, each with the resistor on its source
+set units {}
+set resistors {}
+set logic_p {}
+set logic_n {}
+foreach name [read_netlist $netlist] {
+  set model [model_of $name]
+  if {[string match *res_xhigh_po* $model]} {
+    lappend resistors $name
+  } elseif {[string match *pfet* $model] && [length_of $name] == 20 && [width_of $name] == 1} {
+    lappend units $name
+  } elseif {[string match *pfet* $model]} {
+    lappend logic_p $name
+  } elseif {[string match *nfet* $model]} {
+    lappend logic_n $name
+  } else {
+    error "output array: no place for $name ($model)"
+  }
+}
+foreach name $resistors {
+  dict set resistor_on [lindex [nodes $name] 0] $name
+}
+
+# Groups by gate, largest first, each spread over the slots still free
+set groups {}
+foreach name $units {dict lappend groups [lindex [nodes $name] 1] $name}
+set order [lsort -command {apply {{a b} {
+  global groups
+  expr {[llength [dict get $groups $b]] - [llength [dict get $groups $a]]}
+}}} [dict keys $groups]]
+set count [llength $units]
+set row {}
+for {set k 0} {$k < $count} {incr k} {lappend row ""}
+foreach gate $order {
+  set members [dict get $groups $gate]
+  set free {}
+  for {set k 0} {$k < $count} {incr k} {
+    if {[lindex $row $k] eq ""} {lappend free $k}
+  }
+  set taken [llength $members]
+  for {set j 0} {$j < $taken} {incr j} {
+    set slot [lindex $free [expr {int(floor(($j + 0.5) * [llength $free] / $taken))}]]
+    lset row $slot [lindex $members $j]
+  }
+}
+
+load output_array -force
+snap internal
+drc off
+
+# Tracks: every channel lists its nets, those reached from above first.
+proc want {channel net} {
+  global channel_nets
+  if {![dict exists $channel_nets $channel] || [lsearch -exact [dict get $channel_nets $channel] $net] < 0} {
+    dict lappend channel_nets $channel $net
+  }
+}
+set channel_nets {}
+
+# Geometry of the generators at these sizes, as in the core: units turned on end 604 apart,
+# pads 2006 to 2052 from the centre, gate strip 141 to 187 to the right.
+set pitch 604
+set row_y 0
+set left_edge [expr {-$pitch}]
+set right_edge [expr {$count * $pitch}]
+for {set k 0} {$k < $count} {incr k} {
+  set name [lindex $row $k]
+  place $name sky130_fd_pr__pfet_g5v0d10v5 [expr {$k * $pitch}] $row_y 1 \
+    w 1 l 20 nf 1 m 1 guard 1 full_metal 1 viagb [expr {$k == 0 ? 100 : 0}]
+  want units [lindex [nodes $name] 0]
+  want units [lindex [nodes $name] 1]
+}
+
+# R4 units over one n-well that joins the units' well, dummies at both ends
+set r4_length [length_of [lindex $resistors 0]]
+set half [expr {$r4_length * 100}]
+set resistor_y [expr {$row_y + 2258 + $half + 645 - 10}]
+set head_top [expr {$resistor_y + $half + 200}]
+set head_bottom [expr {$resistor_y - $half - 200}]
+set top_track [expr {$resistor_y + $half + 900}]
+for {set k -1} {$k <= $count} {incr k} {
+  set x [expr {$k * $pitch}]
+  if {$k < 0 || $k == $count} {
+    set name "dummy_$k"
+  } else {
+    set unit [lindex $row $k]
+    set name [dict get $resistor_on [lindex [nodes $unit] 2]]
+    if {[length_of $name] != $r4_length} {error "R4 units differ in length"}
+  }
+  place $name sky130_fd_pr__res_xhigh_po_0p35 $x $resistor_y 0 \
+    w 0.35 l $r4_length m 1 nx 1 guard 1 n_guard 1 hv_guard 1 viagr 100
+  rect metal1 [expr {$x - 25}] $head_top [expr {$x + 25}] $top_track
+  via1 $x $top_track
+  rect metal1 [expr {$x + 198}] [expr {$resistor_y + $half + 500}] [expr {$x + 244}] $top_track
+  via1 [expr {$x + 221}] $top_track
+  if {[string match dummy* $name]} {
+    rect metal1 [expr {$x - 25}] [expr {$head_bottom - 40}] [expr {$x + 244}] [expr {$head_bottom + 40}]
+  } else {
+    rect metal1 [expr {$x - 40}] [expr {$row_y + 2006}] [expr {$x + 40}] $head_bottom
+  }
+}
+rect metal2 [expr {$left_edge - 400}] [expr {$top_track - 28}] [expr {$right_edge + 200}] [expr {$top_track + 28}]
+set rail_x [expr {$left_edge - 200}]
+rect metal1 $rail_x [expr {$row_y - 100}] -285 [expr {$row_y + 100}]
+via1 $rail_x $row_y
+rect metal2 [expr {$rail_x - 28}] $row_y [expr {$rail_x + 28}] $top_track
+
+# Logic rows: native devices with the gate contact on top only, so the gate reaches the
+# channel above and the pads and the guard ring reach the channel below. PMOS share their
+# guard stripes, and NMOS stand 0.75 um apart because their HV implants may not come closer.
+proc row_of {names channel_above channel_below gap} {
+  set x 0
+  set previous ""
+  set placed {}
+  foreach name $names {
+    if {$previous ne ""} {
+      set x [expr {$x + [length_of $previous] * 100 + [length_of $name] * 100 + 326 + $gap}]
+    }
+    lappend placed [list $name $x]
+    lassign [nodes $name] drain gate source body
+    want $channel_above $gate
+    foreach net [list $source $drain $body] {want $channel_below $net}
+    set previous $name
+  }
+  return $placed
+}
+set p_row [row_of $logic_p p_gates p_pads 0]
+set n_row [row_of $logic_n n_gates n_pads 150]
+
+# channels from the top: under the units, under the PMOS row, under the NMOS row
+proc tracks {channel} {
+  global channel_nets track_of tracks_of_net y
+  if {![dict exists $channel_nets $channel]} return
+  foreach net [dict get $channel_nets $channel] {
+    dict set track_of $channel $net $y
+    dict lappend tracks_of_net $net $y
+    set y [expr {$y - 160}]
+  }
+}
+proc tallest {placed} {
+  set most 0
+  foreach entry $placed {set most [expr {max($most, [width_of [lindex $entry 0]])}]}
+  return [expr {$most * 100}]
+}
+set track_of {}
+set tracks_of_net {}
+dict set tracks_of_net vdd $top_track
+set y [expr {$row_y - 2258 - 300}]
+tracks units
+tracks p_gates
+set p_half [tallest $p_row]
+set p_y [expr {$y - 300 - $p_half - 219}]
+set y [expr {$p_y - $p_half - 219 - 400}]
+tracks p_pads
+tracks n_gates
+set n_half [tallest $n_row]
+set n_y [expr {$y - 300 - $n_half - 210}]
+set y [expr {$n_y - $n_half - 210 - 400}]
+tracks n_pads
+
+# unit drains and gates
+for {set k 0} {$k < $count} {incr k} {
+  set x [expr {$k * $pitch}]
+  lassign [nodes [lindex $row $k]] drain gate
+  set target [dict get $track_of units $drain]
+  rect metal1 [expr {$x - 40}] [expr {$row_y - 2006}] [expr {$x + 40}] $target
+  via1 $x $target
+  set target [dict get $track_of units $gate]
+  rect metal1 [expr {$x + 141}] [expr {$row_y - 1996}] [expr {$x + 187}] $target
+  via1 [expr {$x + 164}] $target
+}
+
+# logic devices: gate up, pads and guard stripe down
+proc draw_row {placed type centre gate_offset gates pads} {
+  global track_of
+  foreach entry $placed {
+    lassign $entry name x
+    lassign [nodes $name] drain gate source body
+    set length [expr {[length_of $name] * 100}]
+    set half [expr {[width_of $name] * 100}]
+    place $name $type $x $centre 0 w [width_of $name] l [length_of $name] nf 1 m 1 \
+      guard 1 full_metal 1 botc 0 viagl 100
+    set target [dict get $track_of $gates $gate]
+    rect metal1 [expr {$x - 40}] [expr {$centre + $half + $gate_offset}] [expr {$x + 40}] $target
+    via1 $x $target
+    foreach {net left right} [list $source [expr {-$length - 52}] [expr {-$length - 6}] \
+                                   $drain [expr {$length + 6}] [expr {$length + 52}] \
+                                   $body [expr {-$length - 180}] [expr {-$length - 146}]] {
+      set target [dict get $track_of $pads $net]
+      rect metal1 [expr {$x + $left}] [expr {$centre - $half}] [expr {$x + $right}] $target
+      via1 [expr {$x + ($left + $right) / 2}] $target
+    }
+  }
+}
+draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 41 p_gates p_pads
+draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 32 n_gates n_pads
+
+# tracks, and every net with more than one track joined on metal3 past the right-hand end
+set p_end [lindex [lindex $p_row end] 1]
+set n_end [lindex [lindex $n_row end] 1]
+set links_x [expr {max($right_edge, $p_end + 1000, $n_end + 1000) + 400}]
+set link 0
+dict for {net levels} $tracks_of_net {
+  if {[llength $levels] > 1} {
+    set x [expr {$links_x + $link * 200}]
+    foreach level $levels {via2 $x $level}
+    rect metal3 [expr {$x - 34}] [tcl::mathfunc::min {*}$levels] [expr {$x + 34}] [tcl::mathfunc::max {*}$levels]
+    incr link
+  }
+}
+set tracks_end [expr {$links_x + $link * 200 + 200}]
+dict for {net levels} $tracks_of_net {
+  foreach level $levels {
+    rect metal2 [expr {$left_edge - 400}] [expr {$level - 28}] $tracks_end [expr {$level + 28}]
+  }
+}
+
+# ports on metal2, in the order of the subcircuit
+set handle [open $netlist]
+regexp -line {^\.subckt\s+\S+\s+(.*)$} [regsub -all {\n\+} [read $handle] " "] -> ports
+close $handle
+set index 1
+foreach port $ports {
+  if {![dict exists $tracks_of_net $port]} {error "port $port reaches no track"}
+  set level [lindex [dict get $tracks_of_net $port] 0]
+  label_port $port $index metal2 [expr {$left_edge - 400}] [expr {$level - 28}] [expr {$left_edge - 200}] [expr {$level + 28}]
+  incr index
+}
+
+select top cell
+drc on
+gds write $gds
+quit -noprompt
