@@ -1,0 +1,26 @@
+indwidref core start-up: vdd from 0 to {vdd} in 10 us, pbias loaded by the output array at code 16
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+
+* the core draws its current through the ammeter
+vmeas vdd core_vdd 0
+xcore core_vdd 0 pbias a b core
+xstartup vdd 0 pbias a startup
+
+* output array at code 16, its legs driven from the supplies, drain held at 1.2 V
+xarray vdd 0 pbias vdd 0 0 0 0 0 vdd vdd vdd vdd drain output_array
+vdrain drain 0 1.2
+
+.control
+set num_threads=1
+option numdgt=8
+save i(vmeas) i(vdrain)
+* from zero, since a false operating point at t = 0 would persist through the ramp
+tran 20n 60u 0 50n uic
+wrdata core_current.txt i(vmeas)
+let core_ua = 1e6*i(vmeas)[length(i(vmeas)) - 1]
+let output_ua = 1e6*i(vdrain)[length(i(vdrain)) - 1]
+print core_ua output_ua
+.endc
+.end
