@@ -82,24 +82,27 @@ for {set k 0} {$k < $count} {incr k} {
   want units [lindex [nodes $name] 1]
 }
 
-# R4 units over one n-well that joins the units' well, dummies at both ends
-set r4_length [length_of [lindex $resistors 0]]
-set half [expr {$r4_length * 100}]
-set resistor_y [expr {$row_y + 2258 + $half + 645 - 10}]
-set head_top [expr {$resistor_y + $half + 200}]
-set head_bottom [expr {$resistor_y - $half - 200}]
-set top_track [expr {$resistor_y + $half + 900}]
+# R4 units over one n-well that joins the units' well, bottoms aligned, dummies at both ends
+set longest 0
+foreach name $resistors {set longest [expr {max($longest, [length_of $name])}]}
+set well_bottom [expr {$row_y + 2258 - 10}]
+set head_bottom [expr {$well_bottom + 645 - 200}]
+set top_track [expr {$well_bottom + 2 * ($longest * 100 + 645) + 300}]
 for {set k -1} {$k <= $count} {incr k} {
   set x [expr {$k * $pitch}]
   if {$k < 0 || $k == $count} {
     set name "dummy_$k"
+    set length [length_of [lindex $resistors 0]]
   } else {
     set unit [lindex $row $k]
     set name [dict get $resistor_on [lindex [nodes $unit] 2]]
-    if {[length_of $name] != $r4_length} {error "R4 units differ in length"}
+    set length [length_of $name]
   }
+  set half [expr {$length * 100}]
+  set resistor_y [expr {$well_bottom + $half + 645}]
+  set head_top [expr {$resistor_y + $half + 200}]
   place $name sky130_fd_pr__res_xhigh_po_0p35 $x $resistor_y 0 \
-    w 0.35 l $r4_length m 1 nx 1 guard 1 n_guard 1 hv_guard 1 viagr 100
+    w 0.35 l $length m 1 nx 1 guard 1 n_guard 1 hv_guard 1 viagr 100
   rect metal1 [expr {$x - 25}] $head_top [expr {$x + 25}] $top_track
   via1 $x $top_track
   rect metal1 [expr {$x + 198}] [expr {$resistor_y + $half + 500}] [expr {$x + 244}] $top_track
