@@ -27,7 +27,9 @@ vpad pad 0 0
 .control
 set num_threads=1
 option numdgt=8
-tran 20n 60u 0 50n
+* Start from every node at 0 V (uic). The operating point at 0 V of supply can otherwise land on
+* a false solution of the poly resistor model, with unit sources near -2535 V, and those units never conduct.
+tran 20n 60u 0 50n uic
 wrdata startup_iout.txt i(vmeas)
 let final_na = 1e9*i(vmeas)[length(i(vmeas))-1]
 print final_na

@@ -57,9 +57,71 @@ Attempts
    3. Two unit devices stacked in series in each unit: 7900 ppm/V, 6900 with 600 kohm of
       degeneration.
 
+Fix
+   One PMOS cascode (W 40, L 20) on the summed drain of the legs, ahead of the steering, with its
+   gate at pcas from cascode_bias. That block mirrors one M4 unit's current into a stack of eight
+   unit PMOS diodes from vdd, so the cascode's source stays 0.64 to 0.94 V below vdd, and the
+   units' V_SD with it, whatever vdd does. M3
+   got a cascode of the same density (W 12, L 20) from pcas. The cascodes are 20 um long, because
+   the shorter bins add impact ionization at 4 V across the device (2 uA at W 10, L 2 in a scratch
+   run at ff, 125 C). Measured on the schematic with ``signoff sim signoff/indwidref.toml load``
+   and ``supply`` at each corner:
+
+   ========  ==========================  ============================
+   corner    load regulation (ppm/V)     supply regulation (ppm/V)
+   ========  ==========================  ============================
+   tt        64                          3309
+   ss_cold   41                          1569
+   ff_hot    248                         12892
+   ========  ==========================  ============================
+
+   Load regulation now meets its limit at every corner. Supply regulation does not at ff_hot,
+   which the next entry explains. The cascodes lower the typical output at code 16 from 4.99 to
+   4.82 uA (``top`` at tt), because the units and M3 now run at a lower V_SD, and the drift on the
+   card's resistor moves from 8.01, 11.23 and 12.10% to 8.47, 11.76 and 12.49% at tt, ss_cold and
+   ff_hot (``drift_card``).
+
+Impact ionization of M2 in the supply term
+------------------------------------------
+
+What failed
+   With both cascodes in place supply regulation still reads 12892 ppm/V at ff_hot (3309 at tt,
+   1569 at ss_cold), against 5000 ppm/V.
+
+Cause
+   M2's drain sits at pbias, about 1.2 V below vdd, so M2 has 3 to 4 V across it and its
+   impact-ionization current to the substrate grows steeply with vdd. At ff_hot it goes from
+   2.4 to 44.1 nA between 4.5 and 5.5 V (``supply`` bench, substrate_low_na and
+   substrate_high_na). M4 supplies that current as well as I2, and every output unit mirrors M4,
+   so I(M4) moves by 13998 ppm/V while I2 through R1 moves by 3106 ppm/V. The start-up's kick
+   device (tens of pA), the leg switches' leakage into pbias (2 to 5 pA) and the resistors' body
+   term (R3 and R4 have both ends within 0.1 V of their vdd well) are all far smaller.
+
+Attempts
+   1. The output cascode and the M3 cascode take the array's share and M3's length modulation
+      out, as in the previous entry: 12892 ppm/V at ff_hot.
+   2. A scratch run with an NMOS diode (W 4, L 4) between pbias and M2's drain, which takes
+      about 1.2 V off M2, read 255, 252 and 464 ppm/V at tt, ss_cold and ff_hot. It is not in
+      the design, since it changes M2's drain connection in the core.
+
 Status
-   Open, listed in ``signoff/pending``. The specification names a cascoded output as later
-   work, and that is the fix.
+   Open at ff_hot, listed in ``signoff/pending``.
+
+False power-up state in the start-up bench
+------------------------------------------
+
+What failed
+   ``startup_card`` at tt, -40 C read 1.63 uA and never settled once the cascodes were added.
+
+Cause
+   The transient began from an operating point at 0 V of supply, which landed on a false solution
+   of the poly resistor model with the 28 base units' sources near -2535 V. Those units never
+   conducted, and only the code-16 leg drove the output.
+
+Fix
+   The start-up bench begins from every node at 0 V (``uic``), which is what a supply ramp from
+   0 V means. ``startup_card`` then settles in 10.1 to 10.3 us at every corner with a final
+   current of 3.9 to 5.3 uA.
 
 False operating points of the poly resistor model
 -------------------------------------------------

@@ -1,14 +1,15 @@
-* indwidref analog top: core, start-up, output array, steering, level shifters, vccd detector
+* indwidref analog top: core, start-up, cascode bias, output array, steering, level shifters, vccd detector
 
 .subckt indwidref_analog vdd vccd vss iout pad
 + trim_code[4] trim_code[3] trim_code[2] trim_code[1] trim_code[0] test_mode
 
-* reference core and its start-up
-xcore vdd vss pbias a b core
+* reference core, its start-up and the cascode bias
+xcore vdd vss pbias a b pcas core
 xstartup vdd vss pbias a startup
+xbias vdd vss pbias pcas cascode_bias
 
 * output units and trim legs
-xarray vdd vss pbias
+xarray vdd vss pbias pcas
 + trim_hv[4] trim_hv[3] trim_hv[2] trim_hv[1] trim_hv[0]
 + trim_hv_b[4] trim_hv_b[3] trim_hv_b[2] trim_hv_b[1] trim_hv_b[0]
 + drain output_array

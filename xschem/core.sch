@@ -19,6 +19,7 @@ C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -470 0 0 {name=p4 lab=a}
 C {iopin.sym} -560 -440 0 0 {name=p5 lab=b}
+C {iopin.sym} -560 -410 0 0 {name=p6 lab=pcas}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=M4[34:0]
 W=1
 L=20
@@ -47,7 +48,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 60 -350 0 0 {name=l5 lab=s3[15:0]}
 C {lab_pin.sym} 60 -320 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 60 -290 0 0 {name=l7 lab=a}
+C {lab_pin.sym} 60 -290 0 0 {name=l7 lab=m3_drain}
 C {lab_pin.sym} 20 -320 0 0 {name=l8 lab=pbias}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -320 0 0 {name=R3[15:0]
 L=119
@@ -95,6 +96,23 @@ mult=1}
 C {lab_pin.sym} 400 90 0 0 {name=l20 lab=b}
 C {lab_pin.sym} 400 150 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 380 120 0 0 {name=l22 lab=vss}
+T {M3 cascode: holds M3's drain at V(pcas) plus its V_SG, so M3's V_SD no longer follows vdd.
+W 12 L 20 at 1.2 to 1.6 uA, the array cascode's density; L 20 keeps impact ionization low} -20 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -120 0 0 {name=MCASCODE3
+W=12
+L=20
+nf=1
+mult=1
+ad=3.48 as=3.48 pd=24.58 ps=24.58
+nrd=0.0242 nrs=0.0242
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -150 0 0 {name=l27 lab=m3_drain}
+C {lab_pin.sym} 60 -120 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 60 -90 0 0 {name=l29 lab=a}
+C {lab_pin.sym} 20 -120 0 0 {name=l30 lab=pcas}
 T {Wire estimates: pbias runs to 59 output units and the start-up, a to the start-up} 560 -320 0 0 0.2 0.2 {}
 C {capa.sym} 600 -200 0 0 {name=Cwire_pbias value=200f}
 C {lab_pin.sym} 600 -230 0 0 {name=l23 lab=pbias}
