@@ -90,19 +90,31 @@ What failed
 
 Cause
    M2's drain sits at pbias, about 1.2 V below vdd, so M2 has 3 to 4 V across it and its
-   impact-ionization current to the substrate grows steeply with vdd. At ff_hot it goes from
-   2.4 to 44.1 nA between 4.5 and 5.5 V (``supply`` bench, substrate_low_na and
-   substrate_high_na). M4 supplies that current as well as I2, and every output unit mirrors M4,
-   so I(M4) moves by 13998 ppm/V while I2 through R1 moves by 3106 ppm/V. The start-up's kick
-   device (tens of pA), the leg switches' leakage into pbias (2 to 5 pA) and the resistors' body
-   term (R3 and R4 have both ends within 0.1 V of their vdd well) are all far smaller.
+   impact-ionization current to the substrate grows steeply with vdd. M4 supplies that current
+   as well as I2, and every output unit mirrors M4. The ``supply`` bench prints both currents
+   beside the output:
+
+   ========  ========  ========  ===========  =========================
+   corner    iout      I(M4)     I2 (R1)      M2 substrate, 4.5 / 5.5 V
+   ========  ========  ========  ===========  =========================
+   tt        3309      3589      321          0.35 / 19.9 nA
+   ss_cold   1569      1613      94           0.08 / 10.4 nA
+   ff_hot    12892     13998     3106         2.4 / 44.1 nA
+   ========  ========  ========  ===========  =========================
+
+   The first three columns are in ppm/V. At ff_hot the substrate current also raises M3's
+   current through pbias, which is why I2 moves there at all. The start-up's kick device (tens
+   of pA), the leg switches' leakage into pbias (2 to 5 pA) and the resistors' body term (R3 and
+   R4 have both ends within 0.1 V of their vdd well) are all far smaller.
 
 Attempts
    1. The output cascode and the M3 cascode take the array's share and M3's length modulation
       out, as in the previous entry: 12892 ppm/V at ff_hot.
-   2. A scratch run with an NMOS diode (W 4, L 4) between pbias and M2's drain, which takes
-      about 1.2 V off M2, read 255, 252 and 464 ppm/V at tt, ss_cold and ff_hot. It is not in
-      the design, since it changes M2's drain connection in the core.
+   2. A scratch copy of the design with an NMOS diode (W 4, L 4) between pbias and M2's
+      drain, which takes about 1.2 V off M2, read 265, 259 and 514 ppm/V at tt, ss_cold and
+      ff_hot on the ``supply`` bench, with M2 still 0.36 V above its V_DSsat at ss_cold and
+      drift_card at 8.42, 11.71 and 12.65%. It is not in the design, since it changes M2's
+      drain connection in the core.
 
 Status
    Open at ff_hot, listed in ``signoff/pending``.
