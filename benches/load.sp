@@ -16,7 +16,7 @@ save i(vout) v(iout) @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut
 + @m.xdut.xarray.xmcascode.msky130_fd_pr__pfet_g5v0d10v5[isub]
 tran 20n 105u 0 200n
 
-* I(M4) is M2's drain current; the cascode's impact ionization adds to the output at low output voltage
+* I(M4) is M2's drain current. The cascode's impact ionization adds to the output at a low output voltage.
 let core_m4 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
 let cascode_substrate = @m.xdut.xarray.xmcascode.msky130_fd_pr__pfet_g5v0d10v5[isub]
 setplot const

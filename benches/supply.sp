@@ -15,7 +15,7 @@ option numdgt=8
 save i(vout) v(vdd) @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
 tran 20n 105u 0 200n
 
-* M2's channel current is I2 through R1; its drain current, with impact ionization to the substrate, is I(M4)
+* M2's channel current is I2 through R1, and its drain current with the impact ionization to the substrate is I(M4)
 let core_i2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let core_substrate = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
 let core_m4 = core_i2 + core_substrate

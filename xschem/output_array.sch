@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 -90 0 1 {name=l128 lab=drain}
 C {lab_pin.sym} 1020 -120 0 1 {name=l129 lab=vdd}
 T {L 20 because a shorter channel multiplies impact ionization: at ff 125 C and 4.5 V across it,} 1000 -40 0 0 0.22 0.22 {}
 T {a W 10 L 2 device adds 2 uA to its drain and W 20 L 4 adds 20 nA, against 7 nA at L 20.} 1000 -15 0 0 0.22 0.22 {}
-T {W 40 keeps its V_DSsat near 0.3 V and its gate near 2.4 pF on pcas.} 1000 10 0 0 0.22 0.22 {}
+T {W 40 keeps its V_DSsat at 0.34 to 0.41 V over the corners and its gate near 2.4 pF on pcas.} 1000 10 0 0 0.22 0.22 {}
 T {leg switches} -600 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -580 200 0 0 {name=MPASS[4:0] W=1 L=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -560 170 0 1 {name=l48 lab=pbias}
