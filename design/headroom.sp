@@ -31,7 +31,9 @@ save v(vdd) i(vout) v(xdut.pbias) v(xdut.pcas) v(xdut.a) v(xdut.drain)
 + @m.xdut.xarray.xu1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xdut.xarray.xmcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xdut.xcore.xmcascode3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-tran 50n 40u 0 500n
+* Start from every node at 0 V, as the start-up bench does, to keep off the poly resistor's false
+* solutions at 0 V of supply.
+tran 50n 40u 0 500n uic
 
 * last point of the power-up
 let n = length(time) - 1
