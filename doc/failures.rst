@@ -86,7 +86,8 @@ Impact ionization of M2 in the supply term
 
 What failed
    With both cascodes in place supply regulation still reads 12892 ppm/V at ff_hot (3309 at tt,
-   1569 at ss_cold), against 5000 ppm/V.
+   1569 at ss_cold), against 5000 ppm/V. A scratch run of the same deck at the crossing of ff
+   and res high at 125 C read 18004 ppm/V, and at ss with res low at -40 C 1003 ppm/V.
 
 Cause
    M2's drain sits at pbias, about 1.2 V below vdd, so M2 has 3 to 4 V across it and its
@@ -113,8 +114,8 @@ Attempts
    2. A scratch copy of the design with an NMOS diode (W 4, L 4) between pbias and M2's
       drain, which takes about 1.2 V off M2, read 265, 259 and 514 ppm/V at tt, ss_cold and
       ff_hot on the ``supply`` bench, with M2 still 0.36 V above its V_DSsat at ss_cold and
-      drift_card at 8.42, 11.71 and 12.65%. It is not in the design, since it changes M2's
-      drain connection in the core.
+      drift_card at 8.42, 11.71 and 12.65%. The two crossings read 587 and 203 ppm/V. It is
+      not in the design, since it changes M2's drain connection in the core.
 
 Status
    Open at ff_hot, listed in ``signoff/pending``.
