@@ -97,7 +97,7 @@ C {lab_pin.sym} 400 90 0 0 {name=l20 lab=b}
 C {lab_pin.sym} 400 150 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 380 120 0 0 {name=l22 lab=vss}
 T {M3 cascode: holds M3's drain at V(pcas) plus its V_SG, so M3's V_SD no longer follows vdd.
-W 12 L 20 at 1.2 to 1.6 uA, the array cascode's density; L 20 keeps impact ionization low} -20 -220 0 0 0.2 0.2 {}
+W 12 L 20 at 1.2 to 1.6 uA, the array cascode's density. L 20 keeps impact ionization low} -20 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -120 0 0 {name=MCASCODE3
 W=12
 L=20
