@@ -9,20 +9,27 @@ set gds $env(GDS)
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# devices of the netlist
+# devices of the netlist: the unit PMOS of M3 and M4, R3 units and R1, and the rest
 set pmos_units {}
 set r3_units {}
-set m1_units {}
+set other_p {}
+set other_n {}
 foreach name [read_netlist $netlist] {
-  switch -glob -- $name {
-    M3* - M4* {lappend pmos_units $name}
-    R3* {lappend r3_units $name}
-    M1* {lappend m1_units $name}
+  set model [model_of $name]
+  if {[regexp {^M[34]\[} $name]} {
+    lappend pmos_units $name
+  } elseif {[string match R3* $name]} {
+    lappend r3_units $name
+  } elseif {$name eq "R1"} {
+  } elseif {[string match *pfet* $model]} {
+    lappend other_p $name
+  } elseif {[string match *nfet* $model]} {
+    lappend other_n $name
+  } else {
+    error "core: no place for $name ($model)"
   }
 }
-foreach required {M2 R1} {
-  if {![info exists device($required)]} {error "core netlist has no $required"}
-}
+if {![info exists device(R1)]} {error "core netlist has no R1"}
 
 # M3 units spread evenly over the M4 units, symmetric about the row's centre
 set m3_names [lsort -dictionary [lsearch -all -inline $pmos_units M3*]]
@@ -54,8 +61,6 @@ drc off
 # side. Units 604 apart share their guard stripes.
 set pitch 604
 set row_y 0
-set x_first 0
-set x_last [expr {($count - 1) * $pitch}]
 
 # row of unit PMOS
 for {set k 0} {$k < $count} {incr k} {
@@ -70,10 +75,8 @@ for {set k 0} {$k < $count} {incr k} {
 set resistor_bottom [expr {$row_y + 2258 + 400}]
 set r3_length [length_of [lindex $r3_units 0]]
 set r3_of {}
-foreach name $m3_names {
-  regexp {\[(\d+)\]} $name -> index
-  dict set r3_of $name "R3\[$index\]"
-}
+foreach name $r3_units {dict set r3_on [lindex [nodes $name] 0] $name}
+foreach name $m3_names {dict set r3_of $name [dict get $r3_on [lindex [nodes $name] 2]]}
 set resistors {}
 lappend resistors [list dummy_left -1]
 for {set k 0} {$k < $count} {incr k} {
@@ -125,8 +128,6 @@ foreach entry $resistors {
 }
 set left_edge [expr {-$pitch}]
 set right_edge [expr {$count * $pitch}]
-rect metal2 [expr {$left_edge - 200}] [expr {$top_track_vdd - 28}] [expr {$right_edge + 200}] [expr {$top_track_vdd + 28}]
-rect metal2 [expr {$left_edge - 200}] [expr {$top_track_vss - 28}] [expr {$right_edge + 200}] [expr {$top_track_vss + 28}]
 
 # M4 sources to the guard ring, whose top segments join across each M4 unit, and the
 # guard ring up to vdd on the left. An M3 source passes over its own segment on metal1.
@@ -142,103 +143,57 @@ rect metal1 $rail_x [expr {$row_y + 2140}] 0 [expr {$row_y + 2186}]
 via1 $rail_x [expr {$row_y + 2163}]
 rect metal2 [expr {$rail_x - 28}] [expr {$row_y + 2163}] [expr {$rail_x + 28}] $top_track_vdd
 
-# channel under the PMOS row: pbias, a, b
-set track_pbias [expr {$row_y - 2258 - 300}]
-set track_a [expr {$track_pbias - 160}]
-set track_b [expr {$track_a - 160}]
+# channels under the unit row, the other PMOS and the NMOS
 foreach name $row {
-  set k [lsearch -exact $row $name]
-  set x [expr {$k * $pitch}]
-  set drain [lindex [nodes $name] 0]
-  set target [expr {$drain eq "pbias" ? $track_pbias : $track_a}]
+  want units [lindex [nodes $name] 0]
+  want units [lindex [nodes $name] 1]
+}
+set p_row [row_of $other_p p_gates p_pads 0]
+set n_row [row_of [lsort -dictionary $other_n] n_gates n_pads 150]
+dict set tracks_of_net vdd $top_track_vdd
+dict lappend tracks_of_net vss $top_track_vss
+set y [expr {$row_y - 2258 - 300}]
+tracks units
+tracks p_gates
+set p_half [tallest $p_row]
+set p_y [expr {$y - 300 - $p_half - 219}]
+set y [expr {$p_y - $p_half - 219 - 400}]
+tracks p_pads
+tracks n_gates
+set n_half [tallest $n_row]
+set n_y [expr {$y - 300 - $n_half - 210}]
+set y [expr {$n_y - $n_half - 210 - 400}]
+tracks n_pads
+
+# unit drains and gates
+foreach name $row {
+  set x [expr {[lsearch -exact $row $name] * $pitch}]
+  lassign [nodes $name] drain gate
+  set target [dict get $track_of units $drain]
   rect metal1 [expr {$x - 40}] [expr {$row_y - 2006}] [expr {$x + 40}] $target
   via1 $x $target
-  rect metal1 [expr {$x + 141}] [expr {$row_y - 1996}] [expr {$x + 187}] $track_pbias
-  via1 [expr {$x + 164}] $track_pbias
+  set target [dict get $track_of units $gate]
+  rect metal1 [expr {$x + 141}] [expr {$row_y - 1996}] [expr {$x + 187}] $target
+  via1 [expr {$x + 164}] $target
 }
 
-# R1's bottom to b, on metal3 over the PMOS row
+draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 0 p_gates p_pads
+draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 0 n_gates n_pads
+
+# R1's lower end to the first track of its net, on metal3 over the unit row
+set r1_net [lsearch -inline -not -exact [lrange [nodes R1] 0 1] vss]
+if {[lsearch -exact [lrange [nodes R1] 0 1] vss] < 0} {error "R1 has no end at vss"}
+set r1_track [lindex [dict get $tracks_of_net $r1_net] 0]
 via1 $r1_x $r1_bottom
 via2 $r1_x $r1_bottom
-rect metal3 [expr {$r1_x - 34}] $track_b [expr {$r1_x + 34}] $r1_bottom
-via2 $r1_x $track_b
+rect metal3 [expr {$r1_x - 34}] $r1_track [expr {$r1_x + 34}] $r1_bottom
+via2 $r1_x $r1_track
 
-# M1 units and M2 in one row, tops aligned under the channel
-set m1_names [lsort -dictionary $m1_units]
-set m1_width [width_of [lindex $m1_names 0]]
-set m1_length [length_of [lindex $m1_names 0]]
-set ring_top [expr {$track_b - 400}]
-set m1_half_width [expr {$m1_width * 100}]
-set m1_y [expr {$ring_top - $m1_half_width - 210}]
-set m1_gate [expr {$m1_length * 100}]
-# Units 0.75 um apart, because their HV implants may not come closer, so every source goes to vss.
-set m1_pitch [expr {2 * ($m1_gate + 163) + 150}]
-set ring_bottom [expr {$m1_y - $m1_half_width - 210}]
-set track2_a [expr {$ring_bottom - 300}]
-set track2_vss [expr {$track2_a - 160}]
-set track2_pbias [expr {$track2_vss - 160}]
-set track2_b [expr {$track2_pbias - 160}]
-
-set k 0
-foreach name $m1_names {
-  set x [expr {$k * $m1_pitch}]
-  place $name sky130_fd_pr__nfet_g5v0d10v5 $x $m1_y 0 \
-    w $m1_width l $m1_length nf 1 m 1 guard 1 full_metal 1 botc 0 viagl 100
-  set pad [expr {$m1_gate + 6}]
-  # gate up to b, source to the guard ring, drain down to a
-  rect metal1 [expr {$x - 40}] [expr {$m1_y + $m1_half_width + 32}] [expr {$x + 40}] $track_b
-  via1 $x $track_b
-  rect metal1 [expr {$x - $pad - 174}] [expr {$m1_y - 500}] [expr {$x - $pad}] [expr {$m1_y + 500}]
-  rect metal1 [expr {$x + $pad}] [expr {$m1_y - $m1_half_width}] [expr {$x + $pad + 46}] $track2_a
-  via1 [expr {$x + $pad + 23}] $track2_a
-  rect metal1 [expr {$x - $pad - 46}] [expr {$m1_y - $m1_half_width}] [expr {$x - $pad}] $track2_vss
-  via1 [expr {$x - $pad - 23}] $track2_vss
-  incr k
-}
-
-set m2_width [width_of M2]
-set m2_length [length_of M2]
-set m2_half_width [expr {$m2_width * 100}]
-set m2_gate [expr {$m2_length * 100}]
-set m2_x [expr {($k - 1) * $m1_pitch + $m1_gate + 163 + 1000 + $m2_gate + 163}]
-set m2_y [expr {$ring_top - $m2_half_width - 210}]
-place M2 sky130_fd_pr__nfet_g5v0d10v5 $m2_x $m2_y 0 \
-  w $m2_width l $m2_length nf 1 m 1 guard 1 full_metal 1 botc 0 viagl 100
-set pad [expr {$m2_gate + 6}]
-rect metal1 [expr {$m2_x - 40}] [expr {$m2_y + $m2_half_width + 32}] [expr {$m2_x + 40}] $track_a
-via1 $m2_x $track_a
-rect metal1 [expr {$m2_x - $pad - 46}] [expr {$m2_y - $m2_half_width}] [expr {$m2_x - $pad}] $track2_b
-via1 [expr {$m2_x - $pad - 23}] $track2_b
-rect metal1 [expr {$m2_x + $pad}] [expr {$m2_y - $m2_half_width}] [expr {$m2_x + $pad + 46}] $track2_pbias
-via1 [expr {$m2_x + $pad + 23}] $track2_pbias
-set stripe [expr {$m2_gate + 180}]
-rect metal1 [expr {$m2_x - $stripe}] [expr {$m2_y - $m2_half_width}] [expr {$m2_x - $stripe + 34}] $track2_vss
-via1 [expr {$m2_x - $stripe + 17}] $track2_vss
-
-# tracks, the links between the two channels, and the vss link to the top
-set links_x [expr {max($right_edge, $m2_x + $stripe) + 400}]
-foreach track [list $track_pbias $track_a $track_b $track2_a $track2_vss $track2_pbias $track2_b] {
-  rect metal2 [expr {$left_edge - 400}] [expr {$track - 28}] [expr {$links_x + 400}] [expr {$track + 28}]
-}
-set link 0
-foreach {upper lower} [list $track_pbias $track2_pbias $track_a $track2_a $track_b $track2_b] {
-  set x [expr {$links_x + $link * 200}]
-  via2 $x $upper
-  via2 $x $lower
-  rect metal3 [expr {$x - 34}] $lower [expr {$x + 34}] $upper
-  incr link
-}
-set vss_link_x [expr {$left_edge - 400}]
-via2 $vss_link_x $top_track_vss
-via2 $vss_link_x $track2_vss
-rect metal3 [expr {$vss_link_x - 34}] $track2_vss [expr {$vss_link_x + 34}] $top_track_vss
-
-# ports on metal2
-label_port vdd 1 metal2 [expr {$left_edge - 200}] [expr {$top_track_vdd - 28}] [expr {$left_edge}] [expr {$top_track_vdd + 28}]
-label_port vss 2 metal2 [expr {$left_edge - 200}] [expr {$top_track_vss - 28}] [expr {$left_edge}] [expr {$top_track_vss + 28}]
-label_port pbias 3 metal2 [expr {$left_edge - 200}] [expr {$track_pbias - 28}] [expr {$left_edge}] [expr {$track_pbias + 28}]
-label_port a 4 metal2 [expr {$left_edge - 200}] [expr {$track_a - 28}] [expr {$left_edge}] [expr {$track_a + 28}]
-label_port b 5 metal2 [expr {$left_edge - 200}] [expr {$track_b - 28}] [expr {$left_edge}] [expr {$track_b + 28}]
+# tracks joined past the right-hand end, and the ports
+set p_end [expr {[llength $p_row] ? [lindex [lindex $p_row end] 1] : 0}]
+set n_end [expr {[llength $n_row] ? [lindex [lindex $n_row end] 1] : 0}]
+join_tracks [expr {$left_edge - 400}] [expr {max($right_edge, $p_end + 2500, $n_end + 2500) + 400}]
+label_ports $netlist [expr {$left_edge - 400}]
 
 select top cell
 drc on

@@ -57,3 +57,115 @@ proc label_port {name index layer x0 y0 x1 y1} {
   port make $index
 }
 
+
+# Rows and channels. A row of native devices, gate contact on top only, sends its gates to the
+# channel above and its pads and guard stripe to the channel below. Every channel gives each of
+# its nets a metal2 track, and a net's tracks join on metal3 past the right-hand end.
+set channel_nets {}
+set track_of {}
+set tracks_of_net {}
+proc want {channel net} {
+  global channel_nets
+  if {![dict exists $channel_nets $channel] || [lsearch -exact [dict get $channel_nets $channel] $net] < 0} {
+    dict lappend channel_nets $channel $net
+  }
+}
+
+# PMOS share their guard stripes, and NMOS stand 0.75 um apart (gap 150) because their HV
+# implants may not come closer.
+proc row_of {names channel_above channel_below gap} {
+  set x 0
+  set previous ""
+  set placed {}
+  foreach name $names {
+    if {$previous eq ""} {
+      set x [expr {[length_of $name] * 100 + 180}]
+    } else {
+      set x [expr {$x + [length_of $previous] * 100 + [length_of $name] * 100 + 326 + $gap}]
+    }
+    lappend placed [list $name $x]
+    lassign [nodes $name] drain gate source body
+    want $channel_above $gate
+    foreach net [list $source $drain $body] {want $channel_below $net}
+    set previous $name
+  }
+  return $placed
+}
+
+# tracks of one channel from the running height y downwards
+proc tracks {channel} {
+  global channel_nets track_of tracks_of_net y
+  if {![dict exists $channel_nets $channel]} return
+  foreach net [dict get $channel_nets $channel] {
+    dict set track_of $channel $net $y
+    dict lappend tracks_of_net $net $y
+    set y [expr {$y - 160}]
+  }
+}
+
+proc tallest {placed} {
+  set most 0
+  foreach entry $placed {set most [expr {max($most, [width_of [lindex $entry 0]])}]}
+  return [expr {$most * 100}]
+}
+
+# Gate strips sit 41 (PMOS) or 32 (NMOS) above the channel edge of the device, pads 6 to 52
+# and guard stripes 146 to 180 beyond the gate's half length.
+proc draw_row {placed type centre dx gates pads} {
+  global track_of
+  set gate_offset [expr {[string match *pfet* $type] ? 41 : 32}]
+  foreach entry $placed {
+    lassign $entry name x
+    set x [expr {$x + $dx}]
+    lassign [nodes $name] drain gate source body
+    set length [expr {[length_of $name] * 100}]
+    set half [expr {[width_of $name] * 100}]
+    place $name $type $x $centre 0 w [width_of $name] l [length_of $name] nf 1 m 1 \
+      guard 1 full_metal 1 botc 0 viagl 100
+    set target [dict get $track_of $gates $gate]
+    rect metal1 [expr {$x - 40}] [expr {$centre + $half + $gate_offset}] [expr {$x + 40}] $target
+    via1 $x $target
+    foreach {net left right} [list $source [expr {-$length - 52}] [expr {-$length - 6}] \
+                                   $drain [expr {$length + 6}] [expr {$length + 52}] \
+                                   $body [expr {-$length - 180}] [expr {-$length - 146}]] {
+      set target [dict get $track_of $pads $net]
+      rect metal1 [expr {$x + $left}] [expr {$centre - $half}] [expr {$x + $right}] $target
+      via1 [expr {$x + ($left + $right) / 2}] $target
+    }
+  }
+}
+
+# every net with more than one track joined on metal3 from links_x on, then the tracks
+proc join_tracks {left links_x} {
+  global tracks_of_net
+  set link 0
+  dict for {net levels} $tracks_of_net {
+    if {[llength $levels] > 1} {
+      set x [expr {$links_x + $link * 200}]
+      foreach level $levels {via2 $x $level}
+      rect metal3 [expr {$x - 34}] [tcl::mathfunc::min {*}$levels] [expr {$x + 34}] [tcl::mathfunc::max {*}$levels]
+      incr link
+    }
+  }
+  set end [expr {$links_x + $link * 200 + 200}]
+  dict for {net levels} $tracks_of_net {
+    foreach level $levels {
+      rect metal2 $left [expr {$level - 28}] $end [expr {$level + 28}]
+    }
+  }
+}
+
+# ports on metal2 at the left end of their first track, in the order of the subcircuit
+proc label_ports {netlist left} {
+  global tracks_of_net
+  set handle [open $netlist]
+  regexp -line {^\.subckt\s+\S+\s+(.*)$} [regsub -all {\n\+} [read $handle] " "] -> ports
+  close $handle
+  set index 1
+  foreach port $ports {
+    if {![dict exists $tracks_of_net $port]} {error "port $port reaches no track"}
+    set level [lindex [dict get $tracks_of_net $port] 0]
+    label_port $port $index metal2 $left [expr {$level - 28}] [expr {$left + 200}] [expr {$level + 28}]
+    incr index
+  }
+}

@@ -59,14 +59,6 @@ load output_array -force
 snap internal
 drc off
 
-# Tracks: every channel lists its nets, those reached from above first.
-proc want {channel net} {
-  global channel_nets
-  if {![dict exists $channel_nets $channel] || [lsearch -exact [dict get $channel_nets $channel] $net] < 0} {
-    dict lappend channel_nets $channel $net
-  }
-}
-set channel_nets {}
 
 # Geometry of the generators at these sizes, as in the core: units turned on end 604 apart,
 # pads 2006 to 2052 from the centre, gate strip 141 to 187 to the right.
@@ -119,45 +111,11 @@ rect metal1 $rail_x [expr {$row_y - 100}] -285 [expr {$row_y + 100}]
 via1 $rail_x $row_y
 rect metal2 [expr {$rail_x - 28}] $row_y [expr {$rail_x + 28}] $top_track
 
-# Logic rows: native devices with the gate contact on top only, so the gate reaches the
-# channel above and the pads and the guard ring reach the channel below. PMOS share their
-# guard stripes, and NMOS stand 0.75 um apart because their HV implants may not come closer.
-proc row_of {names channel_above channel_below gap} {
-  set x 0
-  set previous ""
-  set placed {}
-  foreach name $names {
-    if {$previous ne ""} {
-      set x [expr {$x + [length_of $previous] * 100 + [length_of $name] * 100 + 326 + $gap}]
-    }
-    lappend placed [list $name $x]
-    lassign [nodes $name] drain gate source body
-    want $channel_above $gate
-    foreach net [list $source $drain $body] {want $channel_below $net}
-    set previous $name
-  }
-  return $placed
-}
+# logic rows
 set p_row [row_of $logic_p p_gates p_pads 0]
 set n_row [row_of $logic_n n_gates n_pads 150]
 
 # channels from the top: under the units, under the PMOS row, under the NMOS row
-proc tracks {channel} {
-  global channel_nets track_of tracks_of_net y
-  if {![dict exists $channel_nets $channel]} return
-  foreach net [dict get $channel_nets $channel] {
-    dict set track_of $channel $net $y
-    dict lappend tracks_of_net $net $y
-    set y [expr {$y - 160}]
-  }
-}
-proc tallest {placed} {
-  set most 0
-  foreach entry $placed {set most [expr {max($most, [width_of [lindex $entry 0]])}]}
-  return [expr {$most * 100}]
-}
-set track_of {}
-set tracks_of_net {}
 dict set tracks_of_net vdd $top_track
 set y [expr {$row_y - 2258 - 300}]
 tracks units
@@ -184,62 +142,14 @@ for {set k 0} {$k < $count} {incr k} {
   via1 [expr {$x + 164}] $target
 }
 
-# logic devices: gate up, pads and guard stripe down
-proc draw_row {placed type centre gate_offset gates pads} {
-  global track_of
-  foreach entry $placed {
-    lassign $entry name x
-    lassign [nodes $name] drain gate source body
-    set length [expr {[length_of $name] * 100}]
-    set half [expr {[width_of $name] * 100}]
-    place $name $type $x $centre 0 w [width_of $name] l [length_of $name] nf 1 m 1 \
-      guard 1 full_metal 1 botc 0 viagl 100
-    set target [dict get $track_of $gates $gate]
-    rect metal1 [expr {$x - 40}] [expr {$centre + $half + $gate_offset}] [expr {$x + 40}] $target
-    via1 $x $target
-    foreach {net left right} [list $source [expr {-$length - 52}] [expr {-$length - 6}] \
-                                   $drain [expr {$length + 6}] [expr {$length + 52}] \
-                                   $body [expr {-$length - 180}] [expr {-$length - 146}]] {
-      set target [dict get $track_of $pads $net]
-      rect metal1 [expr {$x + $left}] [expr {$centre - $half}] [expr {$x + $right}] $target
-      via1 [expr {$x + ($left + $right) / 2}] $target
-    }
-  }
-}
-draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 41 p_gates p_pads
-draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 32 n_gates n_pads
+draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 0 p_gates p_pads
+draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 0 n_gates n_pads
 
-# tracks, and every net with more than one track joined on metal3 past the right-hand end
+# tracks joined past the right-hand end, and the ports
 set p_end [lindex [lindex $p_row end] 1]
 set n_end [lindex [lindex $n_row end] 1]
-set links_x [expr {max($right_edge, $p_end + 1000, $n_end + 1000) + 400}]
-set link 0
-dict for {net levels} $tracks_of_net {
-  if {[llength $levels] > 1} {
-    set x [expr {$links_x + $link * 200}]
-    foreach level $levels {via2 $x $level}
-    rect metal3 [expr {$x - 34}] [tcl::mathfunc::min {*}$levels] [expr {$x + 34}] [tcl::mathfunc::max {*}$levels]
-    incr link
-  }
-}
-set tracks_end [expr {$links_x + $link * 200 + 200}]
-dict for {net levels} $tracks_of_net {
-  foreach level $levels {
-    rect metal2 [expr {$left_edge - 400}] [expr {$level - 28}] $tracks_end [expr {$level + 28}]
-  }
-}
-
-# ports on metal2, in the order of the subcircuit
-set handle [open $netlist]
-regexp -line {^\.subckt\s+\S+\s+(.*)$} [regsub -all {\n\+} [read $handle] " "] -> ports
-close $handle
-set index 1
-foreach port $ports {
-  if {![dict exists $tracks_of_net $port]} {error "port $port reaches no track"}
-  set level [lindex [dict get $tracks_of_net $port] 0]
-  label_port $port $index metal2 [expr {$left_edge - 400}] [expr {$level - 28}] [expr {$left_edge - 200}] [expr {$level + 28}]
-  incr index
-}
+join_tracks [expr {$left_edge - 400}] [expr {max($right_edge, $p_end + 1000, $n_end + 1000) + 400}]
+label_ports $netlist [expr {$left_edge - 400}]
 
 select top cell
 drc on
