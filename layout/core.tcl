@@ -152,33 +152,8 @@ set p_row [row_of $other_p p_gates p_pads 0]
 set n_row [row_of [lsort -dictionary $other_n] n_gates n_pads 150]
 dict set tracks_of_net vdd $top_track_vdd
 dict lappend tracks_of_net vss $top_track_vss
-set y [expr {$row_y - 2258 - 300}]
-tracks units
-tracks p_gates
-set p_half [tallest $p_row]
-set p_y [expr {$y - 300 - $p_half - 219}]
-set y [expr {$p_y - $p_half - 219 - 400}]
-tracks p_pads
-tracks n_gates
-set n_half [tallest $n_row]
-set n_y [expr {$y - 300 - $n_half - 210}]
-set y [expr {$n_y - $n_half - 210 - 400}]
-tracks n_pads
+below_units $row $pitch $row_y $p_row $n_row
 
-# unit drains and gates
-foreach name $row {
-  set x [expr {[lsearch -exact $row $name] * $pitch}]
-  lassign [nodes $name] drain gate
-  set target [dict get $track_of units $drain]
-  rect metal1 [expr {$x - 40}] [expr {$row_y - 2006}] [expr {$x + 40}] $target
-  via1 $x $target
-  set target [dict get $track_of units $gate]
-  rect metal1 [expr {$x + 141}] [expr {$row_y - 1996}] [expr {$x + 187}] $target
-  via1 [expr {$x + 164}] $target
-}
-
-draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 0 p_gates p_pads
-draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 0 n_gates n_pads
 
 # R1's lower end to the first track of its net, on metal3 over the unit row
 set r1_net [lsearch -inline -not -exact [lrange [nodes R1] 0 1] vss]

@@ -135,6 +135,38 @@ proc draw_row {placed type centre dx gates pads} {
   }
 }
 
+# Under a row of unit PMOS turned on end (pads 2006 to 2052 from the centre, gate strip 141 to
+# 187 to the right): the units' channel, a PMOS row, its channel, an NMOS row and its channel.
+proc below_units {row pitch row_y p_row n_row} {
+  global track_of y
+  set y [expr {$row_y - 2258 - 300}]
+  tracks units
+  tracks p_gates
+  set p_half [tallest $p_row]
+  set p_y [expr {$y - 300 - $p_half - 219}]
+  set y [expr {$p_y - $p_half - 219 - 400}]
+  tracks p_pads
+  tracks n_gates
+  set n_half [tallest $n_row]
+  set n_y [expr {$y - 300 - $n_half - 210}]
+  set y [expr {$n_y - $n_half - 210 - 400}]
+  tracks n_pads
+
+  set x 0
+  foreach name $row {
+    lassign [nodes $name] drain gate
+    set target [dict get $track_of units $drain]
+    rect metal1 [expr {$x - 40}] [expr {$row_y - 2006}] [expr {$x + 40}] $target
+    via1 $x $target
+    set target [dict get $track_of units $gate]
+    rect metal1 [expr {$x + 141}] [expr {$row_y - 1996}] [expr {$x + 187}] $target
+    via1 [expr {$x + 164}] $target
+    incr x $pitch
+  }
+  draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 0 p_gates p_pads
+  draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 0 n_gates n_pads
+}
+
 # every net with more than one track joined on metal3 from links_x on, then the tracks
 proc join_tracks {left links_x} {
   global tracks_of_net

@@ -117,33 +117,8 @@ set n_row [row_of $logic_n n_gates n_pads 150]
 
 # channels from the top: under the units, under the PMOS row, under the NMOS row
 dict set tracks_of_net vdd $top_track
-set y [expr {$row_y - 2258 - 300}]
-tracks units
-tracks p_gates
-set p_half [tallest $p_row]
-set p_y [expr {$y - 300 - $p_half - 219}]
-set y [expr {$p_y - $p_half - 219 - 400}]
-tracks p_pads
-tracks n_gates
-set n_half [tallest $n_row]
-set n_y [expr {$y - 300 - $n_half - 210}]
-set y [expr {$n_y - $n_half - 210 - 400}]
-tracks n_pads
+below_units $row $pitch $row_y $p_row $n_row
 
-# unit drains and gates
-for {set k 0} {$k < $count} {incr k} {
-  set x [expr {$k * $pitch}]
-  lassign [nodes [lindex $row $k]] drain gate
-  set target [dict get $track_of units $drain]
-  rect metal1 [expr {$x - 40}] [expr {$row_y - 2006}] [expr {$x + 40}] $target
-  via1 $x $target
-  set target [dict get $track_of units $gate]
-  rect metal1 [expr {$x + 141}] [expr {$row_y - 1996}] [expr {$x + 187}] $target
-  via1 [expr {$x + 164}] $target
-}
-
-draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 0 p_gates p_pads
-draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 0 n_gates n_pads
 
 # tracks joined past the right-hand end, and the ports
 set p_end [lindex [lindex $p_row end] 1]
