@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card
 
-.PHONY: all netlists rtl benches plots test pytest signoff clean
+.PHONY: all netlists rtl benches plots crossings test pytest signoff clean
 
 all: netlists rtl benches
 
@@ -43,6 +43,10 @@ benches: netlists rtl
 # Needs matplotlib, which CI does not install
 plots: netlists
 	$(PYTHON) doc/plot_drift.py
+
+# Outside CI: every block's shortest bench at the crossings of the specification's ranges
+crossings: netlists rtl
+	$(PYTHON) design/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,10 @@
-indwidref top: whole macro with its test-access logic, from power-up through normal output, key and pad
+indwidref top: whole macro with its test-access logic, from power-up through normal output, key, pad and a fall of vccd
 .include spice/indwidref_analog.spice
 
-* vdd ramps first, vccd follows 25 us later
+* vdd ramps first, vccd follows 25 us later, then falls to 0 for 20 us and returns with vdd held
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-vlogic logic 0 pwl(0 0 35u 0 37u {vccd})
+vlogic logic 0 pwl(0 0 35u 0 37u {vccd} 178u {vccd} 183u 0 203u 0 205u {vccd})
 rlogic logic vccd 10
 
 * tester: clock from 41 us at 1 MHz, data, reset and trim pins from a pattern file
@@ -24,11 +24,20 @@ rt0 t0_src trim0 1k
 
 * test-access controller in Icarus Verilog; both bridge thresholds at vccd/2, so an edge clocks once
 .model to_logic adc_bridge(in_low={vccd/2} in_high={vccd/2})
-.model to_analog dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n)
+.model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model access_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_access_cosim.vvp"]
 ain [trim4 trim3 trim2 trim1 trim0 test_data reset_n test_clock] [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_data d_reset_n d_test_clock] to_logic
 aaccess [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_data d_reset_n d_test_clock] [d_test_mode d_code4 d_code3 d_code2 d_code1 d_code0] access_model
-aout [d_test_mode d_code4 d_code3 d_code2 d_code1 d_code0] [mode_drv code4_drv code3_drv code2_drv code1_drv code0_drv] to_analog
+aout [d_test_mode d_code4 d_code3 d_code2 d_code1 d_code0] [mode_bit code4_bit code3_bit code2_bit code1_bit code0_bit] to_analog
+
+* The controller's outputs swing to its own supply, so they fall with vccd. The co-simulation
+* keeps its state while vccd is off, and the tester resets it once vccd is down.
+bmode mode_drv 0 v=v(mode_bit)*v(vccd)
+bcode4 code4_drv 0 v=v(code4_bit)*v(vccd)
+bcode3 code3_drv 0 v=v(code3_bit)*v(vccd)
+bcode2 code2_drv 0 v=v(code2_bit)*v(vccd)
+bcode1 code1_drv 0 v=v(code1_bit)*v(vccd)
+bcode0 code0_drv 0 v=v(code0_bit)*v(vccd)
 
 * a standard cell's output resistance and the wire to the macro
 rmode mode_drv test_mode 2k
@@ -53,8 +62,8 @@ vpad pad 0 1.2
 .control
 set num_threads=1
 option numdgt=8
-save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0)
-tran 20n 168u 0 100n
+save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0) v(vdd) v(vccd) v(xdut.pbias) v(xdut.preset)
+tran 20n 218u 0 100n
 
 * vccd still off: preset to normal mode at code 16
 meas tran preset_iout avg i(vout) from=25u to=30u
@@ -92,6 +101,35 @@ let steps[5] = abs(pad_final/normal - 1)
 let code_step_error_pct = 100*vecmax(steps)
 let idle_pad_na = 1e9*abs(leak_pad)
 let idle_out_na = 1e9*abs(leak_out)
+
+* dip and settling after the pin step to code 16 and each override load
+let step_signal = i(vout) + i(vpad)
+let step_bias = v(xdut.pbias)
+let step_times = vector(6)
+let step_times[0] = 50u
+let step_times[1] = 95u
+let step_times[2] = 111u
+let step_times[3] = 127u
+let step_times[4] = 143u
+let step_times[5] = 159u
+.include benches/code_steps.inc
+
+* vccd falls from test mode at code 15; the presets must give normal mode at code 16
+meas tran off_iout avg i(vout) from=195u to=202u
+meas tran off_pad avg i(vpad) from=195u to=202u
+meas tran back_iout avg i(vout) from=212u to=217u
+meas tran back_pad avg i(vpad) from=212u to=217u
+let falling_vccd_error_pct = 100*max(abs(off_iout/normal - 1), abs(back_iout/normal - 1))
+let falling_vccd_pad_na = 1e9*max(abs(off_pad), abs(back_pad))
+
+* vccd at which the presets return while it falls, and leave while it rises
+let preset_high = v(xdut.preset) gt 0.5*v(vdd)
+let falling = (time ge 178u) and (time le 184u)
+let rising = (time ge 30u) and (time le 40u)
+let detect_falling_v = vecmax(v(vccd)*preset_high*falling)
+let detect_rising_v = vecmax(v(vccd)*preset_high*rising)
+
 print iout_ua idd_ua pad_error_pct preset_iout_ua preset_error_pct preset_pad_na test_mode_v code_step_error_pct idle_pad_na idle_out_na
+print code_step_dip_pct code_step_settle_us code_step_bias_mv falling_vccd_error_pct falling_vccd_pad_na detect_falling_v detect_rising_v
 .endc
 .end

@@ -109,3 +109,25 @@ Cause
 
 Fix
    Both thresholds of the bridge sit at vccd/2.
+
+Supply current of a preset level shifter
+----------------------------------------
+
+What failed
+   With vccd off and the presets held, the shifter preset high (trim bit 4) drew current from
+   vdd that decayed slowly after the ramp: 92 nA at 12 us falling to 14 nA at 57 us at sf,
+   -40 C and 5.0 V, against 16 pA for a shifter preset low (scratch deck of the detector and
+   two shifters on the first cut's netlists, kit header at sf).
+
+Cause
+   Mp_right carried it into Mn_right. With vccd at 0 the input inverter floats, and the rise of
+   out during the vdd ramp couples in_b up to 0.55 V through the gate-drain capacitance of the
+   wide Mn_right, which then conducts against the preset. in_b only leaks back down through the
+   off inverter, which at -40 C takes tens of microseconds. The shifter preset low does not see
+   it, because its out stays low.
+
+Fix
+   Two small NMOS clamps hold in_b at vss while either preset input is high. The same scratch
+   deck on the new netlist reads 16 pA at sf -40 C, 32 pA at tt, 15 pA at ss_cold and 4.9 nA
+   of junction leakage at ff_hot, flat from 12 to 57 us (before the fix 4.3 nA, 0.89 nA and
+   10.7 nA at 12 us at those corners).

@@ -165,3 +165,41 @@ C {devices/lab_pin.sym} 520 300 0 1 {name=l_Mn_preset_high_1 sig_type=std_logic 
 C {devices/lab_pin.sym} 520 360 0 1 {name=l_Mn_preset_high_2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l_Mn_preset_high_3 sig_type=std_logic lab=vss}
 T {same as Mn_preset_low} 570 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=Mn_clamp_low
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l_Mn_clamp_low_0 sig_type=std_logic lab=preset_low}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l_Mn_clamp_low_1 sig_type=std_logic lab=in_b}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l_Mn_clamp_low_2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l_Mn_clamp_low_3 sig_type=std_logic lab=vss}
+T {With vccd off the input inverter floats, and out's rise couples in_b up through Mn_right by 0.5 V, so Mn_right fights the preset. The clamps hold in_b at vss while either preset is high.} 70 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 480 0 0 {name=Mn_clamp_high
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 480 0 0 {name=l_Mn_clamp_high_0 sig_type=std_logic lab=preset_high}
+C {devices/lab_pin.sym} 520 450 0 1 {name=l_Mn_clamp_high_1 sig_type=std_logic lab=in_b}
+C {devices/lab_pin.sym} 520 510 0 1 {name=l_Mn_clamp_high_2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 480 0 1 {name=l_Mn_clamp_high_3 sig_type=std_logic lab=vss}
+T {same as Mn_clamp_low} 570 470 0 0 0.2 0.2 {}
