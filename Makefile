@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := top drift drift_card supply load trim startup startup_card
+BENCHES := top drift drift_card supply load trim startup startup_card shifter
 
 .PHONY: all netlists rtl benches plots crossings test pytest signoff clean
 
