@@ -67,7 +67,7 @@ BENCHES = (
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+?)*): (?P<body>.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+PRINTED = re.compile(r"^\s*(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+?)(?: on the schematic)?: (?P<rest>.*)$")
 
 
@@ -83,7 +83,7 @@ class Result:
 
 
 def read_figures(text):
-    """Every 'name = number' line that a deck or a command bench printed."""
+    """Every 'name = number' line that a deck or a command bench printed, less ngspice's plot prefix."""
     figures = {}
     for match in PRINTED.finditer(text):
         try:

@@ -40,8 +40,8 @@ def test_output_of_another_bench_fails():
 
 
 def test_printed_figures_are_read_and_other_lines_skipped():
-    log = "line_ppm_per_v = 1.3617e+04\nsettled             =  4.9e-06 from=  2.3e-05 to=  2.5e-05\nbest = 10\nnote = none\n"
-    assert crossings.read_figures(log) == {"line_ppm_per_v": 13617.0, "best": 10.0}
+    log = "line_ppm_per_v = 1.3617e+04\nop32.span_ratio = 2.1\nsettled             =  4.9e-06 from=  2.3e-05 to=  2.5e-05\nbest = 10\nnote = none\n"
+    assert crossings.read_figures(log) == {"line_ppm_per_v": 13617.0, "span_ratio": 2.1, "best": 10.0}
 
 
 def test_a_missing_figure_is_named():
