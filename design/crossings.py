@@ -214,7 +214,10 @@ def table(results, run_name):
         "The supply, load and shifter benches run at the crossing's own supply and temperature. "
         "startup_card ramps to 4.5 V at the crossing's temperature. The trim deck holds 27 C and drift_card "
         "sweeps -40 to 125 C itself, so these two run once for each pairing of process and resistors. The verdict column names "
-        "every row of the specification, or of the project, that the run missed.",
+        "every row of the specification, or of the project, that the run missed. The start-up deck "
+        "does not check its nodes for the false operating points of the poly resistor's model, so a "
+        "start-up figure that disagrees with its neighbours is to be read with the entry on false "
+        "operating points in Design failures.",
         "",
         "| crossing | process, resistors | vdd, vccd, temp | bench | figures | verdict |",
         "|---|---|---|---|---|---|",

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and
-the plan, each working concrete cases through it by hand. A second reading of the plan added
-cases 11 to 13. The table keeps each case, its severity, the fix, and the test or run that
+the plan, each working concrete cases through it by hand. The revision after the first cut
+was reviewed again in the same way (cases 11 to 14), and a second reading of the plan added
+cases 15 to 17. The tables keep each case, its severity, the fix, and the test or run that
 covers it. "Present" means the test or run is in the project now. "To come" means it waits
-for a part that is not built yet, which is then listed in ``signoff/pending``.
+for a part that is not built yet, which is then listed in ``signoff/pending``. The crossing
+runs are those of the document "Crossing runs", made by ``make crossings`` outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +53,8 @@ for a part that is not built yet, which is then listed in ``signoff/pending``.
      - high
      - Resistor bodies sit over n-well at vdd. The unit's own output conductance turned out
        to dominate, see Design failures.
-     - Present: ``supply`` at every corner. The row is open.
+     - Present: ``supply`` at every corner, and at the nine crossing runs (11600 to
+       34600 ppm/V on the schematic). The row is open.
    * - 5
      - A trim leg's pass and pull-up devices, driven from the two outputs of one shifter,
        conduct together during a code change and can stop the core.
@@ -59,7 +62,10 @@ for a part that is not built yet, which is then listed in ``signoff/pending``.
      - ``output_array`` makes non-overlapping drives from cross-coupled NAND gates with a
        slow feedback, so both switches are off first, and both inputs low keeps both off.
      - Present: the top bench steps the code through the real shifters and checks every
-       settled current (row ``code_steps``).
+       settled current (row ``code_steps``) at every corner. It also prints the worst dip
+       below the settled output, the time to settle within 1% and the rise of pbias after
+       each step, which show that the core survives but the whole output dips for about
+       1 us on every step that turns a leg on (see Design failures).
    * - 6
      - With vccd at 0 during the vdd ramp the shifters resolve by mismatch, so a die can
        power up in test mode at a random code.
@@ -81,7 +87,10 @@ for a part that is not built yet, which is then listed in ``signoff/pending``.
        -40 C, vccd 1.62 V and vdd 5.5 V.
      - medium
      - (W/L)n/(W/L)p is 19. The d_cosim bridges use {vccd}.
-     - A scratch run at that crossing flipped in 1.8 ns. It is not kept as a bench yet.
+     - Present: the ``shifter`` bench at every corner (rows ``shifter_rise_delay``,
+       ``shifter_fall_delay``, ``shifter_high_level``, ``shifter_low_level``), and the
+       crossing run ``shifter_cold`` (ss, -40 C, vccd 1.62 V, vdd 5.5 V) with that bench and
+       the top bench.
    * - 9
      - Without clearing the key window, an exit frame can leave the key behind and the
        controller re-enters test mode.
@@ -93,21 +102,83 @@ for a part that is not built yet, which is then listed in ``signoff/pending``.
      - medium
      - Testers leave two idle clocks after reset_n rises, as the top bench does.
      - To come: the logic bench.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 11
+     - In the first cut the array's supply term equals its load term, so at ff_hot about
+       14000 ppm/V of the supply figure lies in the core, which an output cascode does not
+       touch.
+     - high
+     - The core's supply term is measured on the core alone at every corner, and M3 is
+       cascoded from pcas if it carries it. The budget is split into core 1200, cascoded
+       array 1000 and resistor substrate 300 ppm/V.
+     - Present: ``supply`` at every corner and at the crossing runs gives the whole figure.
+       To come: the supply bench printing I(M4) beside the output, and a core-alone supply
+       run at ss_cold and ff_hot.
+   * - 12
+     - pcas has a window on both sides: the cascode leaves saturation at ss_cold with the
+       output at 3.0 V, and the units lose their headroom at ff_hot with the output at 0.5 V
+       and the lowest trimmed code.
+     - medium
+     - Both inequalities are stated, with the drop from vdd less the cascode's V_SG held
+       between about 0.6 and 1.2 V at every corner.
+     - Present: ``load`` from 0.5 to 3.0 V at every corner and at the crossing runs, on the
+       array without its cascode. To come with the output cascode: the same runs on the
+       cascoded array, and the ff_hot case at the lowest trimmed code.
+   * - 13
+     - Neither block row sees the planned layout fault, and core_startup left out the output
+       array's gates on pbias, the core's next stage.
+     - medium
+     - The layout fault is caught where the extracted core is simulated (R1 drawn 20% long
+       fails ``output_typical``). core_startup loads pbias with the output array and uses
+       the start-up circuit's schematic.
+     - To come with the layouts: the fault entry that fails ``output_typical``, and
+       ``core_startup`` at -40 and 125 C.
+   * - 14
+     - R1 interdigitated with R3 over a vdd well moves I2 by about 550 ppm/V through the
+       resistor body's coefficient to the layer below.
+     - low
+     - R1 and R3 lie over p-substrate, and only the R4 units over the n-well tied to vdd.
+     - To come: ``supply`` on the extracted core.
+
+Further cases
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
      - The core's temperature slope moves with process, so one fixed R4 cannot hold the drift
        at both process extremes.
      - high
      - None yet. The case holds: the restored-resistor drift reads 8.0% at tt, 11.2% at
        ss_cold and 12.1% at ff_hot.
      - ``drift_card`` at every corner. Per-die slope taps are listed as not built.
-   * - 12
+   * - 16
      - A live code change can tie pbias to vdd through a leg's switches and stop the core,
        and no bench makes one through the real shifters.
      - high
      - As case 5, with the top bench raising vccd after vdd with code 13 on the pins, then
        loading codes 16, 15, 16, 0, 31 and 16.
      - Present: row ``code_steps``.
-   * - 13
+   * - 17
      - No row judges the extracted core and output array.
      - medium
      - A configuration of kind analog for each drawn block, and their extracted netlists in

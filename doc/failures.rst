@@ -131,3 +131,119 @@ Fix
    deck on the new netlist reads 16 pA at sf -40 C, 32 pA at tt, 15 pA at ss_cold and 4.9 nA
    of junction leakage at ff_hot, flat from 12 to 57 us (before the fix 4.3 nA, 0.89 nA and
    10.7 nA at 12 us at those corners).
+
+Output dip on a code step
+-------------------------
+
+What failed
+   Every code step that turns a leg on drops the whole output, base units included, for
+   about a microsecond. The top bench at commit d0928c7 (``signoff sim signoff/indwidref.toml
+   top`` at each corner, schematic) reads the figures below. The settled currents after each
+   step are right (row ``code_steps``), so the core survives every step.
+
+   ========================= ====== ======= ======
+   figure                    tt     ss_cold ff_hot
+   ========================= ====== ======= ======
+   worst dip, % of output    91.7   97.2    125.5
+   settling to 1%, us        0.80   0.82    1.31
+   rise of pbias, mV         317    354     265
+   ========================= ====== ======= ======
+
+Cause
+   A leg that is off holds its gates at vdd. The pass device then connects them to pbias,
+   and their charge (about 0.5 pF for the 16 leg, 1 pF for all 31 leg units) lands on the
+   3 pF of pbias within 20 ns. pbias rises by up to 0.35 V, which cuts the current of every
+   unit until the core pulls pbias back after about 0.5 us. The step from code 0 to 31, which
+   turns all the legs on at once, gives the largest dip. A dip beyond 100% is a spike of
+   about 10 ns in which the leg gates' edge drives current back into the output through the
+   units' gate-drain capacitance.
+
+Attempts
+   Each attempt changed a scratch copy of the output array's netlist. The first two ran in a
+   scratch deck that drives the pins through the shifters with codes 16, 15, 16, 0, 31 and 16
+   and uses the same measure as the top bench (figures at tt unless stated). The third ran
+   in the top bench itself.
+
+   1. A pass device of W 0.42 um, L 20 um: pbias rises 108 mV, but the dip reads 213%
+      because of deeper displacement spikes, and settling takes 1.75 us. A slower
+      pass-gate edge (the NAND pull-down at L 8 and 20 um) changes nothing (312 and 303 mV).
+   2. A 10 pF MIM capacitor from pbias to vdd: pbias rises 79, 78 and 74 mV at tt, ss_cold
+      and ff_hot, but the spikes grow (dip 197, 150 and 328%) and settling takes 2 to 7.5 us.
+   3. One res_xhigh_po unit of 0.35 by 90 um (about 0.6 Mohm) between pbias and the sources
+      of the pass devices, so the gate charge reaches pbias over about 0.6 us. In the top
+      bench on that copy the dip reads 48.7, 46.5 and 86.0%, settling 3.9, 4.3 and 3.7 us,
+      and pbias rises 66, 56 and 81 mV at tt, ss_cold and ff_hot. The start-up deck on the
+      card's resistor settles in 10.26 to 10.48 us at ss_cold and ff_hot, at -40 and 125 C.
+
+Status
+   Open. The series resistor of attempt 3 is the proposed change to the output array. It
+   trades a shallower dip for a slower settling, and the top bench prints all three figures
+   at every corner with no row.
+
+Falling threshold of the vccd detector
+--------------------------------------
+
+What failed
+   On a falling vccd the presets return well below the planned 1 V. The detector alone, with
+   vccd falling from 1.8 V to 0 over 100 us, reads 0.69 V at tt, 0.34 V at ss -40 C 4.5 V,
+   0.81 V at ss -40 C 5.5 V, 0.64 V at ff 125 C 5.5 V, 0.55 V at ff 125 C 4.5 V and 0.55 to
+   0.83 V at sf and fs (scratch deck on the kit's headers). In the top bench's 5 us fall it
+   reads 0.49 V at tt and 0.55 V at ff_hot, and at ss_cold the presets return only once vccd
+   has reached 0 V (``detect_falling_v``, commit d0928c7). Between the threshold and 1 V the
+   shifters hold the last state that the logic set.
+
+Cause
+   Once vccd has risen, the keeper Mp_hold is off and only Mp_leak pulls sense up. It is fed
+   from vdd through two PMOS diodes, so its drive follows vdd less two drops less vccd, and
+   the threshold moves with vdd (0.34 V at 4.5 V against 0.81 V at 5.5 V at ss -40 C).
+
+Attempts
+   1. Mp_leak's gate on a node that collapses once vccd falls below one PMOS threshold (a
+      PMOS from vccd with its gate at vss, loaded by an NMOS diode): the threshold stays at
+      0.70 V at tt and falls to 0 at ss -40 C 4.5 V, and vccd feeds 0.4 uA. Rejected.
+
+Status
+   Open and listed in ``signoff/pending``. The macro still returns to normal mode at code 16
+   while vccd is off and after it returns (rows ``falling_vccd_output`` and
+   ``falling_vccd_pad``, met at every corner).
+
+Crossing runs
+-------------
+
+What failed
+   Two crossing runs of ``make crossings`` miss a row (commit b8f19de, schematic). The
+   start-up on the card's resistor at ff with high resistors ends at 3.66 uA at -40 C and
+   3.51 uA at 125 C, below the 3.8 uA capture range that the settling measure requires, so
+   ``startup_card_tc`` reads 60 us. The core itself settles within 1% by 10.1 and 10.3 us
+   (the same waveforms read without the capture range). The top bench at ff, 125 C and the
+   lowest supplies reads 3.68 uA at code 16 on the kit's flat resistor, below
+   ``output_capture``.
+
+Cause
+   At ff with high resistors the untrimmed output is 3.93 uA at 27 C (trim bench), and the
+   drift of about 11% on the card's resistor carries it under 3.8 uA at both ends of the
+   range. The top bench's miss is the flat resistor's loss at 125 C that ``output_capture``
+   already lists with a 'tool:' reason.
+
+Status
+   Open. The core's current at that pairing is the core's to fix, and the rows stay as they
+   are. The crossing runs are outside CI and are recorded in the document "Crossing runs".
+
+False operating point in the start-up deck
+------------------------------------------
+
+What failed
+   At ss with low resistors, 125 C and 4.5 V, the start-up deck on the card's resistor ended
+   at 3.94 uA, 28/44 of the 6.19 uA that the same deck gives with the first cut's shifter.
+   The sources of the 16 leg's units sat at -3712 V from the first time point on, so the 16
+   leg carried nothing while its gates were at pbias. The run still met ``startup_card_tc``.
+
+Cause
+   A false operating point of res_xhigh_po, found by the transient's initial solution under
+   signoff's start-up file (ngbehavior=hsa). The same deck without that file, and the first
+   cut's netlist with it, land on the right solution. The start-up deck gives the solver no
+   starting guess and checks no node.
+
+Status
+   Open. The start-up deck needs a check of its nodes, or a starting guess, as the DC benches
+   have. The crossing table keeps the run's figure as measured.
