@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=vccd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p3 lab=vss}
 C {devices/opin.sym} -400 -250 0 0 {name=p4 lab=preset}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=Mn_sense
-W=2
+W=1
 L=1
 nf=1
 mult=1
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -20 150 0 0 {name=l_Mn_sense_0 sig_type=std_logic lab=vc
 C {devices/lab_pin.sym} 20 120 0 1 {name=l_Mn_sense_1 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l_Mn_sense_2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l_Mn_sense_3 sig_type=std_logic lab=vss}
-T {trips near 1 V of vccd against Mp_hold} 70 140 0 0 0.2 0.2 {}
+T {trips at 0.9 to 1.2 V of vccd against Mp_hold, and at 0.6 to 1.0 V against Mp_leak} 70 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=Mp_hold
 W=0.42
 L=20
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l_Mp_hold_3 sig_type=std_logic lab=vdd}
 T {long keeper that sets the rising threshold} 70 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -330 0 0 {name=Mp_drop1
 W=0.42
-L=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,29 +65,10 @@ C {devices/lab_pin.sym} 480 -330 0 0 {name=l_Mp_drop1_0 sig_type=std_logic lab=d
 C {devices/lab_pin.sym} 520 -360 0 1 {name=l_Mp_drop1_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l_Mp_drop1_2 sig_type=std_logic lab=drop1}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l_Mp_drop1_3 sig_type=std_logic lab=vdd}
-T {two diode drops keep Mp_leak off while vccd is up} 570 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -210 0 0 {name=Mp_drop2
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 -210 0 0 {name=l_Mp_drop2_0 sig_type=std_logic lab=drop2}
-C {devices/lab_pin.sym} 520 -240 0 1 {name=l_Mp_drop2_1 sig_type=std_logic lab=drop1}
-C {devices/lab_pin.sym} 520 -180 0 1 {name=l_Mp_drop2_2 sig_type=std_logic lab=drop2}
-C {devices/lab_pin.sym} 520 -210 0 1 {name=l_Mp_drop2_3 sig_type=std_logic lab=vdd}
-T {second diode drop} 570 -220 0 0 0.2 0.2 {}
+T {one diode drop, so Mp_leak takes over below about 0.6 to 1.0 V of vccd whatever vdd is} 570 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -90 0 0 {name=Mp_leak
 W=0.42
-L=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,10 +81,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 -90 0 0 {name=l_Mp_leak_0 sig_type=std_logic lab=vccd}
-C {devices/lab_pin.sym} 520 -120 0 1 {name=l_Mp_leak_1 sig_type=std_logic lab=drop2}
+C {devices/lab_pin.sym} 520 -120 0 1 {name=l_Mp_leak_1 sig_type=std_logic lab=drop1}
 C {devices/lab_pin.sym} 520 -60 0 1 {name=l_Mp_leak_2 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 520 -90 0 1 {name=l_Mp_leak_3 sig_type=std_logic lab=vdd}
-T {pulls sense up when vccd falls} 570 -100 0 0 0.2 0.2 {}
+T {pulls sense up when vccd falls; L 20 limits the current while vccd is up to 255 nA at ff 125 C} 570 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 150 0 0 {name=Mp_cap
 W=4
 L=2
