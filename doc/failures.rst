@@ -184,28 +184,43 @@ Falling threshold of the vccd detector
 --------------------------------------
 
 What failed
-   On a falling vccd the presets return well below the planned 1 V. The detector alone, with
-   vccd falling from 1.8 V to 0 over 100 us, reads 0.69 V at tt, 0.34 V at ss -40 C 4.5 V,
-   0.81 V at ss -40 C 5.5 V, 0.64 V at ff 125 C 5.5 V, 0.55 V at ff 125 C 4.5 V and 0.55 to
-   0.83 V at sf and fs (scratch deck on the kit's headers). In the top bench's 5 us fall it
-   reads 0.49 V at tt and 0.55 V at ff_hot, and at ss_cold the presets return only once vccd
-   has reached 0 V (``detect_falling_v``, commit d0928c7). Between the threshold and 1 V the
-   shifters hold the last state that the logic set.
+   On a falling vccd the presets returned well below the planned 1 V. The first cut's
+   detector alone, with vccd falling from 1.8 V to 0 over 100 us, read 0.69 V at tt, 0.34 V at
+   ss -40 C 4.5 V, 0.81 V at ss -40 C 5.5 V, 0.64 V at ff 125 C 5.5 V, 0.55 V at ff 125 C
+   4.5 V and 0.55 to 0.83 V at sf and fs (scratch deck on the kit's headers). In the top
+   bench's 5 us fall it read 0.49 V at tt and 0.55 V at ff_hot, and at ss_cold the presets
+   returned only once vccd had reached 0 V (``detect_falling_v``, commit d0928c7). Between the
+   threshold and 1 V the shifters hold the last state that the logic set.
 
 Cause
-   Once vccd has risen, the keeper Mp_hold is off and only Mp_leak pulls sense up. It is fed
-   from vdd through two PMOS diodes, so its drive follows vdd less two drops less vccd, and
-   the threshold moves with vdd (0.34 V at 4.5 V against 0.81 V at 5.5 V at ss -40 C).
+   Once vccd has risen, the keeper Mp_hold is off and only Mp_leak pulls sense up. It was fed
+   from vdd through two PMOS diodes, whose drop at its small current left it too weak against
+   Mn_sense until vccd was far below the NMOS threshold, most of all at low vdd.
 
 Attempts
+   All three ran in the same scratch deck at the same nine conditions (the eight above and
+   ff 125 C 5.5 V with vccd at 1.62 V).
+
    1. Mp_leak's gate on a node that collapses once vccd falls below one PMOS threshold (a
-      PMOS from vccd with its gate at vss, loaded by an NMOS diode): the threshold stays at
-      0.70 V at tt and falls to 0 at ss -40 C 4.5 V, and vccd feeds 0.4 uA. Rejected.
+      PMOS from vccd with its gate at vss, loaded by an NMOS diode): 0.70 V at tt and 0 at
+      ss -40 C 4.5 V, and vccd feeds 0.4 uA. Rejected.
+   2. Mp_leak five times wider: no change (0.35 to 0.84 V).
+   3. Mp_leak fed through one diode drop: 0.72 to 1.04 V, but 1.17 uA from vdd at ff 125 C
+      while vccd is up. With Mp_leak and the diode at L 20 um and Mn_sense at W 1 um this
+      became the fix.
+
+Fix
+   The detector now returns the presets at 0.63 to 1.00 V and releases them at 0.87 to
+   1.22 V over the nine conditions, and draws 20 to 255 nA from vdd while vccd is up (84 nA at
+   tt). The top bench at commit 032ce17 reads 0.71, 0.75 and 0.59 V on its falling edge and
+   1.11, 1.18 and 1.01 V on its rising edge at tt, ss_cold and ff_hot, and the supply current
+   at tt rises from 13.08 to 13.16 uA.
 
 Status
-   Open and listed in ``signoff/pending``. The macro still returns to normal mode at code 16
-   while vccd is off and after it returns (rows ``falling_vccd_output`` and
-   ``falling_vccd_pad``, met at every corner).
+   Improved but listed in ``signoff/pending``, because at ff and 125 C the presets still
+   return only at 0.6 to 0.7 V. The macro returns to normal mode at code 16 while vccd is off
+   and after it returns (rows ``falling_vccd_output`` and ``falling_vccd_pad``, met at every
+   corner).
 
 Crossing runs
 -------------
