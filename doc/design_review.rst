@@ -73,8 +73,9 @@ runs are those of the document "Crossing runs", made by ``make crossings`` outsi
      - ``vccd_detect`` presets every shifter while vccd is below about 1 V: normal mode at
        code 16.
      - Present: the top bench holds vccd at 0 for 25 us after the ramp (rows
-       ``power_up_preset_output`` and ``power_up_preset_pad``). The mismatch samples of this
-       case are not run.
+       ``power_up_preset_output`` and ``power_up_preset_pad``), and later lowers vccd to 0 from
+       test mode and raises it again (rows ``falling_vccd_output`` and ``falling_vccd_pad``).
+       The mismatch samples of this case are not run.
    * - 7
      - A settling time taken against the run's own last value passes a core that never starts.
      - high

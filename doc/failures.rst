@@ -249,15 +249,18 @@ False operating point in the start-up deck
 
 What failed
    At ss with low resistors, 125 C and 4.5 V, the start-up deck on the card's resistor ended
-   at 3.94 uA, 28/44 of the 6.19 uA that the same deck gives with the first cut's shifter.
+   at 3.94 uA (crossing runs at commit b8f19de), 28/44 of the 6.19 uA that the same deck gives
+   with the first cut's shifter.
    The sources of the 16 leg's units sat at -3712 V from the first time point on, so the 16
    leg carried nothing while its gates were at pbias. The run still met ``startup_card_tc``.
 
 Cause
    A false operating point of res_xhigh_po, found by the transient's initial solution under
    signoff's start-up file (ngbehavior=hsa). The same deck without that file, and the first
-   cut's netlist with it, land on the right solution. The start-up deck gives the solver no
-   starting guess and checks no node.
+   cut's netlist with it, land on the right solution, and so does the netlist with the
+   detector of commit 032ce17 (6.19 uA in the crossing runs). Which netlist falls into it is a
+   matter of chance, because the start-up deck gives the solver no starting guess and checks
+   no node.
 
 Status
    Open. The start-up deck needs a check of its nodes, or a starting guess, as the DC benches

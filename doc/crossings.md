@@ -2,7 +2,7 @@
 
 # Crossing runs
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, at commit dfd3440, by `make crossings`. Every figure comes from the schematics with junction areas and estimated wire loads, on the kit's models through `signoff sim` with no mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.
+Each block's shortest bench was run once at the crossings of the specification's ranges, at commit f3d107d, by `make crossings`. Every figure comes from the schematics with junction areas and estimated wire loads, on the kit's models through `signoff sim` with no mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.
 
 The supply, load and shifter benches run at the crossing's own supply and temperature. startup_card ramps to 4.5 V at the crossing's temperature. The trim deck holds 27 C and drift_card sweeps -40 to 125 C itself, so these two run once for each pairing of process and resistors. The verdict column names every row of the specification, or of the project, that the run missed. The start-up deck does not check its nodes for the false operating points of the poly resistor's model, so a start-up figure that disagrees with its neighbours is to be read with the entry on false operating points in Design failures.
 
@@ -26,7 +26,7 @@ The supply, load and shifter benches run at the crossing's own supply and temper
 | ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | shifter | rise_delay_ns 1.706, fall_delay_ns 1.009, high_drop_mv 5.435e-06, low_drop_mv 5.525e-06 | all met |
 | ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 18757 | supply_regulation missed |
 | ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 10550 | load_regulation missed |
-| ss_res_low_hot | ss, res low | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.16, final_na 3942 | all met |
+| ss_res_low_hot | ss, res low | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.18, final_na 6186 | all met |
 | ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | shifter | rise_delay_ns 1.943, fall_delay_ns 0.984, high_drop_mv 0.03, low_drop_mv 0.03 | all met |
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 5.741, trimmed_error_pct -0.8296, span_ratio 2.107, step_pct 3.571 | all met |
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | supply | line_ppm_per_v 26881 | supply_regulation missed |
@@ -34,7 +34,7 @@ The supply, load and shifter benches run at the crossing's own supply and temper
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | startup_card | settle_us 10.23, final_na 5088 | all met |
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 12.3, drift_0_100_pct 5.846 | drift_card_tc missed |
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | shifter | rise_delay_ns 1.762, fall_delay_ns 0.892, high_drop_mv 0.119, low_drop_mv 0.119 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | top | iout_ua 3.682, code_step_dip_pct 108.4, code_step_settle_us 1.307, falling_vccd_error_pct 0, falling_vccd_pad_na 0.009483, detect_falling_v 0.4186 | output_capture missed |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | top | iout_ua 3.682, code_step_dip_pct 108.3, code_step_settle_us 1.307, falling_vccd_error_pct 0, falling_vccd_pad_na 0.009483, detect_falling_v 0.5235 | output_capture missed |
 | ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 15576 | supply_regulation missed |
 | ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 12606 | load_regulation missed |
 | ff_res_high_cold | ff, res high | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 60, final_na 3659 | startup_card_tc missed |
@@ -50,7 +50,7 @@ The supply, load and shifter benches run at the crossing's own supply and temper
 | ff_res_high_hot | ff, res high | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 60, final_na 3507 | startup_card_tc missed |
 | ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | shifter | rise_delay_ns 1.577, fall_delay_ns 0.771, high_drop_mv 0.13, low_drop_mv 0.13 | all met |
 | shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | shifter | rise_delay_ns 1.618, fall_delay_ns 1.435, high_drop_mv 5.899e-06, low_drop_mv 5.821e-06 | all met |
-| shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | top | iout_ua 5.033, code_step_dip_pct 94.07, code_step_settle_us 0.8002, falling_vccd_error_pct 0, falling_vccd_pad_na 0.003134, detect_falling_v 0.5715 | all met |
+| shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | top | iout_ua 5.033, code_step_dip_pct 94.08, code_step_settle_us 0.8002, falling_vccd_error_pct 0, falling_vccd_pad_na 0.003134, detect_falling_v 0.8794 | all met |
 
 | crossing | why it is run |
 |---|---|
