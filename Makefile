@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := top drift drift_card supply load trim startup startup_card preset
+BENCHES := top drift drift_card supply load trim startup startup_card preset shifter
 
-.PHONY: all netlists rtl layout benches plots test pytest signoff trim-mismatch clean
+.PHONY: all netlists rtl layout benches plots crossings test pytest signoff trim-mismatch clean
 
 all: netlists rtl benches
 
@@ -57,6 +57,10 @@ plots: netlists
 # Longer mismatch run than CI's, outside CI; its record is committed
 trim-mismatch: netlists
 	$(PYTHON) design/record_samples.py trim --samples 100 --output doc/trim_mismatch.md
+
+# Outside CI: every block's shortest bench at the crossings of the specification's ranges
+crossings: netlists rtl
+	$(PYTHON) design/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
