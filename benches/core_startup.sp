@@ -5,11 +5,12 @@ rsupply supply vdd 10
 
 * the core draws its current through the ammeter
 vmeas vdd core_vdd 0
-xcore core_vdd 0 pbias a b core
-xstartup vdd 0 pbias a startup
+xcore core_vdd 0 pbias a b pcas core
+xstartup vdd 0 pbias a pcas startup
+xbias vdd 0 pbias pcas cascode_bias
 
-* output array at code 16, its legs driven from the supplies, drain held at 1.2 V
-xarray vdd 0 pbias vdd 0 0 0 0 0 vdd vdd vdd vdd drain output_array
+* the cascode bias, and the output array at code 16 with its legs driven from the supplies
+xarray vdd 0 pbias pcas vdd 0 0 0 0 0 vdd vdd vdd vdd drain output_array
 vdrain drain 0 1.2
 
 .control

@@ -14,7 +14,8 @@ set num_threads=1
 option numdgt=8
 save i(vout) v(iout) @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
 + @m.xdut.xarray.xmcascode.msky130_fd_pr__pfet_g5v0d10v5[isub]
-tran 20n 105u 0 200n
+* from zero, since a false operating point at t = 0 would persist through the ramp
+tran 20n 105u 0 200n uic
 
 * I(M4) is M2's drain current. The cascode's impact ionization adds to the output at a low output voltage.
 let core_m4 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]

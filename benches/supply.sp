@@ -7,13 +7,14 @@ vsupply vdd 0 pwl(0 0 10u {vdd} 14u {vdd} 15u 4.5 25u 4.5
 + 25.1u 4.6 33u 4.6 33.1u 4.7 41u 4.7 41.1u 4.8 49u 4.8 49.1u 4.9 57u 4.9
 + 57.1u 5.0 65u 5.0 65.1u 5.1 73u 5.1 73.1u 5.2 81u 5.2 81.1u 5.3 89u 5.3
 + 89.1u 5.4 97u 5.4 97.1u 5.5 105u 5.5)
-vout iout 0 1.2
+vout iout 0 pwl(0 0 10u 1.2)
 
 .control
 set num_threads=1
 option numdgt=8
 save i(vout) v(vdd) @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
-tran 20n 105u 0 200n
+* from zero, since a false operating point at t = 0 would persist through the ramp
+tran 20n 105u 0 200n uic
 
 * M2's channel current is I2 through R1, and its drain current with the impact ionization to the substrate is I(M4)
 let core_i2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]

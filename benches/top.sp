@@ -63,7 +63,8 @@ vpad pad 0 1.2
 set num_threads=1
 option numdgt=8
 save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0) v(vdd) v(vccd) v(xdut.pbias) v(xdut.preset)
-tran 20n 218u 0 100n
+* from zero, since a false operating point at t = 0 would persist through the ramp
+tran 20n 218u 0 100n uic
 
 * vccd still off: preset to normal mode at code 16
 meas tran preset_iout avg i(vout) from=25u to=30u

@@ -178,6 +178,27 @@ Fix
    gave a value (``make trim-mismatch``, first-cut schematics) and the preset sample above
    reads 5.10 uA.
 
+Cascode gate left high after power-up
+-------------------------------------
+
+What failed
+   With vccd already up and the output held at 1.2 V, the supply bench's power-up from zero
+   reached 1% of its final output only after about 21 us at tt, and iout read 0.05 uA at the
+   end of the 10 us ramp (``supply`` at tt, schematics, traced by hand).
+
+Cause
+   The diode stack of cascode_bias carried pcas up with vdd during the ramp, and one unit's
+   mirrored current (about 114 nA) then had to bring about 3 pF of cascode gates down by
+   1.5 V. Until it did, both cascodes were off and M3 ran in triode. The core itself had
+   started, so the kick was already off and could not help.
+
+Fix
+   cascode_bias now mirrors eight units with its fold, sink and stack at eight times the
+   width, and holds pcas on a 3 pF MIM capacitor to vss, so pcas stays low through the ramp
+   and then rises to its level. The start-up circuit also pulls pcas low together with pbias
+   while the core is off. In the same bench iout is within 1% by 10 us, and the supply figure
+   at tt reads 3340 ppm/V with pcas settled, against 3309 ppm/V from the operating-point start.
+
 Start-up and capture on the kit's flat resistor
 -----------------------------------------------
 

@@ -5,7 +5,7 @@
 
 * reference core, its start-up and the cascode bias
 xcore vdd vss pbias a b pcas core
-xstartup vdd vss pbias a startup
+xstartup vdd vss pbias a pcas startup
 xbias vdd vss pbias pcas cascode_bias
 
 * output units and trim legs

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Cascode bias: a mirror of pbias folded into a stack of unit PMOS diodes from vdd} -420 -560 0 0 0.4 0.4 {}
-T {Mmirror: one unit as in the output array, at the current of one M4 unit
-(110 to 190 nA over the corners); its current exists only while the core runs} -420 -500 0 0 0.2 0.2 {}
-T {Mfold, Msink: W 1 L 20, long to keep Msink's length modulation and
-impact ionization small with pcas at 2.0 to 3.4 V} -420 -140 0 0 0.2 0.2 {}
-T {Mdrop1 to Mdrop8: eight unit PMOS in series, gates at pcas. Their V_SG tracks the cascodes'
+T {Mmirror: eight units as in the output array, eight times one M4 unit's current (0.9 to 1.5 uA
+over the corners), so pcas settles within a few us of a supply step; it exists only while the core runs} -420 -500 0 0 0.2 0.2 {}
+T {Mfold, Msink: W 8 L 20, the unit's density at eight times its current, long to keep Msink's
+length modulation and impact ionization small with pcas at 2.0 to 3.4 V} -420 -140 0 0 0.2 0.2 {}
+T {Mdrop1 to Mdrop8: eight W 8 L 20 PMOS in series, gates at pcas. Their V_SG tracks the cascodes'
 own over process and temperature, so vdd - V(pcas) - V_SG(cascode) stays 0.64 to 0.94 V} 180 -500 0 0 0.2 0.2 {}
 T {A drop across res_xhigh_po would follow the core's V_GS1 and spread 2.4 to 1 over the corners} 180 -440 0 0 0.2 0.2 {}
 T {Headroom after a settled power-up (design/headroom.sp on the schematics, kit's and card's resistor):
@@ -24,7 +24,7 @@ C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -470 0 0 {name=p4 lab=pcas}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=Mmirror
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=Mmirror[7:0]
 W=1
 L=20
 nf=1
@@ -40,12 +40,12 @@ C {lab_pin.sym} -340 -290 0 0 {name=l2 lab=fold}
 C {lab_pin.sym} -380 -320 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} -340 -320 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 0 0 0 {name=Mfold
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -55,12 +55,12 @@ C {lab_pin.sym} -340 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -380 0 0 0 {name=l7 lab=fold}
 C {lab_pin.sym} -340 0 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -40 0 0 0 {name=Msink
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -70,12 +70,12 @@ C {lab_pin.sym} -20 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} -60 0 0 0 {name=l11 lab=fold}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -200 0 0 {name=Mdrop1
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -85,12 +85,12 @@ C {lab_pin.sym} 260 -170 0 0 {name=l14 lab=drop1}
 C {lab_pin.sym} 220 -200 0 0 {name=l15 lab=pcas}
 C {lab_pin.sym} 260 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -200 0 0 {name=Mdrop2
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -100,12 +100,12 @@ C {lab_pin.sym} 460 -170 0 0 {name=l18 lab=drop2}
 C {lab_pin.sym} 420 -200 0 0 {name=l19 lab=pcas}
 C {lab_pin.sym} 460 -200 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -200 0 0 {name=Mdrop3
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -115,12 +115,12 @@ C {lab_pin.sym} 660 -170 0 0 {name=l22 lab=drop3}
 C {lab_pin.sym} 620 -200 0 0 {name=l23 lab=pcas}
 C {lab_pin.sym} 660 -200 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -200 0 0 {name=Mdrop4
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -130,12 +130,12 @@ C {lab_pin.sym} 860 -170 0 0 {name=l26 lab=drop4}
 C {lab_pin.sym} 820 -200 0 0 {name=l27 lab=pcas}
 C {lab_pin.sym} 860 -200 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -60 0 0 {name=Mdrop5
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -145,12 +145,12 @@ C {lab_pin.sym} 260 -30 0 0 {name=l30 lab=drop5}
 C {lab_pin.sym} 220 -60 0 0 {name=l31 lab=pcas}
 C {lab_pin.sym} 260 -60 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -60 0 0 {name=Mdrop6
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -160,12 +160,12 @@ C {lab_pin.sym} 460 -30 0 0 {name=l34 lab=drop6}
 C {lab_pin.sym} 420 -60 0 0 {name=l35 lab=pcas}
 C {lab_pin.sym} 460 -60 0 0 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -60 0 0 {name=Mdrop7
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -175,12 +175,12 @@ C {lab_pin.sym} 660 -30 0 0 {name=l38 lab=drop7}
 C {lab_pin.sym} 620 -60 0 0 {name=l39 lab=pcas}
 C {lab_pin.sym} 660 -60 0 0 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -60 0 0 {name=Mdrop8
-W=1
+W=8
 L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -193,3 +193,8 @@ T {Wire estimate: pcas runs to the array cascode and the core's M3 cascode} 600 
 C {capa.sym} 640 140 0 0 {name=Cwire_pcas value=50f}
 C {lab_pin.sym} 640 110 0 0 {name=l45 lab=pcas}
 C {lab_pin.sym} 640 170 0 0 {name=l46 lab=vss}
+T {Chold: MIM 40 x 40 um, about 3 pF to vss. From power-up the stack would carry pcas up with vdd and the
+mirror bring it down slowly, which leaves both cascodes off; held low, pcas rises to its level once vdd is up} 180 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=Chold model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l90 lab=pcas}
+C {lab_pin.sym} 900 230 0 0 {name=l91 lab=vss}

@@ -12,6 +12,7 @@ C {iopin.sym} -560 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -330 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -300 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -270 0 0 {name=p4 lab=a}
+C {iopin.sym} -560 -240 0 0 {name=p5 lab=pcas}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -360 -160 0 0 {name=Rpull
 L=1470
 model=res_xhigh_po_0p35
@@ -50,3 +51,20 @@ C {lab_pin.sym} 60 130 0 0 {name=l8 lab=pbias}
 C {lab_pin.sym} 20 160 0 0 {name=l9 lab=kick}
 C {lab_pin.sym} 60 190 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 60 160 0 0 {name=l11 lab=vss}
+T {Mkick_cascode: 1/2 um, pulls pcas low with the kick, because from power-up the
+cascode bias would bring pcas down from near vdd with one unit's current, tens of us} 360 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 160 0 0 {name=Mkick_cascode
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 460 130 0 0 {name=l12 lab=pcas}
+C {lab_pin.sym} 420 160 0 0 {name=l13 lab=kick}
+C {lab_pin.sym} 460 190 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 460 160 0 0 {name=l15 lab=vss}
