@@ -19,7 +19,6 @@ print best
 setplot const
 let celsius = vector(34)*5 - 40
 let output = vector(34)
-let share = vector(34)
 let doubtful = vector(34)*0
 let point = 0
 let temperature = 0
@@ -45,7 +44,6 @@ while index < 34
   option temp=$&temperature
   op
   let output[point] = i(vout)
-  let share[point] = i(vout)/@m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
   let neighbour = currents[best]
   if index > 0
     let beside = point - 1
@@ -63,7 +61,6 @@ end
 setplot const
 let pass = 0
 let settled_points = 0
-save all @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
 while pass < 2
   let point = 1
   while point < 33
@@ -88,12 +85,10 @@ while pass < 2
       tran 50n 60u 0 200n uic
       meas tran value avg i(vout) from=55u to=60u
       meas tran earlier avg i(vout) from=45u to=50u
-      meas tran core_current avg @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] from=55u to=60u
       if abs(value/earlier - 1) > 5e-4
         echo Error: the settling transient at $&temperature C still moves
       end
       let output[point] = value
-      let share[point] = value/core_current
       let doubtful[point] = 0
       let settled_points = settled_points + 1
     end
@@ -102,18 +97,15 @@ while pass < 2
   let pass = pass + 1
 end
 
-print celsius output share > drift_curve.txt
-print celsius share
+print celsius output > drift_curve.txt
 
 let drift_pct = 100*(vecmax(output) - vecmin(output))/mean(output)
 let middle_range = output[8,28]
 let drift_0_100_pct = 100*(vecmax(middle_range) - vecmin(middle_range))/mean(middle_range)
-* output over the current of M4 (through M2): the copy ratio alone
-let share_drift_pct = 100*(vecmax(share) - vecmin(share))/mean(share)
 let cold_ua = 1e6*output[0]
 let hot_ua = 1e6*output[33]
 
 .include benches/drift_fit.inc
-print drift_pct drift_0_100_pct share_drift_pct cold_ua hot_ua tilt_pct bow_pct settled_points
+print drift_pct drift_0_100_pct cold_ua hot_ua tilt_pct bow_pct settled_points
 .endc
 .end

@@ -12,44 +12,14 @@ vout iout 0 pwl(0 0 10u 1.2)
 .control
 set num_threads=1
 option numdgt=8
-save i(vout) v(vdd) @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
+save i(vout) v(vdd)
 * from zero, since a false operating point at t = 0 would persist through the ramp
 tran 20n 105u 0 200n uic
-
-* M2's channel current is I2 through R1, and its drain current with the impact ionization to the substrate is I(M4)
-let core_i2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let core_substrate = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[isub]
-let core_m4 = core_i2 + core_substrate
-setplot const
-let output = vector(11)
-let m4 = vector(11)
-let i2 = vector(11)
-let substrate = vector(11)
-let level = 0
-let start = 0
-let stop = 0
-setplot tran1
-while level < 11
-  let stop = 25e-6 + 8e-6*level
-  let start = stop - 2e-6
-  meas tran settled avg i(vout) from=$&start to=$&stop
-  let output[level] = settled
-  meas tran settled_m4 avg core_m4 from=$&start to=$&stop
-  let m4[level] = settled_m4
-  meas tran settled_i2 avg core_i2 from=$&start to=$&stop
-  let i2[level] = settled_i2
-  meas tran settled_substrate avg core_substrate from=$&start to=$&stop
-  let substrate[level] = settled_substrate
-  let level = level + 1
-end
-.include benches/smooth.inc
+set measured = "i(vout)"
+.include benches/levels.inc
 let line_ppm_per_v = 1e6*(vecmax(output) - vecmin(output))/mean(output)/1.0
 let low_ua = 1e6*output[0]
 let high_ua = 1e6*output[10]
-let m4_ppm_per_v = 1e6*(m4[10] - m4[0])/mean(m4)/1.0
-let i2_ppm_per_v = 1e6*(i2[10] - i2[0])/mean(i2)/1.0
-let substrate_low_na = 1e9*substrate[0]
-let substrate_high_na = 1e9*substrate[10]
-print line_ppm_per_v low_ua high_ua m4_ppm_per_v i2_ppm_per_v substrate_low_na substrate_high_na
+print line_ppm_per_v low_ua high_ua
 .endc
 .end
