@@ -294,10 +294,17 @@ Attempts
       and pbias rises 66, 56 and 81 mV at tt, ss_cold and ff_hot. The start-up deck on the
       card's resistor settles in 10.26 to 10.48 us at ss_cold and ff_hot, at -40 and 125 C.
 
+   4. The same resistor in the design after the cascode bias was sped up (eight mirror units
+      and a 3 pF hold capacitor on pcas). Without it the top bench reads a dip of 177%,
+      settling 0.89 us and a pbias rise of 289 mV at tt; with it 170%, 4.06 us and 61 mV,
+      and 159 to 208% over the three corners. The spikes through the gate-drain capacitance
+      now set the worst dip, and the resistor does not reach them.
+
 Status
-   Open. The series resistor of attempt 3 is the proposed change to the output array. It
-   trades a shallower dip for a slower settling, and the top bench prints all three figures
-   at every corner with no row.
+   Open, with no change made. The resistor cuts the rise of pbias fivefold but leaves the
+   worst dip as it is and slows settling fourfold, so it is not worth its cost. The top bench
+   prints the dip, the settling time and the pbias rise at every corner, with no row, and
+   the datasheet quotes them.
 
 Falling threshold of the vccd detector
 --------------------------------------
