@@ -17,6 +17,13 @@ xarray vdd vss pbias pcas
 * load or tester pad
 xsteering vdd vss drain iout pad test_hv test_hv_b steering
 
+* Wire estimates between the blocks. The drawn core and array bring their own from extraction,
+* and these stand for the routing that joins them at this level.
+cwire_pbias pbias vss 50f
+cwire_pcas pcas vss 30f
+cwire_a a vss 20f
+cwire_drain drain vss 20f
+
 * Until vccd is up the shifters are preset to normal mode at code 16, so bit 4 is preset high.
 xdetect vdd vccd vss preset vccd_detect
 cwire_preset preset vss 30f

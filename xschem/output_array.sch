@@ -178,17 +178,3 @@ C {lab_pin.sym} 40 1040 0 0 {name=l117 lab=pullup_delay_mid[4:0]}
 C {lab_pin.sym} 80 1070 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 80 1040 0 1 {name=l119 lab=vss}
 T {same sizes as the pass side} -580 1240 0 0 0.2 0.2 {}
-T {wire estimates} 400 80 0 0 0.4 0.4 {}
-C {capa.sym} 420 200 0 0 {name=Cwire_pbias m=1 value=50f}
-C {lab_pin.sym} 420 170 0 1 {name=l120 lab=pbias}
-C {lab_pin.sym} 420 230 0 1 {name=l121 lab=vss}
-C {capa.sym} 620 200 0 0 {name=Cwire_summed m=1 value=50f}
-C {lab_pin.sym} 620 170 0 1 {name=l122 lab=summed}
-C {lab_pin.sym} 620 230 0 1 {name=l123 lab=vss}
-C {capa.sym} 820 200 0 0 {name=Cwire_leg_gate[4:0] m=1 value=20f}
-C {lab_pin.sym} 820 170 0 1 {name=l124 lab=leg_gate[4:0]}
-C {lab_pin.sym} 820 230 0 1 {name=l125 lab=vss}
-C {capa.sym} 1020 200 0 0 {name=Cwire_drain m=1 value=20f}
-C {lab_pin.sym} 1020 170 0 1 {name=l130 lab=drain}
-C {lab_pin.sym} 1020 230 0 1 {name=l131 lab=vss}
-T {Plain capacitors for routing over the unit array, replaced by extraction once it is drawn.} 400 280 0 0 0.22 0.22 {}
