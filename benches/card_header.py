@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import card_resistor  # noqa: E402
 import settle  # noqa: E402
 
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# ngspice prefixes a vector of another plot with that plot's name (tran68.drift_pct)
+FIGURE = re.compile(r"\s*(?:[A-Za-z]\w*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def inline(path, seen=()):
@@ -31,6 +32,11 @@ def inline(path, seen=()):
             raise ValueError(f"{path}: no file {other} to include")
         lines += inline(other, (*seen, path))
     return lines
+
+
+def figures_of(output):
+    """The (name, value) pairs that a deck printed, in order."""
+    return [match.groups() for match in map(FIGURE.match, output.splitlines()) if match]
 
 
 def main():
@@ -67,7 +73,7 @@ def main():
         print(f"card_header: ngspice failed (exit {run.returncode}); see {log}", file=sys.stderr)
         return 1
 
-    figures = [match.groups() for match in map(FIGURE.match, run.stdout.splitlines()) if match]
+    figures = figures_of(run.stdout)
     if not figures:
         print(f"card_header: the deck printed no figure; see {log}", file=sys.stderr)
         return 1
