@@ -274,10 +274,13 @@ def corner_run(sizes, corner, header, folder):
     result["i1_ua"] = 1e6 * trim["i(v.xcore.vbranch1)"][0]
     result["i2_ua"] = 1e6 * trim["i(v.xcore.vbranch2)"][0]
     result["vb"] = trim["v(b)"][0]
-    for name in ("margin3", "margin2"):
+    for name in ("margin3", "margin2", "headroom_b"):
         if name not in figures:
             raise SearchError(f"no {name} at {corner.name}")
-        result[name] = figures[name]
+    if not (0.05 < figures["headroom_b"] < 1.5 and max(figures["margin3"], figures["margin2"]) < corner.vdd):
+        raise SearchError(f"false operating point in the headroom run at {corner.name}")
+    result["margin3"] = figures["margin3"]
+    result["margin2"] = figures["margin2"]
     return result
 
 
@@ -316,11 +319,11 @@ def evaluate(sizes, corners, headers, folder, solve=True):
 RANGES = {
     "m1_width": (2.0, 100.0, 0.5),
     "m1_count": (1, 32),
-    "m1_length": (0.5, 8.0, 0.05),
+    "m1_length": (0.5, 20.0, 0.05),
     "r3_length": (5.0, 600.0, 0.5),
     "m3_count": (4, 160),
     "m4_count": (16, 80),
-    "r4_length": (2.0, 60.0, 0.5),
+    "r4_length": (5.0, 60.0, 0.5),
 }
 
 
