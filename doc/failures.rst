@@ -9,17 +9,20 @@ Drift with the model card's resistor coefficient
 ------------------------------------------------
 
 What failed
-   The drift row on the restored resistor (``drift_card``) misses its 4% limit. The output
-   bows by 8.0% at tt, 11.2% at ss_cold and 12.1% at ff_hot from -40 to 125 C
-   (``signoff sim signoff/indwidref.toml drift_card`` at each corner). The bow is a parabola
-   that peaks near 55 C, so the first-order term is cancelled and the second-order term is not.
+   The drift row on the restored resistor (``drift_card``) misses its 4% limit. The first cut
+   drifted by 8.0% at tt, 11.2% at ss_cold and 12.1% at ff_hot (``signoff sim
+   signoff/indwidref.toml drift_card`` at each corner). The sizes now in the schematics drift by
+   2.14% at tt, 4.04% at ss_cold and 4.02% at ff_hot in the same bench.
 
 Cause
-   With the kit's coefficients the second-order condition of "A New CMOS Second-Order
-   Temperature-Compensation Branch-Current Reference" (Section III, eq. 14 worked through again)
-   has no root with sigma*m > 1. V_GS1 at a fixed current is nearly linear in temperature, so
-   its curvature is close to minus the square of its slope, and a normal Widlar upper mirror
-   gives k_mm > 0 whenever sigma*m > 1, the wrong sign for the cancellation.
+   In the first cut the core's I2 fell by about 27% over the range and the output Widlar's ratio
+   rose by as much, so two large slopes with different process dependences added their
+   curvatures. With I2 made flat in the core and R4 short, two limits remain. A V_GS1/R1 current
+   that is flat to first order keeps a bow of about 1.8%, and no size moves it off a fixed line of
+   about 0.13% less bow for each 1% of added tilt. The tilt swings by about 6.5% between ss_cold
+   and ff_hot, about 1.5% from the resistor's tc1 corner and 1.9% from V_TN on each side. The
+   upper mirror reaches V_GS1 only through nUt·ln(I1), which is too weak to cancel either. The
+   search and its figures are in "Drift search of the core".
 
 Attempts
    1. A random search of the core (M1 width and length, R1, R3, unit counts of M3 and M4)
@@ -27,13 +30,53 @@ Attempts
    2. ``design/compensate.py`` solved both conditions together: no root with sigma*m > 1
       (roots at 0.085 and 0.890, both rejected). Its first-order design left 6.8% of drift
       in I1 in a scratch transistor run, against 5.2% predicted from the residual curvature.
-   3. R4 tuned apart from R3 for the output branch's own compensation (eq. 36), with the core
-      searched again around it: 8.0% at tt, with R3 units of 119 um and R4 units of 90 um.
-      This is the design now in the schematics.
+   3. R4 tuned apart from R3 for the output branch's own compensation (eq. 36): 8.0% at tt,
+      11.2% at ss_cold and 12.1% at ff_hot, the first cut.
+   4. ``design/search_drift.py``, seed 1, 300 candidates, R4 of at least 2 um: best
+      2.02% at tt (tilt +0.47%, bow 1.93%), 4.03% at ss_cold (+3.95%, 1.47%) and 4.04% at
+      ff_hot (-2.79%, 2.32%) in the search deck.
+   5. The same search with M1 up to L 20 um and R4 down to 1 um (seed 3, 120 candidates):
+      1.67%, 3.53% and 3.62% with M1 of 32 x 61.5/13.65 um. M1's gate of 27000 um^2 on node b
+      then made the M1-M2 loop oscillate through the start-up at ss_cold (``startup_card``),
+      and a compensation capacitor would have had to be near 80 pF. With M1 of 16 x 30/5 um and
+      Ccomp of 1.8 pF on node a the core starts in 10.1 to 10.2 us at ss_cold and ff_hot.
+   6. That core with R4 units of 1.5 um: ``drift_card`` reads 1.90% at tt, 3.65% at ss_cold and
+      3.95% at ff_hot, so the row is met. The transient benches then start from a false operating
+      point of the poly resistor, with the source nodes of the 16-unit leg near -3640 V at t = 0.
+      ``top`` at tt reads 3.17 uA at code 16 (the code-0 current), and ``startup_card`` at tt and
+      -40 C ends at 3.10 uA. In scratch runs of that start-up deck (without signoff's
+      compatibility mode) R4 units of 2.5 and 3 um were caught the same way and 1.5 and 4 um were
+      not.
+   7. R4 units of 4 um, with M1 widened to 16 x 33/5 um to centre the tilt: 2.14% at tt, 4.04%
+      at ss_cold and 4.02% at ff_hot, and ``top`` passes at tt. This is the design now in the
+      schematics.
 
 Status
-   Open, listed in ``signoff/pending`` with its best figure. A reverse-Widlar upper mirror
-   (k_mm < 0) or a per-die slope trim are the candidates, both changes to the architecture.
+   Open, listed in ``signoff/pending`` with its best figure. The bow target of 1% at tt is out of
+   reach for this core in every search run (1.6 to 2.0%). The row is met only with R4 units short
+   enough to give the transient benches false operating points. A per-die slope trim, or a start-up
+   bench that checks every node of its initial operating point, are the candidates.
+
+False operating points of short R4 units in the transient benches
+-----------------------------------------------------------------
+
+What failed
+   With the sizes now in the schematics, ``startup_card`` at -40 C ends at 3.09 uA at tt and
+   2.71 uA at ss_cold and reads 60 us. ``startup_card`` at ff_hot settles in 10.09 to 10.16 us,
+   and at 125 C in 10.19 us (tt) and 10.22 us (ss_cold).
+
+Cause
+   The initial operating point of the transient, with every supply at 0 V, lands on a false
+   solution of the res_xhigh_po model on the R4 units of a trim leg, and the leg carries no current
+   for the whole run. The core itself starts (b at 0.81 V and pbias at 3.13 V at tt and -40 C).
+   A short unit brings the model's negative-resistance region down to some tens of volts across
+   the body, and which leg is caught changes erratically with every length. The same deck run in a
+   scratch folder without signoff's compatibility mode (hsa) starts cleanly at 4.85 uA.
+
+Fix
+   None yet. In the DC benches the ``.nodeset`` of the DC fixture now also gives every unit's
+   source node a guess at vdd, which removed the false points of the code sweep at every R4 length
+   tried (2 to 20 um, ss_cold). The start-up and top benches have no such guess.
 
 Output resistance of the unit PMOS
 ----------------------------------

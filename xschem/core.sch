@@ -5,21 +5,22 @@ V {}
 S {}
 E {}
 T {Self-biased core: modified Wilson (M1, M2, R1) under a Widlar (M3, M4, R3)} -420 -560 0 0 0.4 0.4 {}
-T {M4: 35 unit PMOS, W 1 L 20, in the L 8-20 um bin with the lowest gds;
-sets the M4/M3 density ratio for the second-order condition} -420 -480 0 0 0.2 0.2 {}
-T {M3 with R3: 16 unit PMOS, each with its own R3 unit, so M3 is made of
-the same devices as the output units and tracks them over process} -20 -480 0 0 0.2 0.2 {}
-T {R3 unit: res_xhigh_po 0.35 x 119 um, about 0.8 Mohm; sets I1 with the
-M4/M3 density ratio (Widlar). Body over n-well at vdd} 320 -480 0 0 0.2 0.2 {}
-T {M1: 8 x 100 um / 1.2 um, deep weak inversion so V_GS1 falls faster than R1} -420 -40 0 0 0.2 0.2 {}
+T {M4: 58 unit PMOS, W 1 L 20, the output unit's device and bin (phv_model.36); 58 units at
+I2 put each near the output unit's 114 nA, so R4 can stay short} -420 -480 0 0 0.2 0.2 {}
+T {M3 with R3: 39 unit PMOS, each with its own R3 unit, at 1.45 times
+lower density than M4, which sets I1 = I2/2.1 with little degeneration} -20 -480 0 0 0.2 0.2 {}
+T {R3 unit: res_xhigh_po 0.35 x 93.5 um, about 0.69 Mohm, 53 mV at 77 nA;
+longer units trade drift tilt for bow and do not lower the corner swing. Body over n-well at vdd} 320 -480 0 0 0.2 0.2 {}
+T {M1: 16 x 33 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; a longer channel
+lowers the corner swing of the drift, but loads b with gate capacitance that Ccomp must outweigh} -420 -40 0 0 0.2 0.2 {}
 T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
-T {R1: res_xhigh_po 0.35 x 12.8 um, about 88 kohm, first-order condition} 320 -40 0 0 0.2 0.2 {}
+T {R1: res_xhigh_po 0.35 x 14.69 um, about 108 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -470 0 0 {name=p4 lab=a}
 C {iopin.sym} -560 -440 0 0 {name=p5 lab=b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=M4[34:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=M4[57:0]
 W=1
 L=20
 nf=1
@@ -34,7 +35,7 @@ C {lab_pin.sym} -340 -350 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -340 -320 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} -380 -320 0 0 {name=l4 lab=pbias}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -320 0 0 {name=M3[15:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -320 0 0 {name=M3[38:0]
 W=1
 L=20
 nf=1
@@ -45,25 +46,25 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 -350 0 0 {name=l5 lab=s3[15:0]}
+C {lab_pin.sym} 60 -350 0 0 {name=l5 lab=s3[38:0]}
 C {lab_pin.sym} 60 -320 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 60 -290 0 0 {name=l7 lab=a}
 C {lab_pin.sym} 20 -320 0 0 {name=l8 lab=pbias}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -320 0 0 {name=R3[15:0]
-L=119
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -320 0 0 {name=R3[38:0]
+L=93.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -350 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 400 -290 0 0 {name=l10 lab=s3[15:0]}
+C {lab_pin.sym} 400 -290 0 0 {name=l10 lab=s3[38:0]}
 C {lab_pin.sym} 380 -320 0 0 {name=l11 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 120 0 0 {name=M1[7:0]
-W=100
-L=1.2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 120 0 0 {name=M1[15:0]
+W=33
+L=5
 nf=1
 mult=1
-ad=29 as=29 pd=200.58 ps=200.58
-nrd=0.0029 nrs=0.0029
+ad=9.57 as=9.57 pd=66.58 ps=66.58
+nrd=0.00879 nrs=0.00879
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -88,7 +89,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 60 150 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 60 120 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 120 0 0 {name=R1
-L=12.8
+L=14.69
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -102,3 +103,9 @@ C {lab_pin.sym} 600 -170 0 0 {name=l24 lab=vss}
 C {capa.sym} 720 -200 0 0 {name=Cwire_a value=30f}
 C {lab_pin.sym} 720 -230 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 720 -170 0 0 {name=l26 lab=vss}
+T {Ccomp: MIM 30 x 30 um, about 1.8 pF, makes a the dominant pole of the M1-M2 loop;
+M1's gate on b puts that loop's second pole near its unity gain, and without Ccomp
+the core rang into the start-up's kick and oscillated at ss_cold} 840 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -200 0 0 {name=Ccomp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
+C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
