@@ -14,6 +14,7 @@ set pmos_units {}
 set r3_units {}
 set other_p {}
 set other_n {}
+set capacitors {}
 foreach name [read_netlist $netlist] {
   set model [model_of $name]
   if {[regexp {^M[34]\[} $name]} {
@@ -25,6 +26,8 @@ foreach name [read_netlist $netlist] {
     lappend other_p $name
   } elseif {[string match *nfet* $model]} {
     lappend other_n $name
+  } elseif {[string match *cap_mim_m3* $model]} {
+    lappend capacitors $name
   } else {
     error "core: no place for $name ($model)"
   }
@@ -150,9 +153,39 @@ foreach name $row {
 }
 set p_row [row_of $other_p p_gates p_pads 0]
 set n_row [row_of [lsort -dictionary $other_n] n_gates n_pads 150]
+foreach name $capacitors {
+  foreach net [lrange [nodes $name] 0 1] {want n_pads $net}
+}
 dict set tracks_of_net vdd $top_track_vdd
 dict lappend tracks_of_net vss $top_track_vss
-below_units $row $pitch $row_y $p_row $n_row
+lassign [below_units $row $pitch $row_y $p_row $n_row] p_y n_y
+
+# MIM capacitors beside the NMOS row: the bottom plate (metal3) and the top plate (metal4,
+# brought down past the plate through via3) each reach their track on metal3
+set n_end [expr {[llength $n_row] ? [lindex [lindex $n_row end] 1] + 2000 : 0}]
+set x $n_end
+foreach name $capacitors {
+  lassign [nodes $name] top bottom
+  set half_w [expr {[width_of $name] * 100}]
+  set half_l [expr {[length_of $name] * 100}]
+  if {$half_l + 40 > [tallest $n_row] + 200} {error "$name is taller than the NMOS row"}
+  set x [expr {$x + $half_w + 600}]
+  place $name sky130_fd_pr__cap_mim_m3_1 $x $n_y 0 w [width_of $name] l [length_of $name] nx 1 ny 1
+  set plate_bottom [expr {$n_y - $half_l - 40}]
+  set left [expr {$x - $half_w - 186}]
+  set level [dict get $track_of n_pads $bottom]
+  rect metal3 $left $level [expr {$left + 80}] $plate_bottom
+  via2 [expr {$left + 40}] $level
+  set via [expr {$plate_bottom - 250}]
+  rect metal4 [expr {$x - 37}] $via [expr {$x + 37}] [expr {$n_y - $half_l + 39}]
+  rect metal3 [expr {$x - 38}] [expr {$via - 32}] [expr {$x + 38}] [expr {$via + 32}]
+  rect via3 [expr {$x - 32}] [expr {$via - 32}] [expr {$x + 32}] [expr {$via + 32}]
+  set level [dict get $track_of n_pads $top]
+  rect metal3 [expr {$x - 38}] $level [expr {$x + 38}] $via
+  via2 $x $level
+  set x [expr {$x + $half_w + 600}]
+  set n_end $x
+}
 
 
 # R1's lower end to the first track of its net, on metal3 over the unit row
@@ -166,7 +199,6 @@ via2 $r1_x $r1_track
 
 # tracks joined past the right-hand end, and the ports
 set p_end [expr {[llength $p_row] ? [lindex [lindex $p_row end] 1] : 0}]
-set n_end [expr {[llength $n_row] ? [lindex [lindex $n_row end] 1] : 0}]
 join_tracks [expr {$left_edge - 400}] [expr {max($right_edge, $p_end + 2500, $n_end + 2500) + 400}]
 label_ports $netlist [expr {$left_edge - 400}]
 

@@ -165,6 +165,7 @@ proc below_units {row pitch row_y p_row n_row} {
   }
   draw_row $p_row sky130_fd_pr__pfet_g5v0d10v5 $p_y 0 p_gates p_pads
   draw_row $n_row sky130_fd_pr__nfet_g5v0d10v5 $n_y 0 n_gates n_pads
+  return [list $p_y $n_y]
 }
 
 # every net with more than one track joined on metal3 from links_x on, then the tracks
