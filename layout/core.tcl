@@ -176,9 +176,9 @@ foreach name $capacitors {
   set level [dict get $track_of n_pads $bottom]
   rect metal3 $left $level [expr {$left + 80}] $plate_bottom
   via2 [expr {$left + 40}] $level
-  set via [expr {$plate_bottom - 250}]
-  rect metal4 [expr {$x - 37}] $via [expr {$x + 37}] [expr {$n_y - $half_l + 39}]
-  rect metal3 [expr {$x - 38}] [expr {$via - 32}] [expr {$x + 38}] [expr {$via + 32}]
+  set via [expr {$plate_bottom - 400}]
+  rect metal4 [expr {$x - 46}] [expr {$via - 46}] [expr {$x + 46}] [expr {$n_y - $half_l + 39}]
+  rect metal3 [expr {$x - 46}] [expr {$via - 38}] [expr {$x + 46}] [expr {$via + 38}]
   rect via3 [expr {$x - 32}] [expr {$via - 32}] [expr {$x + 32}] [expr {$via + 32}]
   set level [dict get $track_of n_pads $top]
   rect metal3 [expr {$x - 38}] $level [expr {$x + 38}] $via

@@ -10,7 +10,7 @@ I2 put each near the output unit's 114 nA, so R4 can stay short} -420 -480 0 0 0
 T {M3 with R3: 39 unit PMOS, each with its own R3 unit, at 1.45 times
 lower density than M4, which sets I1 = I2/2.1 with little degeneration} -20 -480 0 0 0.2 0.2 {}
 T {R3 unit: res_xhigh_po 0.35 x 93.5 um, about 0.69 Mohm, 53 mV at 77 nA;
-longer units trade drift tilt for bow and do not lower the corner swing. Body over n-well at vdd} 320 -480 0 0 0.2 0.2 {}
+longer units trade drift tilt for bow and do not lower the corner swing. Body over p-substrate beside R1} 320 -480 0 0 0.2 0.2 {}
 T {M1: 16 x 33 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; a longer channel
 lowers the corner swing of the drift, but loads b with gate capacitance that Ccomp must outweigh} -420 -40 0 0 0.2 0.2 {}
 T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -350 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 400 -290 0 0 {name=l10 lab=s3[38:0]}
-C {lab_pin.sym} 380 -320 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 380 -320 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 120 0 0 {name=M1[15:0]
 W=33
 L=5
@@ -129,13 +129,6 @@ C {lab_pin.sym} 60 -50 0 0 {name=l31 lab=pbias}
 C {lab_pin.sym} 20 -20 0 0 {name=l32 lab=pbias}
 C {lab_pin.sym} 60 10 0 0 {name=l33 lab=m2_drain}
 C {lab_pin.sym} 60 -20 0 0 {name=l34 lab=vss}
-T {Wire estimates: pbias runs to 59 output units and the start-up, a to the start-up} 560 -320 0 0 0.2 0.2 {}
-C {capa.sym} 600 -200 0 0 {name=Cwire_pbias value=200f}
-C {lab_pin.sym} 600 -230 0 0 {name=l23 lab=pbias}
-C {lab_pin.sym} 600 -170 0 0 {name=l24 lab=vss}
-C {capa.sym} 720 -200 0 0 {name=Cwire_a value=30f}
-C {lab_pin.sym} 720 -230 0 0 {name=l25 lab=a}
-C {lab_pin.sym} 720 -170 0 0 {name=l26 lab=vss}
 T {Ccomp: MIM 30 x 30 um, about 1.8 pF, makes a the dominant pole of the M1-M2 loop;
 M1's gate on b puts that loop's second pole near its unity gain, and without Ccomp
 the core rang into the start-up's kick and oscillated at ss_cold} 840 -320 0 0 0.2 0.2 {}
