@@ -14,7 +14,7 @@ longer units trade drift tilt for bow and do not lower the corner swing. Body ov
 T {M1: 16 x 33 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; a longer channel
 lowers the corner swing of the drift, but loads b with gate capacitance that Ccomp must outweigh} -420 -40 0 0 0.2 0.2 {}
 T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
-T {R1: res_xhigh_po 0.35 x 14.1 um, about 104 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
+T {R1: res_xhigh_po 0.35 x 14.69 um, about 108 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
@@ -34,7 +34,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -340 -350 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -340 -320 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=m4_drain}
+C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} -380 -320 0 0 {name=l4 lab=pbias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -320 0 0 {name=M3[38:0]
 W=1
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 60 150 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 60 120 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 120 0 0 {name=R1
-L=14.1
+L=14.69
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -133,22 +133,5 @@ T {Ccomp: MIM 30 x 30 um, about 1.8 pF, makes a the dominant pole of the M1-M2 l
 M1's gate on b puts that loop's second pole near its unity gain, and without Ccomp
 the core rang into the start-up's kick and oscillated at ss_cold} 840 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -200 0 0 {name=Ccomp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 -230 0 0 {name=l40 lab=a}
-C {lab_pin.sym} 840 -170 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -120 0 0 {name=MCASCODE4
-W=52
-L=20
-nf=1
-mult=1
-ad=15.08 as=15.08 pd=104.58 ps=104.58
-nrd=0.0056 nrs=0.0056
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} -340 -150 0 0 {name=l42 lab=m4_drain}
-C {lab_pin.sym} -340 -120 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} -340 -90 0 0 {name=l44 lab=pbias}
-C {lab_pin.sym} -380 -120 0 0 {name=l45 lab=pcas}
-T {MCASCODE4: W 52 L 20, the array cascode's density at I2, so M4 sits at the units' V_SD at every
-temperature; with M4 at V_SG4 and the units near 0.7 V the copy ratio tilted the drift by about 2%} -560 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
+C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
