@@ -14,7 +14,7 @@ longer units trade drift tilt for bow and do not lower the corner swing. Body ov
 T {M1: 16 x 33 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; a longer channel
 lowers the corner swing of the drift, but loads b with gate capacitance that Ccomp must outweigh} -420 -40 0 0 0.2 0.2 {}
 T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
-T {R1: res_xhigh_po 0.35 x 14.69 um, about 108 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
+T {R1: res_xhigh_po 0.35 x 14.2 um, about 104 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 60 150 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 60 120 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 120 0 0 {name=R1
-L=14.69
+L=14.2
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

@@ -12,7 +12,7 @@ C {ipin.sym} -1000 -280 0 1 {name=p3 lab=trim_hv[4:0]}
 C {ipin.sym} -1000 -240 0 1 {name=p4 lab=trim_hv_b[4:0]}
 C {iopin.sym} -1000 -200 0 1 {name=p5 lab=drain}
 T {output units} -600 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -580 -240 0 0 {name=RBASE[27:0] L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -580 -240 0 0 {name=RBASE[27:0] L=1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -580 -270 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} -580 -210 0 1 {name=l7 lab=source_base[27:0]}
 C {lab_pin.sym} -600 -240 0 0 {name=l8 lab=vdd}
@@ -21,7 +21,7 @@ C {lab_pin.sym} -580 -150 0 1 {name=l9 lab=source_base[27:0]}
 C {lab_pin.sym} -620 -120 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} -580 -90 0 1 {name=l11 lab=summed}
 C {lab_pin.sym} -580 -120 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -320 -240 0 0 {name=R1 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -320 -240 0 0 {name=R1 L=1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -320 -270 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -320 -210 0 1 {name=l14 lab=source_1}
 C {lab_pin.sym} -340 -240 0 0 {name=l15 lab=vdd}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -320 -150 0 1 {name=l16 lab=source_1}
 C {lab_pin.sym} -360 -120 0 0 {name=l17 lab=leg_gate[0]}
 C {lab_pin.sym} -320 -90 0 1 {name=l18 lab=summed}
 C {lab_pin.sym} -320 -120 0 1 {name=l19 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -60 -240 0 0 {name=R2[1:0] L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -60 -240 0 0 {name=R2[1:0] L=1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -60 -270 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -60 -210 0 1 {name=l21 lab=source_2[1:0]}
 C {lab_pin.sym} -80 -240 0 0 {name=l22 lab=vdd}
@@ -39,7 +39,7 @@ C {lab_pin.sym} -60 -150 0 1 {name=l23 lab=source_2[1:0]}
 C {lab_pin.sym} -100 -120 0 0 {name=l24 lab=leg_gate[1]}
 C {lab_pin.sym} -60 -90 0 1 {name=l25 lab=summed}
 C {lab_pin.sym} -60 -120 0 1 {name=l26 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -240 0 0 {name=R4[3:0] L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -240 0 0 {name=R4[3:0] L=1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 200 -210 0 1 {name=l28 lab=source_4[3:0]}
 C {lab_pin.sym} 180 -240 0 0 {name=l29 lab=vdd}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 200 -150 0 1 {name=l30 lab=source_4[3:0]}
 C {lab_pin.sym} 160 -120 0 0 {name=l31 lab=leg_gate[2]}
 C {lab_pin.sym} 200 -90 0 1 {name=l32 lab=summed}
 C {lab_pin.sym} 200 -120 0 1 {name=l33 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 -240 0 0 {name=R8[7:0] L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 -240 0 0 {name=R8[7:0] L=1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 -270 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 460 -210 0 1 {name=l35 lab=source_8[7:0]}
 C {lab_pin.sym} 440 -240 0 0 {name=l36 lab=vdd}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 460 -150 0 1 {name=l37 lab=source_8[7:0]}
 C {lab_pin.sym} 420 -120 0 0 {name=l38 lab=leg_gate[3]}
 C {lab_pin.sym} 460 -90 0 1 {name=l39 lab=summed}
 C {lab_pin.sym} 460 -120 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -240 0 0 {name=R16[15:0] L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -240 0 0 {name=R16[15:0] L=1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 720 -210 0 1 {name=l42 lab=source_16[15:0]}
 C {lab_pin.sym} 700 -240 0 0 {name=l43 lab=vdd}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 720 -90 0 1 {name=l46 lab=summed}
 C {lab_pin.sym} 720 -120 0 1 {name=l47 lab=vdd}
 T {W 1 L 20 unit, the same device as M3 and M4. It sits in model bin phv_model.36 (W 0.75 to 1 um, L 8 to 20.2 um),} -600 -40 0 0 0.22 0.22 {}
 T {where L no longer lowers gds. Alone it moves about 17000 ppm/V from 0.5 to 3.0 V at 114 nA, so R4 degenerates it.} -600 -15 0 0 0.22 0.22 {}
-T {R4 unit of 0.35 x 4 um (about 30 kohm, 3.4 mV at 114 nA): the core is flat to first order, so the branch trims little slope.} -600 10 0 0 0.22 0.22 {}
-T {A longer unit adds a tilt that grows at ss_cold, and units of 3 um or less gave the transient benches false operating points.} -600 35 0 0 0.22 0.22 {}
+T {R4 unit of 0.35 x 1 um (about 8 kohm with its heads, under 1 mV at 114 nA): the core is flat to first order, so the branch trims almost no slope.} -600 10 0 0 0.22 0.22 {}
+T {A longer unit adds a tilt that grows at ss_cold, where the cascoded design is already worst.} -600 35 0 0 0.22 0.22 {}
 T {output cascode} 1000 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -120 0 0 {name=MCASCODE W=40 L=20 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.0073 nrs=0.0073 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 1 {name=l126 lab=summed}
