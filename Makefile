@@ -9,7 +9,7 @@ BENCHES := top drift drift_card supply load trim startup startup_card preset shi
 
 .PHONY: all netlists rtl layout benches plots crossings test pytest signoff trim-mismatch clean
 
-all: netlists rtl benches
+all: netlists rtl layout benches
 
 netlists: $(NETLISTS)
 
@@ -38,7 +38,7 @@ build/rtl/test_access_cosim.vvp: rtl/test_access.sv rtl/test_access_cosim.sv
 
 # Typical-corner figures of every bench, as a table. signoff sim exits non-zero for a missed
 # row, so a bench counts as broken only when it printed no figures.
-benches: netlists rtl
+benches: netlists rtl layout
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/indwidref.toml $$bench --corner tt > build/benches/$$bench.log 2>&1; \
@@ -50,9 +50,10 @@ benches: netlists rtl
 	    | sed 's/: /\t/; s/, /\t/g' | tr '\t' '\n' | sed '2,$$s/^/    /'; \
 	done
 
-# Needs matplotlib, which CI does not install
-plots: netlists
+# Needs matplotlib, which CI does not install; the layout plots need KLayout's Python module
+plots: netlists layout
 	$(PYTHON) doc/plot_drift.py
+	$${PYTHON_EXE:-python3} doc/plot_layout.py
 
 # Longer mismatch run than CI's, outside CI; its record is committed
 trim-mismatch: netlists
@@ -65,10 +66,10 @@ crossings: netlists rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists rtl
+test: netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -1,4 +1,7 @@
 indwidref core start-up: vdd from 0 to {vdd} in 10 us, pbias loaded by the output array at code 16
+.include $ROOT/build/xschem/startup.spice
+.include $ROOT/build/xschem/cascode_bias.spice
+.include $ROOT/build/xschem/output_array.spice
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10

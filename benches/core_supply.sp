@@ -1,4 +1,7 @@
 indwidref core supply term: vdd stepped from 4.5 to 5.5 V, the core's own current
+.include $ROOT/build/xschem/startup.spice
+.include $ROOT/build/xschem/cascode_bias.spice
+.include $ROOT/build/xschem/output_array.spice
 * Power-up to the corner's supply, down to 4.5 V, then 0.1 V steps every 8 us, as the supply bench.
 vsupply vdd 0 pwl(0 0 10u {vdd} 14u {vdd} 15u 4.5 25u 4.5
 + 25.1u 4.6 33u 4.6 33.1u 4.7 41u 4.7 41.1u 4.8 49u 4.8 49.1u 4.9 57u 4.9

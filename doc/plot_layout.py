@@ -1,0 +1,33 @@
+"""Plots of the drawn blocks for the README, from the GDS that `make layout` writes."""
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYERS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+
+def plot(block):
+    gds = ROOT / "build/layout" / f"{block}.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds}: run make layout first")
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(LAYERS))
+    view.max_hier()
+    view.zoom_fit()
+    output = ROOT / "doc" / f"layout_{block}.png"
+    view.save_image(str(output), 640, 640)
+    return output
+
+
+def main():
+    for block in sys.argv[1:] or ["core", "output_array"]:
+        print(plot(block))
+
+
+if __name__ == "__main__":
+    main()
