@@ -48,14 +48,26 @@ Attempts
       compatibility mode) R4 units of 2.5 and 3 um were caught the same way and 1.5 and 4 um were
       not.
    7. R4 units of 4 um, with M1 widened to 16 x 33/5 um to centre the tilt: 2.14% at tt, 4.04%
-      at ss_cold and 4.02% at ff_hot, and ``top`` passes at tt. This is the design now in the
-      schematics.
+      at ss_cold and 4.02% at ff_hot, and ``top`` passes at tt, all without the output cascode.
+   8. The same core with the cascoded output, M3's cascode and M2's diode: 3.54% at tt, 5.85% at
+      ss_cold and 3.49% at ff_hot. Taking the parts out one at a time (scratch netlists) showed
+      that the output cascode alone adds about 2% of tilt at tt and ss_cold: the units then run
+      at a V_SD near 0.7 V while M4, a diode, sits at its V_SG, so the copy ratio takes a
+      temperature coefficient of its own. Without the cascode the same sizes read 2.21% and
+      3.80% at tt and ss_cold, and the load row fails.
+   9. M4 cascoded from pcas as well, so that M4 and the units share their V_SD: 2.79%, 4.87% and
+      3.87%, and with R4 units of 1 um and R1 of 14.1 um 2.20%, 4.11% and 4.08%. The supply row
+      then read 5200 to 9100 ppm/V with settled 40 us steps, so this was taken back out.
+   10. The cascoded design retuned with R1 and R4 (scratch netlists, R1 13.85 to 14.2 um, R4 1 to
+       4 um): the best balance is R1 of 14.2 um with R4 units of 1 um, 2.90% at tt, 5.05% at
+       ss_cold and 3.70% at ff_hot on the schematics. This is the design now in the schematics.
 
 Status
    Open, listed in ``signoff/pending`` with its best figure. The bow target of 1% at tt is out of
-   reach for this core in every search run (1.6 to 2.0%). The row is met only with R4 units short
-   enough to give the transient benches false operating points. A per-die slope trim, or a start-up
-   bench that checks every node of its initial operating point, are the candidates.
+   reach for this core in every search run (1.6 to 2.0%). The 4% row was met at every corner
+   only by the uncascoded output (attempt 6), which misses the load row by more than twice. A
+   cascode bias that holds the units at M4's own V_SD without tying I2 to the supply, a fresh
+   search of the core with the cascodes in the deck, or a per-die slope trim are the candidates.
 
 False operating points of short R4 units in the transient benches
 -----------------------------------------------------------------
@@ -74,9 +86,10 @@ Cause
    scratch folder without signoff's compatibility mode (hsa) starts cleanly at 4.85 uA.
 
 Fix
-   None yet. In the DC benches the ``.nodeset`` of the DC fixture now also gives every unit's
-   source node a guess at vdd, which removed the false points of the code sweep at every R4 length
-   tried (2 to 20 um, ss_cold). The start-up and top benches have no such guess.
+   In the DC benches the ``.nodeset`` of the DC fixture also gives every unit's source node a
+   guess at vdd, which removed the false points of the code sweep at every R4 length tried (2 to
+   20 um, ss_cold). Every power-up transient now starts from zero (``uic``), as in "False
+   operating points that survive a transient", so no initial operating point is solved.
 
 Output resistance of the unit PMOS
 ----------------------------------
