@@ -234,6 +234,12 @@ Fix
    gave a value (``make trim-mismatch``, first-cut schematics) and the preset sample above
    reads 5.10 uA.
 
+   A start from zero is no guarantee either. With R4 units of 1 um and no guess for the unit
+   sources, the drift bench at ss_cold read 4.46 uA instead of 5.09 uA at 100 to 110 C, and its
+   settling transients from zero gave the same 4.46 uA (``drift_card`` at ss_cold, extracted
+   array). The DC fixture's guess of vdd for every unit's source removes it, so the array's
+   layout labels those nets with their schematic names for the guess to reach them.
+
 Cascode gate left high after power-up
 -------------------------------------
 

@@ -103,6 +103,9 @@ for {set k -1} {$k <= $count} {incr k} {
     rect metal1 [expr {$x - 25}] [expr {$head_bottom - 40}] [expr {$x + 244}] [expr {$head_bottom + 40}]
   } else {
     rect metal1 [expr {$x - 40}] [expr {$row_y + 2006}] [expr {$x + 40}] $head_bottom
+    # named as in the schematic, so that a bench can give the node a starting guess
+    box [expr {$x - 40}] [expr {$row_y + 2200}] [expr {$x + 40}] [expr {$row_y + 2280}]
+    label [lindex [nodes $unit] 2] FreeSans 0.1 0 0 0 c metal1
   }
 }
 rect metal2 [expr {$left_edge - 400}] [expr {$top_track - 28}] [expr {$right_edge + 200}] [expr {$top_track + 28}]
