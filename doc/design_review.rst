@@ -121,12 +121,13 @@ Review of the revision
        14000 ppm/V of the supply figure lies in the core, which an output cascode does not
        touch.
      - high
-     - The core's supply term is measured on the core alone at every corner, and M3 is
-       cascoded from pcas if it carries it. The budget is split into core 1200, cascoded
-       array 1000 and resistor substrate 300 ppm/V.
-     - Present: ``supply`` at every corner and at the crossing runs gives the whole figure.
-       To come: the supply bench printing I(M4) beside the output, and a core-alone supply
-       run at ss_cold and ff_hot.
+     - The core's supply term is measured on the core alone at every corner. It came from
+       impact ionization in M2, whose drain sat at pbias, so M2's drain now sits one NMOS
+       diode below pbias. M3 is cascoded from pcas as well. The budget is split into core
+       1200, cascoded array 1000 and resistor substrate 300 ppm/V.
+     - Present: ``supply`` at every corner and at the crossing runs for the whole figure,
+       and ``core_supply`` (the core's own current against vdd, drawn core) at every corner
+       as a stretch row at the core's 1200 ppm/V.
    * - 12
      - pcas has a window on both sides: the cascode leaves saturation at ss_cold with the
        output at 3.0 V, and the units lose their headroom at ff_hot with the output at 0.5 V
@@ -135,8 +136,8 @@ Review of the revision
      - Both inequalities are stated, with the drop from vdd less the cascode's V_SG held
        between about 0.6 and 1.2 V at every corner.
      - Present: ``load`` from 0.5 to 3.0 V at every corner and at the crossing runs, on the
-       array without its cascode. To come with the output cascode: the same runs on the
-       cascoded array, and the ff_hot case at the lowest trimmed code.
+       cascoded array. The headroom deck (``design/headroom.sp``, run outside CI) gives both
+       margins, recorded in the cascode bias schematic.
    * - 13
      - Neither block row sees the planned layout fault, and core_startup left out the output
        array's gates on pbias, the core's next stage.
@@ -144,14 +145,16 @@ Review of the revision
      - The layout fault is caught where the extracted core is simulated (R1 drawn 20% long
        fails ``output_typical``). core_startup loads pbias with the output array and uses
        the start-up circuit's schematic.
-     - To come with the layouts: the fault entry that fails ``output_typical``, and
-       ``core_startup`` at -40 and 125 C.
+     - Present: the fault entry ``r1_drawn_long`` that must fail ``output_typical``, and
+       ``core_startup`` at -40 and 125 C on the drawn core with the output array's schematic
+       on pbias.
    * - 14
      - R1 interdigitated with R3 over a vdd well moves I2 by about 550 ppm/V through the
        resistor body's coefficient to the layer below.
      - low
      - R1 and R3 lie over p-substrate, and only the R4 units over the n-well tied to vdd.
-     - To come: ``supply`` on the extracted core.
+     - Present: ``supply`` and ``core_supply`` on the extracted core, which draws R1 and
+       R3 over p-substrate.
 
 Further cases
 -------------
@@ -169,9 +172,10 @@ Further cases
      - The core's temperature slope moves with process, so one fixed R4 cannot hold the drift
        at both process extremes.
      - high
-     - None yet. The case holds: the restored-resistor drift reads 8.0% at tt, 11.2% at
-       ss_cold and 12.1% at ff_hot.
-     - ``drift_card`` at every corner. Per-die slope taps are listed as not built.
+     - The core was resized so that I2 is flat to first order, with short R4 units. The
+       case still holds in part: the tilt swings by about 6.5% between ss_cold and ff_hot.
+     - ``drift_card`` at every corner, with its tilt and bow. Per-die slope taps are listed
+       as not built.
    * - 16
      - A live code change can tie pbias to vdd through a leg's switches and stop the core,
        and no bench makes one through the real shifters.
@@ -184,4 +188,5 @@ Further cases
      - medium
      - A configuration of kind analog for each drawn block, and their extracted netlists in
        the whole macro at every corner.
-     - To come with the layouts.
+     - Present: ``signoff/core.toml`` and ``signoff/output_array.toml``, and the layout keys
+       in ``signoff/indwidref.toml``.
