@@ -2,7 +2,7 @@
 * The deck supplies vdd (vsupply) and the output node (vout).
 .include spice/indwidref_analog.spice
 
-vlogic vccd 0 {vccd}
+vlogic vccd 0 dc {vccd} pwl(0 0 10u {vccd})
 
 vcode4 code4 0 {vccd}
 vcode3 code3 0 0

@@ -261,6 +261,29 @@ Fix
    while the core is off. In the same bench iout is within 1% by 10 us, and the supply figure
    at tt reads 3340 ppm/V with pcas settled, against 3309 ppm/V from the operating-point start.
 
+Kick released while the core was still off
+------------------------------------------
+
+What failed
+   With vccd up before vdd, the supply and load benches at ss_cold reached their output only
+   after about 40 us, and gave no value because their first steps jumped by more than 10%
+   (``signoff run signoff/indwidref.toml``, extracted core and array). In the same runs
+   ``startup_card``, which ramps vccd with vdd, settled in 10.1 to 10.5 us.
+
+Cause
+   With the core off, the leakage of the 39 M3 units floated node a up to about 0.9 V at
+   ss_cold, one threshold, with b still near 0 V. The start-up circuit's disable device sensed a
+   directly, so it turned on and released the kick before the core ran. A diode under the
+   disable device raised its threshold but held the kick node one threshold above vss, so the
+   kick stayed half on in operation and carried vdd into pbias (5900 to 10300 ppm/V).
+
+Fix
+   The disable device now senses a through a source follower with a 10 Mohm res_xhigh_po
+   pull-down, one threshold lower, and its source is at vss again. The same benches then
+   start within the ramp, with 505 and 884 ppm/V at ss_cold and ff_hot. The DC fixture also
+   ramps vccd with vdd, because a transient from zero with vccd already at 1.8 V stopped
+   with too small a timestep at tt.
+
 Start-up and capture on the kit's flat resistor
 -----------------------------------------------
 

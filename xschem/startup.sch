@@ -6,7 +6,7 @@ S {}
 E {}
 T {Start-up: Rpull holds the kick gate high until the core lifts node a} -420 -360 0 0 0.4 0.4 {}
 T {Rpull: res_xhigh_po 0.35 x 1470 um, about 10 Mohm, 0.5 uA while the core runs} -420 -300 0 0 0.2 0.2 {}
-T {Mdisable: 2/1 um, pulls kick to vss once a passes its threshold, far below a in operation} -20 -300 0 0 0.2 0.2 {}
+T {Mdisable: 2/1 um, pulls kick to vss once a_shifted passes its threshold} -20 -300 0 0 0.2 0.2 {}
 T {Mkick: 1/2 um, sinks tens of uA from pbias while the core is off, so M3 and M4 turn on} -20 40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -330 0 0 {name=p2 lab=vss}
@@ -33,7 +33,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 60 -190 0 0 {name=l4 lab=kick}
-C {lab_pin.sym} 20 -160 0 0 {name=l5 lab=a}
+C {lab_pin.sym} 20 -160 0 0 {name=l5 lab=a_shifted}
 C {lab_pin.sym} 60 -130 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 60 -160 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 160 0 0 {name=Mkick
@@ -68,3 +68,29 @@ C {lab_pin.sym} 460 130 0 0 {name=l12 lab=pcas}
 C {lab_pin.sym} 420 160 0 0 {name=l13 lab=kick}
 C {lab_pin.sym} 460 190 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 460 160 0 0 {name=l15 lab=vss}
+T {Mfollow and Rshift: a_shifted is a less one threshold. With the core off, leakage of the M3
+units floats a up to about one threshold (0.9 V at ss_cold), which would already let the kick go;
+in operation a sits at 1.5 to 2.3 V. Rshift: res_xhigh_po 0.35 x 1470 um, about 10 Mohm, 0.1 uA} -20 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 360 0 0 {name=Mfollow
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 330 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 20 360 0 0 {name=l17 lab=a}
+C {lab_pin.sym} 60 390 0 0 {name=l18 lab=a_shifted}
+C {lab_pin.sym} 60 360 0 0 {name=l19 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 360 0 0 {name=Rshift
+L=1470
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 330 0 0 {name=l20 lab=a_shifted}
+C {lab_pin.sym} 400 390 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 380 360 0 0 {name=l22 lab=vss}
