@@ -11,8 +11,8 @@ Drift with the model card's resistor coefficient
 What failed
    The drift row on the restored resistor (``drift_card``) misses its 4% limit. The first cut
    drifted by 8.0% at tt, 11.2% at ss_cold and 12.1% at ff_hot (``signoff sim
-   signoff/indwidref.toml drift_card`` at each corner). The sizes now in the schematics drift by
-   2.14% at tt, 4.04% at ss_cold and 4.02% at ff_hot in the same bench.
+   signoff/indwidref.toml drift_card`` at each corner). The design now drifts by 2.90% at tt,
+   5.04% at ss_cold and 3.71% at ff_hot in the same bench on the extracted core and array.
 
 Cause
    In the first cut the core's I2 fell by about 27% over the range and the output Widlar's ratio
@@ -59,8 +59,9 @@ Attempts
       3.87%, and with R4 units of 1 um and R1 of 14.1 um 2.20%, 4.11% and 4.08%. The supply row
       then read 5200 to 9100 ppm/V with settled 40 us steps, so this was taken back out.
    10. The cascoded design retuned with R1 and R4 (scratch netlists, R1 13.85 to 14.2 um, R4 1 to
-       4 um): the best balance is R1 of 14.2 um with R4 units of 1 um, 2.90% at tt, 5.05% at
-       ss_cold and 3.70% at ff_hot on the schematics. This is the design now in the schematics.
+       4 um): the best balance is R1 of 14.2 um with R4 units of 1 um, 2.90% at tt, 5.04% at
+       ss_cold and 3.71% at ff_hot in ``signoff run signoff/indwidref.toml`` on the extracted core
+       and array. This is the design now in the schematics.
 
 Status
    Open, listed in ``signoff/pending`` with its best figure. The bow target of 1% at tt is out of
