@@ -57,7 +57,7 @@ plots: netlists layout
 
 # Longer mismatch run than CI's, outside CI; its record is committed
 trim-mismatch: netlists
-	$(PYTHON) design/record_samples.py trim --samples 100 --output doc/trim_mismatch.md
+	$(PYTHON) design/record_samples.py trim --samples 100 --cores 6 --output doc/trim_mismatch.md
 
 # Outside CI: every block's shortest bench at the crossings of the specification's ranges
 crossings: netlists rtl

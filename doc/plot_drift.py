@@ -1,4 +1,4 @@
-"""Plot the trimmed output against temperature at tt, on the kit's resistor and on the card's, into doc/drift_tt.png."""
+"""Plot the trimmed output against temperature at the three corners on the card's resistor, into doc/drift_corners.png."""
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = {
-    "drift": ("kit's header, flat resistor", "build/signoff/indwidref.sim.drift/spec/drift/tt_vdd_5.0"),
-    "drift_card": ("model card's resistor coefficient", "build/signoff/indwidref.sim.drift_card/spec/drift_card/tt_vdd_5.0"),
-}
+CORNERS = ("tt", "ss_cold", "ff_hot")
+OUT = "build/plots/drift_card"
 
 
 def read_curve(path):
@@ -20,7 +18,7 @@ def read_curve(path):
     rows = []
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) == 4 and words[0].isdigit():
+        if len(words) == 3 and words[0].isdigit():
             rows.append((float(words[1]), float(words[2])))
     if len(rows) != 34:
         raise SystemExit(f"plot_drift: {path} holds {len(rows)} temperatures, not 34")
@@ -28,19 +26,21 @@ def read_curve(path):
 
 
 def main():
+    run = subprocess.run(["signoff", "sim", "signoff/indwidref.toml", "drift_card", "--corner", ",".join(CORNERS),
+                          "--samples", "0", "--out", OUT], cwd=ROOT, capture_output=True, text=True)
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    for bench, (label, folder) in RUNS.items():
-        subprocess.run(["signoff", "sim", "signoff/indwidref.toml", bench, "--corner", "tt"], cwd=ROOT,
-                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-        celsius, current = read_curve(ROOT / folder / "drift_curve.txt")
-        axes.plot(celsius, [1e6 * value for value in current], marker=".", label=label)
+    for corner in CORNERS:
+        celsius, current = read_curve(ROOT / OUT / "spec/drift_card" / f"{corner}_vdd_5.0" / "drift_curve.txt")
+        axes.plot(celsius, [1e6 * value for value in current], marker=".", label=corner)
+    if run.returncode not in (0, 1):
+        raise SystemExit(f"plot_drift: signoff sim failed\n{run.stdout}{run.stderr}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("output at the trimmed code (uA)")
-    axes.set_title("indwidref at tt, 5.0 V, schematic (signoff sim drift, drift_card)", fontsize=9)
+    axes.set_title("indwidref, 5.0 V, card's resistor TC, extracted core and array (signoff sim drift_card)", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "drift_tt.png")
+    figure.savefig(ROOT / "doc" / "drift_corners.png")
     return 0
 
 

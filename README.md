@@ -3,20 +3,22 @@
 indwidref is a 5 V, 5 µA sourcing bias-current reference hard macro for SKY130 mixed-signal chips.
 Its current is set by a self-biased core of two cross-connected mirrors, a modified Wilson (M1, M2, R1)
 under a Widlar (M3, M4, R3), sized for temperature compensation without any bipolar device. The current
-is copied to the load by an array of identical Widlar output units, and five trim bits add or remove
-units. A test-access controller in the 1.8 V domain lets a production tester steer the output to a pad
-and override the trim code. Every transistor is a g5v0d10v5 device and every resistor is res_xhigh_po.
+is copied to the load by an array of identical Widlar output units behind one cascode, and five trim
+bits add or remove units. A test-access controller in the 1.8 V domain lets a production tester steer
+the output to a pad and override the trim code. Every transistor is a g5v0d10v5 device and every
+resistor is res_xhigh_po.
 
-This is the first cut: every analog block is transistors and the controller acts in the simulation,
-but nothing is drawn yet, and several rows of the specification are still open (see Status).
+The core and the output array are drawn, checked and extracted, and every row of the whole macro is
+simulated on their extracted netlists. The real-number model, the logic bench and the logic's flow are
+not built yet, and some rows are still open (see Status).
 
 ```
- vdd ─┬──────────────┬────────────────────────────────┬──────────────┐
-      │ core          │ pbias                          │ startup      │
-      │ M3, R3   M4 ──┼──────────► output_array        │ kick and     │
-      │ M1   M2, R1   │            28 base units,      │ disable      │
-      │               │            legs of 1 to 16     └──────────────┘
-      │               │            break-before-make
+ vdd ─┬──────────────┬──────────────────────────────────┬──────────────┐
+      │ core          │ pbias                            │ startup      │
+      │ M3, R3   M4 ──┼──────────► output_array          │ kick and     │
+      │ M1   M2, R1   │            28 base units,        │ disable      │
+      │               │            legs of 1 to 16,      └──────────────┘
+      │               │            one cascode ◄── pcas ── cascode_bias
       │               │                 │ drain
       │               │            steering ──► iout (load) or pad (tester)
       │               │                 ▲ test_hv           ▲ trim_hv[4:0]
@@ -41,70 +43,117 @@ but nothing is drawn yet, and several rows of the specification are still open (
 The analog part, `spice/indwidref_analog.spice`, takes trim_code[4:0] and test_mode from the
 controller, `rtl/test_access.sv`.
 
+## Design
+
+I2 is made flat to first order in the core: M1 runs in moderate inversion, where V_GS1 at its current
+falls at the same relative rate as R1, so I2 = V_GS1/R1 holds. The output units are copies of M4 with a
+short R4 unit each, so the output branch adds almost no slope of its own. A V_GS/R current that is flat
+to first order keeps a bow of about 2% over -40 to 125 C, and the NMOS, PMOS and resistor corners each
+tilt it, so the drift reads about 3 to 5% over the corners (see Status).
+
+One cascode on the summed drain of the units sets their V_SD from pcas, a fixed drop below vdd made by
+cascode_bias, so neither vdd nor the output voltage reaches the units. M3 has a cascode from pcas too.
+M2's drain sits one NMOS diode below pbias, because at the full pbias voltage its impact ionization
+carried the supply into I2. The start-up circuit pulls pbias and pcas low until node a, seen one
+threshold lower, shows that the core runs.
+
 ## Results
 
-All figures come from `signoff run signoff/indwidref.toml` at commit d976d1d, simulated on the
-schematics with junction areas and estimated wire loads (no layout is extracted yet). The corners are
-tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V) and ff_hot
-(ff, 5.5 V, 125 C, low, vccd 1.98 V). Rows whose figure is marked "card" run the same deck with the
+All figures come from `signoff run` on the three configurations at commit 2d2c3e3. Rows of the
+whole macro (`signoff/indwidref.toml`) simulate the extracted core and output array with the other
+blocks as schematics with junction areas and estimated wire loads. The rows of `signoff/core.toml` and
+`signoff/output_array.toml` simulate the extracted block alone with its neighbours as schematics. The
+corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V)
+and ff_hot (ff, 5.5 V, 125 C, low, vccd 1.98 V). Rows marked "card" run the same deck with the
 res_xhigh_po body temperature coefficient of the kit's model card restored, because ngspice drops it.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| output at code 16 | 4.75 to 5.25 µA, tt | 4.99 µA | | | met |
-| untrimmed output at code 16 | 3.8 to 7.8 µA | 4.99 µA | 4.97 µA | 3.78 µA | open (tool) |
-| pad against iout in test mode | ±1% | 0.00% | 0.00% | 0.00% | met |
-| 5 V supply current | ≤ 50 µA, tt | 13.1 µA | | | met |
-| drift -40 to 125 C, card | ≤ 4% | 8.0% | 11.2% | 12.1% | open |
-| drift 0 to 100 C, card | ≤ 1.5%, stretch | 3.0% | 5.0% | 5.7% | missed |
-| drift -40 to 125 C, kit's flat resistor | ≤ 4% | 50.7% | 47.3% | 54.1% | open (tool) |
-| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V | 15000 | 13600 | 26900 | open |
-| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 11100 | 11700 | 12700 | open |
-| error after trim, 27 C | ±2.5% | -0.24% | +0.52% | -0.20% | met |
-| error after trim, 20 mismatch samples at tt | ±2.5% | -1.14 to +1.01% | | | met |
-| untrimmed output, 20 mismatch samples at tt | reported | 4.84 to 5.41 µA | | | |
-| untrimmed output at 27 C | reported | 4.99 µA | 4.42 µA | 5.78 µA | |
-| trim span, code 31 over code 0 | ≥ 2 | 2.107 | 2.107 | 2.107 | met |
-| trim step | 3 to 4% | 3.571% | 3.571% | 3.571% | met |
-| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs | 10.25 µs | 10.26 µs | 10.23 µs | met |
-| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 60 µs at 125 C | open (tool) |
-| pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | met |
-| output with vccd off against code 16 | ±1% | 0.00% | 0.00% | 0.00% | met |
-| settled code steps against their share | ≤ 5% | 0.007% | 0.006% | 0.009% | met |
+| row | limit | tt | ss_cold | ff_hot | netlists | status |
+|---|---|---|---|---|---|---|
+| output at code 16 | 4.75 to 5.25 µA, tt | 4.96 µA | | | extracted core and array | met |
+| untrimmed output at code 16 | 3.8 to 7.8 µA | 4.96 µA | 5.10 µA | 4.24 µA | extracted core and array | met |
+| pad against iout in test mode | ±1% | -0.0003% | -0.0006% | -0.0002% | extracted core and array | met |
+| 5 V supply current | ≤ 50 µA, tt | 17.2 µA | | | extracted core and array | met |
+| drift -40 to 125 C, card | ≤ 4% | 2.90% | 5.04% | 3.71% | extracted core and array | open |
+| drift 0 to 100 C, card | ≤ 1.5%, stretch | 1.15% | 2.74% | 1.84% | extracted core and array | missed |
+| drift -40 to 125 C, card, 5 mismatch samples at tt | ≤ 4% | 2.68 to 2.98% | | | extracted core and array | met |
+| drift -40 to 125 C, kit's flat resistor | ≤ 4% | 44.4% | 44.0% | 44.6% | extracted core and array | open (tool) |
+| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 567 | 505 | 884 | extracted core and array | met |
+| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 167 | 122 | 357 | extracted core and array | met |
+| error after trim, 27 C | ±2.5% | -0.76% | -0.33% | -0.59% | extracted core and array | met |
+| error after trim, 20 mismatch samples at tt | ±2.5% | -1.00 to +1.00% | | | extracted core and array | met |
+| untrimmed output, 20 mismatch samples at tt | reported | 4.63 to 5.19 µA | | | extracted core and array | |
+| untrimmed output at 27 C | reported | 4.96 µA | 4.39 µA | 5.75 µA | extracted core and array | |
+| trim span, code 31 over code 0 | ≥ 2 | 2.101 | 2.101 | 2.102 | extracted core and array | met |
+| trim step | 3 to 4% | 3.553% | 3.553% | 3.554% | extracted core and array | met |
+| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs | 10.25 µs | 10.45 µs | 10.21 µs | extracted core and array | met |
+| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 10.26 µs | extracted core and array | open (tool) |
+| pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | extracted core and array | met |
+| output with vccd off against code 16 | ±1% | 0.005% | 0.004% | 0.011% | extracted core and array | met |
+| the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.006% | | | extracted core and array | met |
+| settled code steps against their share | ≤ 5% | 0.14% | 0.15% | 0.13% | extracted core and array | met |
+| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.0008%, 0.003 nA | 0.0007%, 0.002 nA | 0.0015%, 0.008 nA | extracted core and array | met |
+| level shifter delay, rising and falling | ≤ 50 ns | 1.55, 0.89 ns | 1.73, 1.35 ns | 1.44, 0.68 ns | schematic | met |
+| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 10.00 µs | 10.01 µs | 10.00 µs | extracted core | met |
+| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 295 | 216 | 751 | extracted core | met |
+| array span (array configuration) | ≥ 2 | 2.1015 | 2.1014 | 2.1015 | extracted array | met |
+| DRC, LVS of the core and the array | none, match | pass | | | layout | met |
 
-![Output against temperature at tt](doc/drift_tt.png)
+![Output against temperature at the three corners](doc/drift_corners.png)
 
-The plot comes from `make plots` (doc/plot_drift.py), which runs the drift and drift_card benches at
-tt on the schematics. On the card's resistor the first-order term is cancelled and a bow of 8% is left.
-On the kit's header the same circuit falls by 50%, because ngspice holds the resistor flat.
+The plot comes from `make plots` (doc/plot_drift.py), which runs the drift_card bench at the three
+corners on the extracted core and array, at the same commit as the table. The ss_cold curve rises by
+about 5% over the range, the tilt that the corners add to the bow of about 2% that every corner shares.
 
-The start-up figure is the worse of -40 and 125 C. A start-up run that ends outside 3.8 to 7.8 µA, or
-still moves by 0.1% in its last 10 µs, reads as the whole 60 µs run. On the kit's flat resistor the
-core, compensated against the card's coefficient, ends at 3.3 µA at 125 C, which is why those runs read
-60 µs. The real-number model, the logic bench and the logic's flow are not built yet, so their rows
-are open.
+The start-up figure is the worse of -40 and 125 C. A start-up run that ends outside its capture range,
+or still moves by 0.1% in its last 10 µs, reads as the whole 60 µs run. On the kit's flat resistor the
+core, compensated against the card's coefficient, ends below the capture range at 125 C, which is why
+those runs read 60 µs.
+
+After a code step the output settles to 1% within 1.16 to 1.31 µs over the three corners. Its worst
+excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads 213 to 273% of the
+settled output, and pbias rises by 189 to 228 mV when a leg's gates join it (top bench, same run, no
+row judges these). The settled currents after every step are within 0.15% of their share (row
+code_steps).
+
+## Layout
+
+| core | output array |
+|---|---|
+| ![core](doc/layout_core.png) | ![output array](doc/layout_output_array.png) |
+
+`layout/core.tcl` and `layout/output_array.tcl` read their block's netlist and place the kit's own
+device generators in Magic (`make layout`, GDS under `build/layout`, no GDS is committed). M3 and M4
+units share one row in common-centroid order, each M3 unit under its own R3 unit; R1 and the R3 units
+stand in one row over p-substrate with dummies at both ends. The output units lie in one row in which
+every leg is spread about the centre, each under its own R4 unit over an n-well tied to vdd. Every net
+runs on a metal2 track of its own in the channel that its terminals reach, and the tracks of a net join
+on metal3 past the right-hand end. The plots come from `make plots` (doc/plot_layout.py) on the GDS of
+the same commit.
 
 ## Building and testing
 
-The project needs ngspice with its XSPICE code models (d_cosim with Icarus), xschem, Icarus Verilog,
-Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool.
+The project needs ngspice with its XSPICE code models (d_cosim with Icarus), xschem, Magic, KLayout's
+Python module, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off tool.
 
-    make          # netlists, the controller for co-simulation, and every bench at tt as a table
+    make          # netlists, layouts, the controller for co-simulation, and every bench at tt
     make test     # the unit tests, then signoff run on each configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`). On 8 cores the whole of it took about one minute.
-`signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stay in
-`signoff/pending` the verdict is SIGNOFF OPEN, and this macro is not signed off.
+`make test` is what CI runs (`.ci/run`). On 8 cores the whole of it took CI_TIME. `signoff` prints its
+verdict on its last line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending`
+the verdict is SIGNOFF OPEN, and this macro is not signed off.
 
-`python3 design/compensate.py` measures the temperature coefficients in ngspice sweeps on the
-restored resistor and solves the compensation conditions. For this kit it reports that the
-second-order condition has no root with sigma*m above 1, and gives the first-order design.
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges and writes `doc/crossings.md`, and `make trim-mismatch` runs the trim bench over 100 mismatch
+samples at tt and writes `doc/trim_mismatch.md`. `python3 design/search_drift.py` searches the core's
+sizes on the restored resistor (see doc/drift_search.md), and `python3 design/compensate.py` solves the
+compensation conditions of the reference paper from ngspice sweeps.
 
 ## Trim in production
 
 At 27 C and 5.0 V, enter test mode and step the override code from 0 to 31, measuring the pad current
 with the pad held at the application's output voltage (1.2 V nominal). Keep the code nearest 5 µA and
-program it into the trim pins. One step is 3.57% of the code-0 current, so the trimmed error is at most
+program it into the trim pins. One step is 3.55% of the code-0 current, so the trimmed error is at most
 about 1.8%.
 
 ## Test access
@@ -131,16 +180,16 @@ below about 1 V the shifters are preset, so the macro powers up in normal mode a
 `signoff/pending` lists every open row and every part not built yet, and CI prints it. The main open
 points are these.
 
-- The drift on the card's resistor is 8 to 12% against 4%. The second-order condition has no root
-  with sigma*m above 1 for this core with the kit's coefficients, so a bow of about 8% remains.
-- Supply and load regulation miss by 2 to 5 times, because the unit PMOS has a low output resistance
-  and more degeneration would ruin the drift. The specification names a cascoded output as later work.
+- The drift on the card's resistor misses 4% at ss_cold. The core keeps a bow of about 2% that no
+  size removes, and the corners swing its tilt by about 6.5%. The output cascode added about 2% of
+  tilt, because the units run at a lower V_SD than M4. Each attempt is in `doc/failures.rst`.
 - Rows marked "tool" fail on the kit's header only because ngspice drops the resistor's temperature
   coefficient. Their card versions stand in.
+- The real-number model, the logic bench and the flow are not built yet.
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
 the design review with the runs that cover them.
 
-The schematics of output_array, steering, level_shifter and vccd_detect were first typed out by short
-placement scripts that are not kept, and have been edited by hand since. core and startup were drawn
-by hand.
+The schematics of output_array, steering, level_shifter, vccd_detect and cascode_bias were first typed
+out by short placement scripts that are not kept, and have been edited by hand since. core and startup
+were drawn by hand.
