@@ -5,6 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -207,17 +208,17 @@ def table(results, run_name):
         "# Crossing runs",
         "",
         f"Each block's shortest bench was run once at the crossings of the specification's ranges, at "
-        f"commit {run_name}, by `make crossings`. Every figure comes from the schematics with junction "
-        "areas and estimated wire loads, on the kit's models through `signoff sim` with no mismatch "
-        "samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.",
+        f"commit {run_name}, by `make crossings`. Every figure comes from `signoff sim` on the netlists "
+        "that signoff/indwidref.toml names, the extracted core and output array and the schematics of "
+        "the other blocks with junction areas and estimated wire loads, on the kit's models with no "
+        "mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.",
         "",
         "The supply, load and shifter benches run at the crossing's own supply and temperature. "
         "startup_card ramps to 4.5 V at the crossing's temperature. The trim deck holds 27 C and drift_card "
         "sweeps -40 to 125 C itself, so these two run once for each pairing of process and resistors. The verdict column names "
         "every row of the specification, or of the project, that the run missed. The start-up deck "
-        "does not check its nodes for the false operating points of the poly resistor's model, so a "
-        "start-up figure that disagrees with its neighbours is to be read with the entry on false "
-        "operating points in Design failures.",
+        "starts from zero, so it solves no operating point at t = 0, where the poly resistor's model "
+        "can land on a false one.",
         "",
         "| crossing | process, resistors | vdd, vccd, temp | bench | figures | verdict |",
         "|---|---|---|---|---|---|",
@@ -238,7 +239,8 @@ def table(results, run_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=2, help="cores of each signoff sim")
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sim runs at once")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.md")
     arguments = parser.parse_args(argv)
 
@@ -251,12 +253,13 @@ def main(argv=None):
         return 1
     config = write_config(folder)
 
-    results = {}
-    for crossing in CROSSINGS:
-        for bench in BENCHES:
-            if conditions(crossing, bench) is None:
-                continue
-            result = run(config, crossing, bench, folder, arguments.cores)
+    cases = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES
+             if conditions(crossing, bench) is not None]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        runs = [pool.submit(run, config, crossing, bench, folder, arguments.cores) for crossing, bench in cases]
+        results = {}
+        for (crossing, bench), future in zip(cases, runs):
+            result = future.result()
             results[crossing.name, bench.name] = result
             print(f"{crossing.name} {bench.name}: {describe(bench, result)}; {verdict(bench, result)}", flush=True)
 

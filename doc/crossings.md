@@ -2,55 +2,55 @@
 
 # Crossing runs
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, at commit f3d107d, by `make crossings`. Every figure comes from the schematics with junction areas and estimated wire loads, on the kit's models through `signoff sim` with no mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.
+Each block's shortest bench was run once at the crossings of the specification's ranges, at commit 7cbab98 with uncommitted changes, by `make crossings`. Every figure comes from `signoff sim` on the netlists that signoff/indwidref.toml names, the extracted core and output array and the schematics of the other blocks with junction areas and estimated wire loads, on the kit's models with no mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.
 
-The supply, load and shifter benches run at the crossing's own supply and temperature. startup_card ramps to 4.5 V at the crossing's temperature. The trim deck holds 27 C and drift_card sweeps -40 to 125 C itself, so these two run once for each pairing of process and resistors. The verdict column names every row of the specification, or of the project, that the run missed. The start-up deck does not check its nodes for the false operating points of the poly resistor's model, so a start-up figure that disagrees with its neighbours is to be read with the entry on false operating points in Design failures.
+The supply, load and shifter benches run at the crossing's own supply and temperature. startup_card ramps to 4.5 V at the crossing's temperature. The trim deck holds 27 C and drift_card sweeps -40 to 125 C itself, so these two run once for each pairing of process and resistors. The verdict column names every row of the specification, or of the project, that the run missed. The start-up deck starts from zero, so it solves no operating point at t = 0, where the poly resistor's model can land on a false one.
 
 | crossing | process, resistors | vdd, vccd, temp | bench | figures | verdict |
 |---|---|---|---|---|---|
-| ss_cold | ss, res high | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 4.395, trimmed_error_pct -0.1245, span_ratio 2.107, step_pct 3.571 | all met |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | supply | line_ppm_per_v 13617 | supply_regulation missed |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | load | load_ppm_per_v 11682 | load_regulation missed |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | startup_card | settle_us 10.11, final_na 4021 | all met |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 11.23, drift_0_100_pct 4.943 | drift_card_tc missed |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 4.387, trimmed_error_pct -0.3544, span_ratio 2.101, step_pct 3.552 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | supply | line_ppm_per_v 505.2 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | load | load_ppm_per_v 121.6 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | startup_card | settle_us 10.45, final_na 4257 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 5.05, drift_0_100_pct 2.74 | drift_card_tc missed |
 | ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | shifter | rise_delay_ns 1.727, fall_delay_ns 1.35, high_drop_mv 4.667e-06, low_drop_mv 4.345e-06 | all met |
-| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 11638 | supply_regulation missed |
-| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 10372 | load_regulation missed |
-| ss_res_low_cold | ss, res low | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 10.06, final_na 6001 | all met |
+| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 441.9 | all met |
+| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 124.7 | all met |
+| ss_res_low_cold | ss, res low | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 10.22, final_na 6006 | all met |
 | ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | shifter | rise_delay_ns 1.522, fall_delay_ns 1.027, high_drop_mv 4.363e-06, low_drop_mv 4.283e-06 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.484, trimmed_error_pct 0.2175, span_ratio 2.107, step_pct 3.571 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 12338 | supply_regulation missed |
-| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 9936 | load_regulation missed |
-| ss_res_low | ss, res low | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 10.09, final_na 6477 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 8.445, drift_0_100_pct 3.163 | drift_card_tc missed |
+| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.132, trimmed_error_pct 0.4041, span_ratio 2.102, step_pct 3.554 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 434 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 110.8 | all met |
+| ss_res_low | ss, res low | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 10.16, final_na 6162 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.929, drift_0_100_pct 1.169 | all met |
 | ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | shifter | rise_delay_ns 1.706, fall_delay_ns 1.009, high_drop_mv 5.435e-06, low_drop_mv 5.525e-06 | all met |
-| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 18757 | supply_regulation missed |
-| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 10550 | load_regulation missed |
-| ss_res_low_hot | ss, res low | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.18, final_na 6186 | all met |
+| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 501.8 | all met |
+| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 156.5 | all met |
+| ss_res_low_hot | ss, res low | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.19, final_na 6084 | all met |
 | ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | shifter | rise_delay_ns 1.943, fall_delay_ns 0.984, high_drop_mv 0.03, low_drop_mv 0.03 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 5.741, trimmed_error_pct -0.8296, span_ratio 2.107, step_pct 3.571 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | supply | line_ppm_per_v 26881 | supply_regulation missed |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | load | load_ppm_per_v 11916 | load_regulation missed |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | startup_card | settle_us 10.23, final_na 5088 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 12.3, drift_0_100_pct 5.846 | drift_card_tc missed |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 5.752, trimmed_error_pct -0.6031, span_ratio 2.102, step_pct 3.553 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | supply | line_ppm_per_v 354.9 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | load | load_ppm_per_v 135.2 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | startup_card | settle_us 10.21, final_na 5570 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 3.706, drift_0_100_pct 1.834 | all met |
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | shifter | rise_delay_ns 1.762, fall_delay_ns 0.892, high_drop_mv 0.119, low_drop_mv 0.119 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | top | iout_ua 3.682, code_step_dip_pct 108.3, code_step_settle_us 1.307, falling_vccd_error_pct 0, falling_vccd_pad_na 0.009483, detect_falling_v 0.5235 | output_capture missed |
-| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 15576 | supply_regulation missed |
-| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 12606 | load_regulation missed |
-| ff_res_high_cold | ff, res high | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 60, final_na 3659 | startup_card_tc missed |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | top | iout_ua 4.24, code_step_dip_pct 177.5, code_step_settle_us 1.296, falling_vccd_error_pct 0.001675, falling_vccd_pad_na 0.009483, detect_falling_v 0.5236 | all met |
+| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 749.6 | all met |
+| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 223.8 | all met |
+| ff_res_high_cold | ff, res high | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 10.17, final_na 4029 | all met |
 | ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | shifter | rise_delay_ns 1.268, fall_delay_ns 0.796, high_drop_mv 3.971e-06, low_drop_mv 3.887e-06 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 3.927, trimmed_error_pct -0.04599, span_ratio 2.107, step_pct 3.571 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 18121 | supply_regulation missed |
-| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 12331 | load_regulation missed |
-| ff_res_high | ff, res high | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 10.16, final_na 3925 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 11.08, drift_0_100_pct 4.658 | drift_card_tc missed |
+| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.107, trimmed_error_pct 0.731, span_ratio 2.101, step_pct 3.553 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 707.7 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 247.7 | all met |
+| ff_res_high | ff, res high | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 10.2, final_na 4131 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.813, drift_0_100_pct 1.093 | all met |
 | ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | shifter | rise_delay_ns 1.404, fall_delay_ns 0.785, high_drop_mv 0.001, low_drop_mv 0.001 | all met |
-| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 34633 | supply_regulation missed |
-| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 14204 | load_regulation missed |
-| ff_res_high_hot | ff, res high | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 60, final_na 3507 | startup_card_tc missed |
+| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 605.3 | all met |
+| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 440 | all met |
+| ff_res_high_hot | ff, res high | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.32, final_na 4066 | all met |
 | ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | shifter | rise_delay_ns 1.577, fall_delay_ns 0.771, high_drop_mv 0.13, low_drop_mv 0.13 | all met |
 | shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | shifter | rise_delay_ns 1.618, fall_delay_ns 1.435, high_drop_mv 5.899e-06, low_drop_mv 5.821e-06 | all met |
-| shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | top | iout_ua 5.033, code_step_dip_pct 94.08, code_step_settle_us 0.8002, falling_vccd_error_pct 0, falling_vccd_pad_na 0.003134, detect_falling_v 0.8794 | all met |
+| shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | top | iout_ua 5.1, code_step_dip_pct 313.9, code_step_settle_us 1.16, falling_vccd_error_pct 0.0006471, falling_vccd_pad_na 0.003134, detect_falling_v 0.8794 | all met |
 
 | crossing | why it is run |
 |---|---|
