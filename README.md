@@ -139,8 +139,8 @@ Python module, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit un
     make          # netlists, layouts, the controller for co-simulation, and every bench at tt
     make test     # the unit tests, then signoff run on each configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`). On 8 cores the whole of it took CI_TIME. `signoff` prints its
-verdict on its last line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending`
+`make test` is what CI runs (`.ci/run`). On 8 cores the whole of `.ci/run` took 9 min 53 s on a
+clean clone, of which `make test` took 591 s. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending`
 the verdict is SIGNOFF OPEN, and this macro is not signed off.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
