@@ -140,8 +140,9 @@ Python module, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit un
     make test     # the unit tests, then signoff run on each configuration in signoff/
 
 `make test` is what CI runs (`.ci/run`). On 8 cores the whole of `.ci/run` took 9 min 53 s on a
-clean clone, of which `make test` took 591 s. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending`
-the verdict is SIGNOFF OPEN, and this macro is not signed off.
+clean clone, of which `make test` took 591 s. `signoff` prints its verdict on its last line, and
+only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
+and this macro is not signed off.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges and writes `doc/crossings.md`, and `make trim-mismatch` runs the trim bench over 100 mismatch
