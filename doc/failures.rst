@@ -62,6 +62,10 @@ Attempts
        4 um): the best balance is R1 of 14.2 um with R4 units of 1 um, 2.90% at tt, 5.04% at
        ss_cold and 3.71% at ff_hot in ``signoff run signoff/indwidref.toml`` on the extracted core
        and array. This is the design now in the schematics.
+   11. A deeper drop for pcas, so that the units sit further from their V_DSsat: the stack of
+       cascode_bias at W 1 um instead of 8 (scratch netlist) read 2.89%, 5.00% and 3.99% at tt,
+       ss_cold and ff_hot, hardly better, while the load row broke (5900 to 7200 ppm/V) as the
+       cascode ran out of headroom at 3.0 V.
 
 Status
    Open, listed in ``signoff/pending`` with its best figure. The bow target of 1% at tt is out of
