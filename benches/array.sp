@@ -1,6 +1,7 @@
 indwidref output array: code 31 over code 0, biased by a bench branch at the unit's current
 .include $ROOT/build/xschem/cascode_bias.spice
 .param unit_current = {5u/44}
+* the array's own R4 unit length, so the bench branch sits at the unit's density
 .param r4_length = 1
 
 vsupply vdd 0 pwl(0 0 10u {vdd})

@@ -12,14 +12,13 @@ length modulation and impact ionization small with pcas at 2.0 to 3.4 V} -420 -1
 T {Mdrop1 to Mdrop8: eight W 8 L 20 PMOS in series, gates at pcas. Their V_SG tracks the cascodes'
 own over process and temperature, so vdd - V(pcas) - V_SG(cascode) stays 0.64 to 0.94 V} 180 -500 0 0 0.2 0.2 {}
 T {A drop across res_xhigh_po would follow the core's V_GS1 and spread 2.4 to 1 over the corners} 180 -440 0 0 0.2 0.2 {}
-T {Headroom after a settled power-up (design/headroom.sp on the schematics, kit's and card's resistor):
-ss_cold, output at 3.0 V: array cascode 0.40 to 0.54 V above its V_DSsat (codes 31 and 1)
-ff_hot, output at 0.5 V: units 0.31 to 0.50 V above their V_DSsat (codes 31 and 1),
-0.38 V at code 11, the lowest code that the trim bench picks at any corner
-M3 keeps 0.58 to 0.78 V across it at every corner
-Crossings at code 31: units 0.30 V above V_DSsat at ff, 125 C, 4.5 V
-units 0.25 V at ff with res high, 125 C, where the drop is 0.56 V
-cascode 0.17 V at ss with res low, -40 C, 4.5 V, output at 3.0 V} 180 -380 0 0 0.2 0.2 {}
+T {Headroom after a settled power-up (design/headroom.sp on the schematics, card's resistor, corner supply):
+ss_cold, output at 3.0 V: array cascode 0.70 to 0.72 V above its V_DSsat (codes 31 and 1), units 0.18 to 0.27 V
+ff_hot, output at 0.5 V: units 0.30 to 0.44 V above their V_DSsat (codes 31 and 1), 0.40 V at code 9,
+the lowest code that the trim and drift benches pick at any corner
+vdd - V(pcas) - V_SG(cascode): 0.44 to 0.53 V at ss_cold, 0.71 to 0.84 V at ff_hot, 0.61 V at tt,
+below the planned 0.6 V at ss_cold, where the units still keep 0.18 V
+M3 keeps 0.34 V across it at ss_cold and 0.52 V at ff_hot} 180 -380 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}

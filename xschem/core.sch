@@ -135,3 +135,5 @@ the core rang into the start-up's kick and oscillated at ss_cold} 840 -320 0 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -200 0 0 {name=Ccomp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
+T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, because with 3 to 4 V
+across it M2's impact ionization reached the output through M4 (13400 ppm/V of supply at ff_hot)} -20 40 0 0 0.2 0.2 {}

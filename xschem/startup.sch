@@ -68,7 +68,7 @@ C {lab_pin.sym} 460 130 0 0 {name=l12 lab=pcas}
 C {lab_pin.sym} 420 160 0 0 {name=l13 lab=kick}
 C {lab_pin.sym} 460 190 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 460 160 0 0 {name=l15 lab=vss}
-T {Mfollow and Rshift: a_shifted is a less one threshold. With the core off, leakage of the M3
+T {Mfollow and Rshift: a_shifted is node a one threshold lower. With the core off, leakage of the M3
 units floats a up to about one threshold (0.9 V at ss_cold), which would already let the kick go;
 in operation a sits at 1.5 to 2.3 V. Rshift: res_xhigh_po 0.35 x 1470 um, about 10 Mohm, 0.1 uA} -20 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 360 0 0 {name=Mfollow
