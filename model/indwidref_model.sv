@@ -1,0 +1,85 @@
+// Real-number model of the bias reference. The output current is the 27 C current at code 16,
+// scaled by the share of the code's units in the array and by fitted temperature, supply and
+// load terms. In test mode the same current leaves through the pad, with the pad's own voltage
+// on the output cascode, and the output pin carries none. Unknown logic inputs give NaN.
+`timescale 1ns / 1ps
+
+module indwidref_model #(
+    parameter string  PROCESS           = "tt",
+    parameter integer SEED              = 0,
+    parameter real    CURRENT_SIGMA_PCT = 0.0,
+    parameter real    STEP_SIGMA_PCT    = 0.0
+) (
+    input  real        temperature,
+    input  real        vdd,
+    input  real        v_out,
+    input  real        v_pad,
+    input  logic [4:0] trim_code,
+    input  logic       test_mode,
+    output real        i_out,
+    output real        i_pad
+);
+
+    `include "indwidref_params.svh"
+
+    localparam real BASE_UNITS = 28.0;
+    localparam real T_NOMINAL  = 27.0;
+    localparam real V_NOMINAL  = 5.0;
+    localparam real V_OUTPUT   = 1.2;
+
+    localparam real CURRENT_UA = PROCESS == "ss" ? SS_CURRENT_UA : PROCESS == "ff" ? FF_CURRENT_UA : TT_CURRENT_UA;
+    localparam real TC1        = PROCESS == "ss" ? SS_TC1_PER_C  : PROCESS == "ff" ? FF_TC1_PER_C  : TT_TC1_PER_C;
+    localparam real TC2        = PROCESS == "ss" ? SS_TC2_PER_C2 : PROCESS == "ff" ? FF_TC2_PER_C2 : TT_TC2_PER_C2;
+    localparam real SUPPLY     = PROCESS == "ss" ? SS_SUPPLY_PER_V : PROCESS == "ff" ? FF_SUPPLY_PER_V : TT_SUPPLY_PER_V;
+    localparam real LOAD       = PROCESS == "ss" ? SS_LOAD_PER_V : PROCESS == "ff" ? FF_LOAD_PER_V : TT_LOAD_PER_V;
+    localparam real PAD_ERROR  = PROCESS == "ss" ? SS_PAD_ERROR  : PROCESS == "ff" ? FF_PAD_ERROR  : TT_PAD_ERROR;
+    localparam real WEIGHT_0   = PROCESS == "ss" ? SS_WEIGHT_0   : PROCESS == "ff" ? FF_WEIGHT_0   : TT_WEIGHT_0;
+    localparam real WEIGHT_1   = PROCESS == "ss" ? SS_WEIGHT_1   : PROCESS == "ff" ? FF_WEIGHT_1   : TT_WEIGHT_1;
+    localparam real WEIGHT_2   = PROCESS == "ss" ? SS_WEIGHT_2   : PROCESS == "ff" ? FF_WEIGHT_2   : TT_WEIGHT_2;
+    localparam real WEIGHT_3   = PROCESS == "ss" ? SS_WEIGHT_3   : PROCESS == "ff" ? FF_WEIGHT_3   : TT_WEIGHT_3;
+    localparam real WEIGHT_4   = PROCESS == "ss" ? SS_WEIGHT_4   : PROCESS == "ff" ? FF_WEIGHT_4   : TT_WEIGHT_4;
+
+    localparam real NAN = 0.0 / 0.0;
+
+    // Mismatch of one die, drawn once: a scale on the whole current and one on the trim legs
+    real current_scale = 1.0;
+    real step_scale    = 1.0;
+
+    initial begin
+        integer seed;
+        seed = SEED;
+        current_scale = 1.0 + CURRENT_SIGMA_PCT / 100.0 * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
+        step_scale    = 1.0 + STEP_SIGMA_PCT / 100.0 * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
+    end
+
+    function automatic real share(input logic [4:0] code);
+        real units;
+        units = WEIGHT_0 * code[0] + WEIGHT_1 * code[1] + WEIGHT_2 * code[2]
+              + WEIGHT_3 * code[3] + WEIGHT_4 * code[4];
+        return (BASE_UNITS + step_scale * units) / (BASE_UNITS + step_scale * WEIGHT_4);
+    endfunction
+
+    function automatic real current_ua(input logic [4:0] code, input real v_node);
+        real dt;
+        dt = temperature - T_NOMINAL;
+        return current_scale * CURRENT_UA * share(code)
+             * (1.0 + TC1 * dt + TC2 * dt * dt)
+             * (1.0 + SUPPLY * (vdd - V_NOMINAL))
+             * (1.0 + LOAD * (v_node - V_OUTPUT));
+    endfunction
+
+    // The functions read the inputs and the die's scales, which @* would not see
+    always @(temperature, vdd, v_out, v_pad, trim_code, test_mode, current_scale, step_scale) begin
+        if ($isunknown(trim_code) || $isunknown(test_mode)) begin
+            i_out = NAN;
+            i_pad = NAN;
+        end else if (test_mode) begin
+            i_out = 0.0;
+            i_pad = current_ua(trim_code, v_pad) * (1.0 + PAD_ERROR);
+        end else begin
+            i_out = current_ua(trim_code, v_out);
+            i_pad = 0.0;
+        end
+    end
+
+endmodule
