@@ -50,6 +50,7 @@ module indwidref_model #(
         seed = SEED;
         current_scale = 1.0 + CURRENT_SIGMA_PCT / 100.0 * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
         step_scale    = 1.0 + STEP_SIGMA_PCT / 100.0 * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
+        evaluate();
     end
 
     function automatic real share(input logic [4:0] code);
@@ -68,8 +69,7 @@ module indwidref_model #(
              * (1.0 + LOAD * (v_node - V_OUTPUT));
     endfunction
 
-    // The functions read the inputs and the die's scales, which @* would not see
-    always @(temperature, vdd, v_out, v_pad, trim_code, test_mode, current_scale, step_scale) begin
+    task automatic evaluate;
         if ($isunknown(trim_code) || $isunknown(test_mode)) begin
             i_out = NAN;
             i_pad = NAN;
@@ -80,6 +80,10 @@ module indwidref_model #(
             i_out = current_ua(trim_code, v_out);
             i_pad = 0.0;
         end
-    end
+    endtask
+
+    // The functions read the inputs and the die's scales, which @* would not see. Inputs that
+    // stay unknown from time zero give no event, so the die's draw evaluates once as well.
+    always @(temperature, vdd, v_out, v_pad, trim_code, test_mode) evaluate();
 
 endmodule

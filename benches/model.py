@@ -1,0 +1,317 @@
+"""Fit the real-number model to the analog macro at one corner, and compare the two."""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(ROOT / "benches"))
+import card_header  # noqa: E402
+import card_resistor  # noqa: E402
+
+TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
+NOMINAL = (5.0, 1.2)
+CONDITIONS = (NOMINAL, (4.5, 1.2), (5.5, 1.2), (5.0, 0.5), (5.0, 3.0))
+CHECK_CODES = (0, 16, 31)
+FIT_CODES = (0, 1, 2, 4, 8, 16)
+BASE_UNITS = 28
+PROCESSES = {"tt": "tt", "ss": "ss", "ff": "ff"}
+
+# Printed with enough digits that a parameter file written from them reproduces the fit
+PARAMETERS = (
+    ("current_ua", "CURRENT_UA", 1.0),
+    ("tc1_ppm_per_c", "TC1_PER_C", 1e-6),
+    ("tc2_ppm_per_c2", "TC2_PER_C2", 1e-6),
+    ("supply_ppm_per_v", "SUPPLY_PER_V", 1e-6),
+    ("load_ppm_per_v", "LOAD_PER_V", 1e-6),
+    ("pad_error_pct", "PAD_ERROR", 1e-2),
+    *((f"weight_{bit}", f"WEIGHT_{bit}", 1.0) for bit in range(5)),
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    temperature: float
+    vdd: float
+    v_node: float
+    code: int
+    test_mode: int
+
+    def describe(self):
+        node = "pad" if self.test_mode else "output"
+        return f"{self.temperature:g} C, {self.vdd:g} V, {node} at {self.v_node:g} V, code {self.code}"
+
+
+def fit_points():
+    """Code 16 along temperature, the supply and load ends, single-bit codes and the pad, at 27 C."""
+    points = [Point(t, *NOMINAL, 16, 0) for t in TEMPERATURES]
+    points += [Point(27, vdd, v_node, 16, 0) for vdd, v_node in CONDITIONS[1:]]
+    points += [Point(27, *NOMINAL, code, 0) for code in FIT_CODES]
+    points.append(Point(27, *NOMINAL, 16, 1))
+    return list(dict.fromkeys(points))
+
+
+def check_points():
+    """Every temperature, supply and load end and checked code, on the output and on the pad."""
+    points = [Point(t, vdd, v_node, code, 0) for t in TEMPERATURES for vdd, v_node in CONDITIONS for code in CHECK_CODES]
+    points += [Point(t, *NOMINAL, code, 1) for t in TEMPERATURES for code in CHECK_CODES]
+    return points
+
+
+def pin_levels(point, vccd):
+    levels = [vccd * ((point.code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+    return levels, vccd * point.test_mode
+
+
+def deck_lines(points, header, netlist, vccd, settle):
+    """A deck that solves each point by op, or by a power-up transient from zero when settle is set."""
+    fixture = card_header.inline(ROOT / "benches" / "dc_fixture.inc")
+    lines = ["* model bench points", f".include {header}", f".include {netlist}", *fixture]
+    lines += ["vsupply vdd 0 dc 5.0 pwl(0 0 10u 5.0)", "vout iout 0 1.2", ".control", "set num_threads=1", "option numdgt=9"]
+    for index, point in enumerate(points):
+        levels, test = pin_levels(point, vccd)
+        lines += [f"option temp={point.temperature}", f"alter vsupply dc = {point.vdd}"]
+        lines += [f"alter vcode{bit} dc = {level}" for bit, level in zip((4, 3, 2, 1, 0), levels)]
+        lines += [f"alter vtest dc = {test}", f"alter vout dc = {point.v_node}", f"alter vpad dc = {point.v_node}"]
+        if settle:
+            lines += [
+                f"alter @vsupply[pwl] = [ 0 0 10u {point.vdd} ]",
+                "tran 50n 60u 0 200n uic",
+                "meas tran out avg i(vout) from=55u to=60u",
+                "meas tran earlier avg i(vout) from=45u to=50u",
+                "meas tran pad avg i(vpad) from=55u to=60u",
+                "meas tran core avg v(xdut.b) from=55u to=60u",
+                "meas tran bias avg v(xdut.pbias) from=55u to=60u",
+                "let still = abs(out/earlier - 1)",
+                f"let out_{index} = out",
+                f"let pad_{index} = pad",
+                f"let core_{index} = core",
+                f"let bias_{index} = bias",
+                f"let still_{index} = still",
+                f"print out_{index} pad_{index} core_{index} bias_{index} still_{index}",
+            ]
+        else:
+            lines += [
+                "op",
+                f"let out_{index} = i(vout)",
+                f"let pad_{index} = i(vpad)",
+                f"let core_{index} = v(xdut.b)",
+                f"let bias_{index} = v(xdut.pbias)",
+                f"print out_{index} pad_{index} core_{index} bias_{index}",
+            ]
+    return lines + [".endc", ".end"]
+
+
+READING = re.compile(r"^\s*(out|pad|core|bias|still)_(\d+)\s*=\s*(\S+)\s*$")
+
+
+def parse_readings(output, count):
+    """Each point's (output, pad, core, bias) from the printed lines; every point must be there."""
+    readings = {}
+    for line in output.splitlines():
+        match = READING.match(line)
+        if match:
+            readings.setdefault(int(match[2]), {})[match[1]] = float(match[3])
+    missing = [index for index in range(count) if not {"out", "pad", "core", "bias"} <= readings.get(index, {}).keys()]
+    if missing:
+        raise BenchError(f"no reading for {len(missing)} of {count} points, first {missing[0]}")
+    return [readings[index] for index in range(count)]
+
+
+def run_deck(lines, folder, name):
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", run.stdout + run.stderr):
+        raise BenchError(f"ngspice failed on {name}.sp (exit {run.returncode}); see {folder / (name + '.log')}")
+    return run.stdout
+
+
+def current_of(point, reading):
+    return reading["pad"] if point.test_mode else reading["out"]
+
+
+def implausible(reading, current):
+    return not (0.1 < reading["core"] < 1.5 and 0.5 < reading["bias"] < 6 and 0.5e-6 < current < 30e-6)
+
+
+def doubtful_points(points, currents):
+    """Points that bend the temperature curve by more than 1% or break the unit share by 10%."""
+    doubtful = set()
+    where = {point: index for index, point in enumerate(points)}
+
+    for index, point in enumerate(points):
+        position = TEMPERATURES.index(point.temperature)
+        if 0 < position < len(TEMPERATURES) - 1:
+            below = where.get(Point(TEMPERATURES[position - 1], point.vdd, point.v_node, point.code, point.test_mode))
+            above = where.get(Point(TEMPERATURES[position + 1], point.vdd, point.v_node, point.code, point.test_mode))
+            if below is not None and above is not None:
+                low, high = TEMPERATURES[position - 1], TEMPERATURES[position + 1]
+                fraction = (point.temperature - low) / (high - low)
+                between = currents[below] + fraction * (currents[above] - currents[below])
+                if abs(currents[index] / between - 1) > 0.01:
+                    doubtful.add(index)
+
+        share = currents[index] / (BASE_UNITS + point.code)
+        others = [
+            currents[other] / (BASE_UNITS + code)
+            for code in range(32)
+            if code != point.code
+            and (other := where.get(Point(point.temperature, point.vdd, point.v_node, code, point.test_mode))) is not None
+        ]
+        if others and abs(share / numpy.mean(others) - 1) > 0.1:
+            doubtful.add(index)
+    return sorted(doubtful)
+
+
+def simulate(points, header, netlist, vccd, folder):
+    """Each point's current. An op point with implausible nodes is settled again by a power-up
+    transient first, and only then are the curves judged, so that one false point does not cast
+    doubt on its neighbours."""
+    readings = parse_readings(run_deck(deck_lines(points, header, netlist, vccd, False), folder, "model_op"), len(points))
+    currents = [current_of(point, reading) for point, reading in zip(points, readings)]
+
+    settled = 0
+    for attempt in (1, 2):
+        if attempt == 1:
+            doubtful = [index for index, reading in enumerate(readings) if implausible(reading, currents[index])]
+        else:
+            doubtful = doubtful_points(points, currents)
+        if not doubtful:
+            continue
+        chosen = [points[index] for index in doubtful]
+        lines = deck_lines(chosen, header, netlist, vccd, True)
+        for index, reading in zip(doubtful, parse_readings(run_deck(lines, folder, f"model_settle_{attempt}"), len(chosen))):
+            if reading["still"] > 5e-4:
+                raise BenchError(f"the settling transient at {points[index].describe()} still moves")
+            currents[index] = current_of(points[index], reading)
+        settled += len(doubtful)
+    return currents, settled
+
+
+def fit(points, currents):
+    """The model's parameters, in the units of its parameter file."""
+    measured = dict(zip(points, currents))
+
+    def at(temperature=27, vdd=5.0, v_node=1.2, code=16, test_mode=0):
+        return measured[Point(temperature, vdd, v_node, code, test_mode)]
+
+    # Quadratic in temperature, least squares on the relative error
+    offsets = numpy.array(TEMPERATURES, dtype=float) - 27.0
+    curve = numpy.array([at(temperature=t) for t in TEMPERATURES])
+    basis = numpy.vstack([numpy.ones_like(offsets), offsets, offsets**2]).T / curve[:, None]
+    (constant, linear, square), *_ = numpy.linalg.lstsq(basis, numpy.ones_like(curve), rcond=None)
+
+    nominal = at()
+    weights = [BASE_UNITS * (at(code=1 << bit) / at(code=0) - 1) for bit in range(5)]
+    return {
+        "CURRENT_UA": constant * 1e6,
+        "TC1_PER_C": linear / constant,
+        "TC2_PER_C2": square / constant,
+        "SUPPLY_PER_V": (at(vdd=5.5) - at(vdd=4.5)) / nominal,
+        "LOAD_PER_V": (at(v_node=3.0) - at(v_node=0.5)) / nominal / 2.5,
+        "PAD_ERROR": at(test_mode=1) / nominal - 1,
+        **{f"WEIGHT_{bit}": weight for bit, weight in enumerate(weights)},
+    }
+
+
+def parameter_lines(parameters, prefix):
+    return [f"localparam real {prefix}_{name} = {value:.9e};" for name, value in parameters.items()]
+
+
+def model_currents(points, model_folder, process, folder):
+    """The SystemVerilog model's current at each point, in amperes, through Icarus Verilog."""
+    rows = [
+        f"{p.temperature} {p.vdd} {1.2 if p.test_mode else p.v_node} {p.v_node if p.test_mode else 1.2} {p.code} {p.test_mode}"
+        for p in points
+    ]
+    (folder / "points.txt").write_text("\n".join(rows) + "\n")
+    image = folder / "model_harness.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(model_folder), f'-DMODEL_PROCESS="{process}"', "-o", str(image),
+         str(ROOT / "benches" / "model_harness.sv"), str(model_folder / "indwidref_model.sv")],
+        capture_output=True, text=True,
+    )
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on the model in {model_folder}: {build.stderr.strip()}")
+    (folder / "model_currents.txt").unlink(missing_ok=True)
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    results = folder / "model_currents.txt"
+    if run.returncode != 0 or not results.is_file():
+        raise BenchError(f"the model harness failed: {(run.stdout + run.stderr).strip()}")
+    values = [line.split() for line in results.read_text().splitlines()]
+    if len(values) != len(points) or any(len(value) != 2 for value in values):
+        raise BenchError(f"the model harness gave {len(values)} results for {len(points)} points")
+    return [1e-6 * float(value[1] if point.test_mode else value[0]) for point, value in zip(points, values)]
+
+
+def worst_error(points, simulated, modelled):
+    """The largest model error in percent of the transistors' current, and where it lies."""
+    errors = [100 * abs(model / simulation - 1) for simulation, model in zip(simulated, modelled)]
+    if any(not numpy.isfinite(error) for error in errors):
+        raise BenchError("the model gave a current that is not a number")
+    worst = int(numpy.argmax(errors))
+    return errors[worst], points[worst]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        process = os.environ["SIGNOFF_PROCESS"]
+        vccd = float(os.environ["SIGNOFF_VCCD"])
+    except (KeyError, ValueError) as missing:
+        print(f"model: {missing} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    if process not in PROCESSES:
+        print(f"model: no parameter set for process {process}", file=sys.stderr)
+        return 1
+
+    try:
+        restored = card_resistor.restore_header(header, folder)
+        checking = check_points()
+        points = list(dict.fromkeys(checking + fit_points()))
+        currents, settled = simulate(points, restored, netlist, vccd, folder)
+        parameters = fit(points, currents)
+        check_currents = currents[: len(checking)]
+
+        # The committed model with this run's parameters in all three sets
+        fitted_folder = folder / "fitted"
+        fitted_folder.mkdir(exist_ok=True)
+        shutil.copy(ROOT / "model" / "indwidref_model.sv", fitted_folder)
+        lines = [line for prefix in ("TT", "SS", "FF") for line in parameter_lines(parameters, prefix)]
+        (fitted_folder / "indwidref_params.svh").write_text("\n".join(lines) + "\n")
+        fitted_error, fitted_where = worst_error(checking, check_currents, model_currents(checking, fitted_folder, process, folder))
+
+        committed = model_currents(checking, ROOT / "model", PROCESSES[process], folder)
+        committed_error, committed_where = worst_error(checking, check_currents, committed)
+    except (BenchError, card_resistor.CardError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"worst fitted point: {fitted_where.describe()}")
+    print(f"worst committed point: {committed_where.describe()}")
+    print(f"max_error_pct = {fitted_error:.4f}")
+    print(f"committed_error_pct = {committed_error:.4f}")
+    for figure, name, scale in PARAMETERS:
+        print(f"{figure} = {parameters[name] / scale:.7g}")
+    print(f"settled_points = {settled}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
