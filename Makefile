@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset shifter
 
-.PHONY: all netlists rtl layout benches plots crossings test pytest signoff trim-mismatch clean
+.PHONY: all netlists rtl layout benches plots crossings flow test pytest signoff trim-mismatch clean
 
 all: netlists rtl layout benches
 
@@ -62,6 +62,10 @@ trim-mismatch: netlists
 # Outside CI: every block's shortest bench at the crossings of the specification's ranges
 crossings: netlists rtl
 	$(PYTHON) design/crossings.py
+
+# The test-access logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
