@@ -9,8 +9,8 @@ the output to a pad and override the trim code. Every transistor is a g5v0d10v5 
 resistor is res_xhigh_po.
 
 The core and the output array are drawn, checked and extracted, and every row of the whole macro is
-simulated on their extracted netlists. The real-number model, the logic bench and the logic's flow are
-not built yet, and some rows are still open (see Status).
+simulated on their extracted netlists. The real-number model and the logic bench are not built yet,
+and some rows are still open (see Status).
 
 ```
  vdd ─┬──────────────┬──────────────────────────────────┬──────────────┐
@@ -176,6 +176,34 @@ enters test mode, steers the output to the pad and clears the window. In test mo
 The trim code is the shadow register while override is set, and the trim pins otherwise. While vccd is
 below about 1 V the shifters are preset, so the macro powers up in normal mode at code 16.
 
+## Logic flow
+
+`make flow` runs `flow/run.sh`, which takes `rtl/test_access.sv` through the stock OpenROAD flow
+scripts in `$FLOW_HOME` on sky130hd (`flow/config.mk`, `flow/test_access.sdc`) into `build/flow`.
+The sign-off runs the same script as its flow bench, in its own folder. It needs OpenROAD, Yosys,
+KLayout and the flow scripts, and took 77 s on 4 cores in the run below.
+
+The SDC clocks test_clock at 50 ns, the test port's fastest clock of 20 MHz. The flow repairs timing at two corners
+of the kit's Liberty, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), the nearest to the
+ends of vccd, with a hold margin of 0.1 ns. Afterwards the script times the final database once for
+each corner in a session of its own, with parasitics extracted by the kit's maximum RC rules at the
+slow corner and its minimum RC rules at the fast one, and with a derate of 0.95 early and 1.05 late
+on cells and nets. It then counts the detailed router's violations in the router's report and in a
+fresh check of the final database, and prints the worst of each figure.
+
+The figures come from `signoff sim signoff/indwidref.toml flow --corner tt` at commit eaa0365, on
+the routed layout with its extracted parasitics. The bench bears on no analog corner, so the
+sign-off judges its rows once, under the name tt.
+
+| figure | limit | slow | fast | printed | status |
+|---|---|---|---|---|---|
+| setup slack | ≥ 0 ns | 22.929 ns | 24.218 ns | 22.929 ns | met |
+| hold slack | ≥ 0 ns | 0.628 ns | 0.117 ns | 0.117 ns | met |
+| detailed router's violations | 0 | | | 0 | met |
+
+The die is 51.35 µm square, and its cells take 1358 µm², 60% of the core. The worst hold path
+runs from the first to the second flip-flop of the reset synchroniser at the fast corner.
+
 ## Status
 
 `signoff/pending` lists every open row and every part not built yet, and CI prints it. The main open
@@ -186,7 +214,7 @@ points are these.
   tilt, because the units run at a lower V_SD than M4. Each attempt is in `doc/failures.rst`.
 - Rows marked "tool" fail on the kit's header only because ngspice drops the resistor's temperature
   coefficient. Their card versions stand in.
-- The real-number model, the logic bench and the flow are not built yet.
+- The real-number model and the logic bench are not built yet.
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
 the design review with the runs that cover them.
