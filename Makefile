@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset shifter
 
-.PHONY: all netlists rtl layout benches plots crossings test pytest signoff trim-mismatch clean
+.PHONY: all netlists rtl logic layout benches plots crossings test pytest signoff trim-mismatch clean
 
 all: netlists rtl layout benches
 
@@ -35,6 +35,10 @@ rtl: build/rtl/test_access_cosim.vvp
 build/rtl/test_access_cosim.vvp: rtl/test_access.sv rtl/test_access_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Controller and model in Icarus Verilog, in build/logic
+logic:
+	$(PYTHON) benches/logic.py
 
 # Typical-corner figures of every bench, as a table. signoff sim exits non-zero for a missed
 # row, so a bench counts as broken only when it printed no figures.
