@@ -97,12 +97,15 @@ runs are those of the document "Crossing runs", made by ``make crossings`` outsi
        controller re-enters test mode.
      - medium
      - The window is cleared on entry and on exit.
-     - To come: the logic bench. A scratch Icarus bench passed both sequences.
+     - Present: the logic testbench (``benches/logic_tb.sv``, row ``logic_bench``) sends both
+       sequences and checks that test_mode stays low for 32 clocks after each exit.
    * - 10
      - A key sent from the first clock after reset loses bits in the reset synchroniser.
      - medium
      - Testers leave two idle clocks after reset_n rises, as the top bench does.
-     - To come: the logic bench.
+     - Present: the logic testbench (row ``logic_bench``) sends the key from the first clock
+       after reset and after one idle clock, which must not enter test mode, and after two
+       idle clocks, which must.
 
 Review of the revision
 ----------------------

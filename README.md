@@ -176,6 +176,56 @@ enters test mode, steers the output to the pad and clears the window. In test mo
 The trim code is the shadow register while override is set, and the trim pins otherwise. While vccd is
 below about 1 V the shifters are preset, so the macro powers up in normal mode at code 16.
 
+## Logic testbench
+
+`benches/logic_tb.sv` runs the controller in Icarus Verilog with the real-number model on its outputs,
+at 27 C and 5.0 V with the output and the pad at 1.2 V. The test clock runs at 20 MHz, and test_data is
+valid from 10 ns before to 5 ns after each rising edge and unknown otherwise. After every clock the
+bench compares test_mode, trim_code and the model's output and pad currents with a reference of the
+protocol, whose code and mode drive a second instance of the model. The currents must agree within
+1e-9 of the larger one, so the bench holds whatever parameters the model is fitted with.
+
+    make logic                                             # runs in build/logic
+    signoff sim signoff/indwidref.toml logic --corner tt   # rows logic_bench and logic_reset
+
+Each sequence starts from a reset and two idle clocks unless it tests the reset itself.
+
+| sequence | expected |
+|---|---|
+| the key | test mode at the pin code |
+| load frames with 0, 31, 21, 10, 16 and 1, then two releases and a load | each value in turn, then the pin code |
+| pins changed under override | no change until release, then the new pins |
+| op codes 000 to 100, with override set and cleared | no change |
+| exit under override, 32 idle clocks, a load frame, the key | normal mode at the pin code, then test mode |
+| each of the 16 one-bit errors of the key, then the key | normal mode, then test mode |
+| the key as two frames and across frame boundaries in test mode | only the frames' own ops |
+| an exit frame ending in 1, then the key without its first bit | normal mode until the whole key is sent |
+| the key twice, and half a key before the whole one | test mode once, the second key read as frames |
+| the key and an exit at once, then 32 clocks (design review, case 9) | normal mode on every clock |
+| frames 110_10010 and 111_00001, a high bit, then 31 clocks (case 9) | normal mode on every clock |
+| the key from the first clock after reset, after one idle clock, after two (case 10) | test mode only after two |
+| reset_n asserted in test mode under override | normal mode at the pin code without a clock |
+
+The reset test starts with every input unknown, asserts reset_n and then sets the pins. It counts the
+unknown bits of trim_code and test_mode and the NaN currents of the model while reset is held and again
+after two idle clocks. The bench prints each failed check and then both counts, and `benches/logic.py`
+fails the run when the compilation or the simulation fails or a count is missing.
+
+The figures below come from the RTL and the real-number model at commit 14e6ef0. The model's parameter
+file held nominal values for these runs (5.0 uA at code 16, no temperature, supply or load terms, legs
+weighted 1 to 16), because the fitted file was not in the tree yet. The bench runs once, apart from the
+analog corners.
+
+| run | checks | failures | reset_unknowns |
+|---|---|---|---|
+| `signoff sim signoff/indwidref.toml logic --corner tt` | 1806 | 0 | 0 |
+| the same on a copy with `tests/faults/key_compare_short.patch` | 1806 | 412 | 0 |
+| `python3 benches/logic.py` on a copy whose override flop was left out of the reset | 1806 | 207 | 6 |
+
+The planted fault compares the key one bit short, so the key with its first bit flipped enters test
+mode. signoff's faults check, run alone on a copy that held only this fault, caught it by logic_bench.
+In the last run trim_code bit 4 and both currents were unknown at both samples of the reset test.
+
 ## Status
 
 `signoff/pending` lists every open row and every part not built yet, and CI prints it. The main open
