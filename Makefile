@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset shifter
 
-.PHONY: all netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch clean
+.PHONY: all netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params clean
 
 all: netlists rtl layout benches
 
@@ -62,6 +62,10 @@ plots: netlists layout
 # Longer mismatch run than CI's, outside CI; its record is committed
 trim-mismatch: netlists
 	$(PYTHON) design/record_samples.py trim --samples 100 --cores 6 --output doc/trim_mismatch.md
+
+# The model's parameter file, from the model bench at each corner; commit it after a design change
+model-params: netlists layout
+	$(PYTHON) design/model_params.py
 
 # Outside CI: every block's shortest bench at the crossings of the specification's ranges
 crossings: netlists rtl

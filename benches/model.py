@@ -296,20 +296,25 @@ def main():
         lines = [line for prefix in ("TT", "SS", "FF") for line in parameter_lines(parameters, prefix)]
         (fitted_folder / "indwidref_params.svh").write_text("\n".join(lines) + "\n")
         fitted_error, fitted_where = worst_error(checking, check_currents, model_currents(checking, fitted_folder, process, folder))
-
-        committed = model_currents(checking, ROOT / "model", PROCESSES[process], folder)
-        committed_error, committed_where = worst_error(checking, check_currents, committed)
     except (BenchError, card_resistor.CardError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     print(f"worst fitted point: {fitted_where.describe()}")
-    print(f"worst committed point: {committed_where.describe()}")
     print(f"max_error_pct = {fitted_error:.4f}")
-    print(f"committed_error_pct = {committed_error:.4f}")
     for figure, name, scale in PARAMETERS:
         print(f"{figure} = {parameters[name] / scale:.7g}")
     print(f"settled_points = {settled}")
+
+    # The committed parameter file must still describe the transistors
+    try:
+        committed = model_currents(checking, ROOT / "model", PROCESSES[process], folder)
+        committed_error, committed_where = worst_error(checking, check_currents, committed)
+    except (BenchError, OSError) as error:
+        print(f"model: the committed model: {error}", file=sys.stderr)
+        return 1
+    print(f"worst committed point: {committed_where.describe()}")
+    print(f"committed_error_pct = {committed_error:.4f}")
     return 0
 
 
