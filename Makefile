@@ -7,9 +7,14 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset shifter
 
-.PHONY: all netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params clean
+.PHONY: all requirements netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params trim-record clean
 
-all: netlists rtl layout benches
+all: requirements netlists rtl layout benches
+
+# The Python packages that the scripts import, installed only when one is missing
+requirements:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -54,9 +59,10 @@ benches: netlists rtl layout
 	    | sed 's/: /\t/; s/, /\t/g' | tr '\t' '\n' | sed '2,$$s/^/    /'; \
 	done
 
-# Needs matplotlib, which CI does not install; the layout plots need KLayout's Python module
-plots: netlists layout
+# The layout plots need KLayout's Python module
+plots: requirements netlists rtl layout
 	$(PYTHON) doc/plot_drift.py
+	$(PYTHON) doc/plot_curves.py
 	$${PYTHON_EXE:-python3} doc/plot_layout.py
 
 # Longer mismatch run than CI's, outside CI; its record is committed
@@ -67,6 +73,10 @@ trim-mismatch: netlists
 model-params: netlists layout
 	$(PYTHON) design/model_params.py
 
+# Outside CI: the production trim on the model, over the process corners and 1000 mismatch draws each
+trim-record:
+	$(PYTHON) design/trim_record.py --dies 1000 --output doc/trim_record.md
+
 # Outside CI: every block's shortest bench at the crossings of the specification's ranges
 crossings: netlists rtl
 	$(PYTHON) design/crossings.py
@@ -75,13 +85,13 @@ crossings: netlists rtl
 flow:
 	flow/run.sh
 
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl layout
+signoff: requirements netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists rtl layout
+test: requirements netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -21,5 +21,6 @@ let load_ppm_per_v = 1e6*(vecmax(output) - vecmin(output))/mean(output)/2.5
 let low_ua = 1e6*output[0]
 let high_ua = 1e6*output[10]
 print load_ppm_per_v low_ua high_ua
+print output > load_curve.txt
 .endc
 .end

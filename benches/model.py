@@ -146,32 +146,49 @@ def implausible(reading, current):
     return not (0.1 < reading["core"] < 1.5 and 0.5 < reading["bias"] < 6 and 0.5e-6 < current < 30e-6)
 
 
+def bends(currents):
+    """Each point's distance from the line through its neighbours on a curve, or through the next
+    two at either end, as a fraction. Temperatures are unevenly spaced, so the line is weighted."""
+    temperatures = TEMPERATURES
+    deviation = []
+    for position, current in enumerate(currents):
+        if position == 0:
+            first, second = 1, 2
+        elif position == len(currents) - 1:
+            first, second = position - 2, position - 1
+        else:
+            first, second = position - 1, position + 1
+        fraction = (temperatures[position] - temperatures[first]) / (temperatures[second] - temperatures[first])
+        line = currents[first] + fraction * (currents[second] - currents[first])
+        deviation.append(abs(current / line - 1))
+    return deviation
+
+
 def doubtful_points(points, currents):
-    """Points that bend the temperature curve by more than 1% or break the unit share by 10%."""
+    """Points that bend their temperature curve by more than 1%, more than their neighbours do, or
+    whose share of the units strays by 10% from the median of the codes at the same conditions."""
     doubtful = set()
-    where = {point: index for index, point in enumerate(points)}
 
+    curves = {}
     for index, point in enumerate(points):
-        position = TEMPERATURES.index(point.temperature)
-        if 0 < position < len(TEMPERATURES) - 1:
-            below = where.get(Point(TEMPERATURES[position - 1], point.vdd, point.v_node, point.code, point.test_mode))
-            above = where.get(Point(TEMPERATURES[position + 1], point.vdd, point.v_node, point.code, point.test_mode))
-            if below is not None and above is not None:
-                low, high = TEMPERATURES[position - 1], TEMPERATURES[position + 1]
-                fraction = (point.temperature - low) / (high - low)
-                between = currents[below] + fraction * (currents[above] - currents[below])
-                if abs(currents[index] / between - 1) > 0.01:
-                    doubtful.add(index)
+        curves.setdefault((point.vdd, point.v_node, point.code, point.test_mode), {})[point.temperature] = index
+    for curve in curves.values():
+        if len(curve) != len(TEMPERATURES):
+            continue
+        indices = [curve[temperature] for temperature in TEMPERATURES]
+        deviation = bends([currents[index] for index in indices])
+        for position, index in enumerate(indices):
+            beside = deviation[max(position - 1, 0) : position + 2]
+            if deviation[position] > 0.01 and deviation[position] == max(beside):
+                doubtful.add(index)
 
-        share = currents[index] / (BASE_UNITS + point.code)
-        others = [
-            currents[other] / (BASE_UNITS + code)
-            for code in range(32)
-            if code != point.code
-            and (other := where.get(Point(point.temperature, point.vdd, point.v_node, code, point.test_mode))) is not None
-        ]
-        if others and abs(share / numpy.mean(others) - 1) > 0.1:
-            doubtful.add(index)
+    groups = {}
+    for index, point in enumerate(points):
+        groups.setdefault((point.temperature, point.vdd, point.v_node, point.test_mode), []).append(index)
+    for group in groups.values():
+        shares = {index: currents[index] / (BASE_UNITS + points[index].code) for index in group}
+        middle = numpy.median(list(shares.values()))
+        doubtful.update(index for index, share in shares.items() if len(group) > 2 and abs(share / middle - 1) > 0.1)
     return sorted(doubtful)
 
 

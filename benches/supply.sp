@@ -21,5 +21,6 @@ let line_ppm_per_v = 1e6*(vecmax(output) - vecmin(output))/mean(output)/1.0
 let low_ua = 1e6*output[0]
 let high_ua = 1e6*output[10]
 print line_ppm_per_v low_ua high_ua
+print output > supply_curve.txt
 .endc
 .end

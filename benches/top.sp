@@ -132,5 +132,6 @@ let detect_rising_v = vecmax(v(vccd)*preset_high*rising)
 
 print iout_ua idd_ua pad_error_pct preset_iout_ua preset_error_pct preset_pad_na test_mode_v code_step_error_pct idle_pad_na idle_out_na
 print code_step_dip_pct code_step_settle_us code_step_bias_mv falling_vccd_error_pct falling_vccd_pad_na detect_falling_v detect_rising_v
+wrdata top_waves.txt i(vout) i(vpad) v(test_mode) v(vccd)
 .endc
 .end

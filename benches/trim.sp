@@ -17,5 +17,6 @@ let step_pct = 100*(currents[31] - currents[0])/31/currents[0]
 let code0_ua = 1e6*currents[0]
 let code31_ua = 1e6*currents[31]
 print best trimmed_error_pct untrimmed_ua span_ratio step_pct code0_ua code31_ua settled_codes uneven_steps
+print currents > code_curve.txt
 .endc
 .end

@@ -1,0 +1,104 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design"))
+import model  # noqa: E402
+import model_params  # noqa: E402
+
+
+def transistor_like(point, tc1=200e-6, tc2=-3e-6, supply=400e-6, load=-120e-6, weights=(1, 2, 4, 8, 16)):
+    """A current that follows the model's equations exactly, in amperes."""
+    units = sum(weight for bit, weight in enumerate(weights) if point.code >> bit & 1)
+    dt = point.temperature - 27
+    return (5e-6 * (28 + units) / (28 + weights[4]) * (1 + tc1 * dt + tc2 * dt * dt)
+            * (1 + supply * (point.vdd - 5.0)) * (1 + load * (point.v_node - 1.2)))
+
+
+def test_fit_recovers_known_terms():
+    points = list(dict.fromkeys(model.check_points() + model.fit_points()))
+    weights = (0.99, 2.01, 3.98, 8.02, 15.9)
+    currents = [transistor_like(point, weights=weights) for point in points]
+    parameters = model.fit(points, currents)
+    assert parameters["CURRENT_UA"] == pytest.approx(5.0, rel=1e-9)
+    assert parameters["TC1_PER_C"] == pytest.approx(200e-6, rel=1e-6)
+    assert parameters["TC2_PER_C2"] == pytest.approx(-3e-6, rel=1e-6)
+    # the supply and load ends are read at code 16 and 27 C, so only their product terms remain
+    assert parameters["SUPPLY_PER_V"] == pytest.approx(400e-6, rel=1e-3)
+    assert parameters["LOAD_PER_V"] == pytest.approx(-120e-6, rel=1e-3)
+    assert parameters["PAD_ERROR"] == pytest.approx(0.0, abs=1e-12)
+    assert [parameters[f"WEIGHT_{bit}"] for bit in range(5)] == pytest.approx(weights, rel=1e-9)
+
+
+def test_fit_sees_a_sign_swap_of_the_slope():
+    points = list(dict.fromkeys(model.check_points() + model.fit_points()))
+    rising = model.fit(points, [transistor_like(point, tc1=300e-6) for point in points])
+    falling = model.fit(points, [transistor_like(point, tc1=-300e-6) for point in points])
+    assert rising["TC1_PER_C"] > 0 > falling["TC1_PER_C"]
+
+
+def test_worst_error_in_both_orders():
+    points = model.check_points()[:2]
+    assert model.worst_error(points, [1.0, 2.0], [1.01, 2.0]) == (pytest.approx(1.0), points[0])
+    assert model.worst_error(points, [2.0, 1.0], [2.0, 0.98]) == (pytest.approx(2.0), points[1])
+    with pytest.raises(model.BenchError):
+        model.worst_error(points, [1.0, 1.0], [1.0, float("nan")])
+
+
+def test_readings_must_cover_every_point():
+    text = "out_0 = 5e-06\npad_0 = 1e-12\ncore_0 = 0.7\nbias_0 = 3.6\n"
+    assert model.parse_readings(text, 1)[0]["out"] == 5e-6
+    with pytest.raises(model.BenchError):
+        model.parse_readings(text, 2)
+    with pytest.raises(model.BenchError):
+        model.parse_readings("out_0 = 5e-06\n", 1)
+
+
+def test_a_false_point_is_doubted_and_its_neighbours_are_not():
+    points = [model.Point(t, 5.0, 1.2, code, 0) for t in model.TEMPERATURES for code in (0, 16, 31)]
+    currents = [transistor_like(point) for point in points]
+    assert model.doubtful_points(points, currents) == []
+    false = points.index(model.Point(50, 5.0, 1.2, 16, 0))
+    currents[false] *= 0.97
+    assert model.doubtful_points(points, currents) == [false]
+
+
+def test_plausibility_of_nodes():
+    good = {"core": 0.7, "bias": 3.6}
+    assert not model.implausible(good, 5e-6)
+    assert model.implausible(good, 115e-6)
+    assert model.implausible({"core": 0.7, "bias": 1500.0}, 5e-6)
+
+
+def test_parameter_file_needs_every_figure():
+    figures = {name: 1.0 for name, _, _ in model.PARAMETERS}
+    lines = model_params.parameter_lines(figures, "TT")
+    assert "localparam real TT_TC1_PER_C = 1e-06;" in lines
+    assert "localparam real TT_PAD_ERROR = 0.01;" in lines
+    del figures["weight_3"]
+    with pytest.raises(ValueError):
+        model_params.parameter_lines(figures, "SS")
+
+
+def test_figures_are_read_from_the_bench_log():
+    log = "worst fitted point: 125 C, 5 V, output at 1.2 V, code 31\nmax_error_pct = 0.2014\ncurrent_ua = 4.99\n"
+    assert model_params.read_figures(log) == {"max_error_pct": 0.2014, "current_ua": 4.99}
+
+
+def test_a_false_point_at_either_end_is_doubted():
+    points = [model.Point(t, 4.5, 1.2, 16, 0) for t in model.TEMPERATURES]
+    for end in (0, len(points) - 1):
+        currents = [transistor_like(point) for point in points]
+        currents[end] *= 1.05
+        assert model.doubtful_points(points, currents) == [end]
+
+
+def test_a_point_far_from_its_unit_share_is_doubted():
+    points = [model.Point(27, 5.0, 1.2, code, 0) for code in (0, 16, 31)]
+    currents = [transistor_like(point) for point in points]
+    currents[1] = 115e-6
+    assert model.doubtful_points(points, currents) == [1]
