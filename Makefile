@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset shifter model logic flow
 
-.PHONY: all requirements netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params trim-record clean
+.PHONY: all requirements netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params trim-record datasheet clean
 
 all: requirements netlists rtl layout benches
 
@@ -76,6 +76,10 @@ model-params: netlists layout
 # Outside CI: the production trim on the model, over the process corners and 1000 mismatch draws each
 trim-record:
 	$(PYTHON) design/trim_record.py --dies 1000 --output doc/trim_record.md
+
+# The datasheet's characteristics, from the tables of the last signoff run on each configuration
+datasheet:
+	$(PYTHON) doc/datasheet_table.py
 
 # Outside CI: every block's shortest bench at the crossings of the specification's ranges
 crossings: netlists rtl

@@ -46,8 +46,8 @@ def characteristics(tables, commit):
     lines = [
         BEGIN,
         "",
-        f"Copied from the tables of the last `signoff run` on each configuration, at commit {commit}. "
-        "The range runs over the corners, conditions and samples of the row.",
+        f"Copied by `make datasheet` at commit {commit} from the tables of the last `signoff run` on each "
+        "configuration. The range runs over the corners, conditions and samples of the row.",
         "",
     ]
     for name, title in CONFIGURATIONS.items():

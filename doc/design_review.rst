@@ -177,8 +177,8 @@ Further cases
      - high
      - The core was resized so that I2 is flat to first order, with short R4 units. The
        case still holds in part: the tilt swings by about 6.5% between ss_cold and ff_hot.
-     - ``drift_card`` at every corner, with its tilt and bow. Per-die slope taps are listed
-       as not built.
+     - ``drift_card`` at every corner, with its tilt and bow. Per-die slope taps were not
+       built, and the row stays open.
    * - 16
      - A live code change can tie pbias to vdd through a leg's switches and stop the core,
        and no bench makes one through the real shifters.

@@ -9,8 +9,10 @@ the output to a pad and override the trim code. Every transistor is a g5v0d10v5 
 resistor is res_xhigh_po.
 
 The core and the output array are drawn, checked and extracted, and every row of the whole macro is
-simulated on their extracted netlists. The real-number model and the logic bench are not built yet,
-and some rows are still open (see Status).
+simulated on their extracted netlists. A real-number SystemVerilog model, fitted to the transistors at
+each corner, carries the macro into system simulation and into the controller's testbench, and the
+controller goes through the stock OpenROAD flow. The datasheet (doc/datasheet.md) is written for users
+of the macro. Some rows are still open (see Status).
 
 ```
  vdd ─┬──────────────┬──────────────────────────────────┬──────────────┐
@@ -59,7 +61,7 @@ threshold lower, shows that the core runs.
 
 ## Results
 
-All figures come from `signoff run` on the three configurations at commit 2d2c3e3. Rows of the
+All figures come from `signoff run` on the three configurations at commit c2b7c38. Rows of the
 whole macro (`signoff/indwidref.toml`) simulate the extracted core and output array with the other
 blocks as schematics with junction areas and estimated wire loads. The rows of `signoff/core.toml` and
 `signoff/output_array.toml` simulate the extracted block alone with its neighbours as schematics. The
@@ -97,6 +99,12 @@ res_xhigh_po body temperature coefficient of the kit's model card restored, beca
 | core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 295 | 216 | 751 | extracted core | met |
 | array span (array configuration) | ≥ 2 | 2.1015 | 2.1014 | 2.1015 | extracted array | met |
 | DRC, LVS of the core and the array | none, match | pass | | | layout | met |
+| model against the transistors, fitted in the run | ≤ 1% | 0.20% | 0.19% | 0.21% | extracted core and array, and the model | met |
+| model against the transistors, committed parameters (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | extracted core and array, and the model | met |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and the model | met |
+| flow: setup and hold slack at slow and fast Liberty, 5% derate | ≥ 0 ns | 22.93, 0.117 ns | | | routed layout | met |
+| flow: detailed router's violations | 0 | 0 | | | routed layout | met |
+| planted faults caught (two circuit, one layout, one logic) | 4 of 4 | 4 | | | as the fault needs | met |
 
 ![Output against temperature at the three corners](doc/drift_corners.png)
 
@@ -132,49 +140,60 @@ the same commit.
 
 ## Building and testing
 
-The project needs ngspice with its XSPICE code models (d_cosim with Icarus), xschem, Magic, KLayout's
-Python module, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off tool.
+The project needs ngspice with its XSPICE code models (d_cosim with Icarus), xschem, Magic, KLayout
+and its Python module, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off tool. On a
+machine that has these, two commands are the whole set-up.
 
-    make          # netlists, layouts, the controller for co-simulation, and every bench at tt
+    make          # Python packages if missing, netlists, layouts, the co-simulation, every bench at tt
     make test     # the unit tests, then signoff run on each configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`). On 8 cores the whole of `.ci/run` took 9 min 53 s on a
-clean clone, of which `make test` took 591 s. `signoff` prints its verdict on its last line, and
-only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
-and this macro is not signed off.
+`make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
+them is missing, as `.ci/run` does. `make test` is what CI runs. On 8 cores the whole of `.ci/run`
+took CI_TIME on a clean clone. `signoff` prints its verdict on its last line, and only SIGNOFF PASS
+is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN, and this macro is
+not signed off.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges and writes `doc/crossings.md`, and `make trim-mismatch` runs the trim bench over 100 mismatch
-samples at tt and writes `doc/trim_mismatch.md`. `python3 design/search_drift.py` searches the core's
-sizes on the restored resistor (see doc/drift_search.md), and `python3 design/compensate.py` solves the
-compensation conditions of the reference paper from ngspice sweeps.
+Other targets run outside CI, and each writes a record that is committed.
 
-## Trim in production
+| target | what it does | record |
+|---|---|---|
+| `make model-params` | the model bench at tt, ss_cold and ff_hot, fitted into the model's parameter file | `model/indwidref_params.svh` |
+| `make trim-record` | the production trim on the model over 1000 mismatch draws at each process corner | `doc/trim_record.md` |
+| `make trim-mismatch` | the trim bench over 100 mismatch samples at tt | `doc/trim_mismatch.md` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make plots` | the datasheet's curves and the layout plots | `doc/*.png` |
+| `make datasheet` | the datasheet's characteristics from the last `signoff run` | `doc/datasheet.md` |
 
-At 27 C and 5.0 V, enter test mode and step the override code from 0 to 31, measuring the pad current
-with the pad held at the application's output voltage (1.2 V nominal). Keep the code nearest 5 µA and
-program it into the trim pins. One step is 3.55% of the code-0 current, so the trimmed error is at most
-about 1.8%.
+`python3 design/search_drift.py` searches the core's sizes on the restored resistor (see
+doc/drift_search.md), and `python3 design/compensate.py` solves the compensation conditions of the
+reference paper from ngspice sweeps.
 
-## Test access
+## Real-number model
 
-The controller samples test_data on the rising edge of test_clock. After reset_n rises, a tester must
-give two idle clocks before the key, because reset is released through two flip-flops.
+`model/indwidref_model.sv` gives the output and pad currents against temperature, vdd, the node
+voltages, the trim code and test mode, with one parameter set for each process corner. Its equations
+and ports are in the datasheet, section "Real-number model".
 
-In normal mode the last 16 bits are compared with the key 16'hA5C3 (first bit is the MSB). A match
-enters test mode, steers the output to the pad and clears the window. In test mode each following
-8 bits form a frame {op[2:0], value[4:0]}, MSB first.
+The model bench (`benches/model.py`) runs at every corner. It solves 148 operating points of the
+analog macro on the signoff header with the resistor body coefficient restored: eight temperatures
+from -40 to 125 C, each at 5.0 V and 1.2 V, at 4.5 and 5.5 V, and at 0.5 and 3.0 V on the output,
+for codes 0, 16 and 31, the pad in test mode, and the single-bit codes at 27 C. It fits the current
+at 27 C, a quadratic in temperature, the supply and load terms, the pad's error and the five leg
+weights, then runs the SystemVerilog model itself in Icarus at every point. max_error_pct
+(model_agreement) is the worst error of the fitted model, and committed_error_pct (model_committed,
+a row of the project) the worst error of the committed parameter file, so a design change without
+`make model-params` fails. The planted fault `tests/faults/r3_digits_swapped.patch` draws the R3
+units at 39.5 um instead of 93.5 um, which moves the fitted first-order term from 182 to 233 ppm/C
+at tt (a scratch run of the model bench). In the `signoff run` at commit c2b7c38 the fault check
+found the committed model 2.13 to 2.18% off at the three corners and caught it by model_committed.
 
-| op | action |
-|---|---|
-| 101 | load the shadow register with value and set override |
-| 110 | clear override |
-| 111 | leave test mode, clear override and the window |
-| other | ignored |
+## Test access and production trim
 
-The trim code is the shadow register while override is set, and the trim pins otherwise. While vccd is
-below about 1 V the shifters are preset, so the macro powers up in normal mode at code 16.
+The controller's protocol and the production trim procedure are in the datasheet, sections "Test
+access" and "Production trim". In short, a tester leaves two idle clocks after reset, sends the key
+16'hA5C3, loads each code from 0 to 31 with frames 101 and the code, keeps the code whose pad current
+lies nearest 5 µA at 27 C and 5.0 V, and leaves test mode with the frame 111.
 
 ## Logic flow
 
@@ -239,20 +258,19 @@ unknown bits of trim_code and test_mode and the NaN currents of the model while 
 after two idle clocks. The bench prints each failed check and then both counts, and `benches/logic.py`
 fails the run when the compilation or the simulation fails or a count is missing.
 
-The figures below come from the RTL and the real-number model at commit 14e6ef0. The model's parameter
-file held nominal values for these runs (5.0 uA at code 16, no temperature, supply or load terms, legs
-weighted 1 to 16), because the fitted file was not in the tree yet. The bench runs once, apart from the
-analog corners.
+The bench runs once, apart from the analog corners. The first row below comes from the fitted
+parameter file at commit c2b7c38. The other two rows come from commit 14e6ef0, when the parameter
+file still held nominal values (5.0 uA at code 16, no temperature, supply or load terms, legs weighted
+1 to 16), which the bench does not depend on.
 
 | run | checks | failures | reset_unknowns |
 |---|---|---|---|
-| `signoff sim signoff/indwidref.toml logic --corner tt` | 1806 | 0 | 0 |
+| `make logic` | 1806 | 0 | 0 |
 | the same on a copy with `tests/faults/key_compare_short.patch` | 1806 | 412 | 0 |
 | `python3 benches/logic.py` on a copy whose override flop was left out of the reset | 1806 | 207 | 6 |
 
 The planted fault compares the key one bit short, so the key with its first bit flipped enters test
-mode. signoff's faults check, run alone on a copy that held only this fault, caught it by logic_bench.
-In the last run trim_code bit 4 and both currents were unknown at both samples of the reset test.
+mode. In the last row trim_code bit 4 and both currents were unknown at both samples of the reset test.
 
 ## Status
 
@@ -264,7 +282,10 @@ points are these.
   tilt, because the units run at a lower V_SD than M4. Each attempt is in `doc/failures.rst`.
 - Rows marked "tool" fail on the kit's header only because ngspice drops the resistor's temperature
   coefficient. Their card versions stand in.
-- The real-number model and the logic bench are not built yet.
+
+Every part of the specification is built: the circuit, the two drawn blocks, the real-number model
+and its bench, the logic testbench, the flow and four planted faults (two in circuits, one in the
+layout and one in the logic).
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
 the design review with the runs that cover them.
