@@ -150,9 +150,10 @@ machine that has these, two commands are the whole set-up.
 
 `make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
 them is missing, as `.ci/run` does. `make test` is what CI runs. On 8 cores the whole of `.ci/run`
-took CI_TIME on a clean clone. `signoff` prints its verdict on its last line, and only SIGNOFF PASS
-is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN, and this macro is
-not signed off.
+took 15 min 26 s on a clean clone at commit 69c73c2. Of that, the rows of `signoff/indwidref.toml`
+took 422 s and its four planted faults 406 s. `signoff` prints its verdict on its last line, and
+only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
+and this macro is not signed off.
 
 Other targets run outside CI, and each writes a record that is committed.
 
