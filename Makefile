@@ -61,7 +61,6 @@ benches: netlists rtl layout
 
 # The layout plots need KLayout's Python module
 plots: requirements netlists rtl layout
-	$(PYTHON) doc/plot_drift.py
 	$(PYTHON) doc/plot_curves.py
 	$${PYTHON_EXE:-python3} doc/plot_layout.py
 

@@ -34,6 +34,22 @@ def inline(path, seen=()):
     return lines
 
 
+class SimulationError(Exception):
+    pass
+
+
+def run_ngspice(folder, deck_lines, name):
+    """Write the deck into folder, run ngspice on it in batch mode, keep its log beside it, and
+    return what it printed. Any error line counts as a failed run."""
+    (folder / f"{name}.sp").write_text("\n".join(deck_lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", run.stdout + run.stderr):
+        raise SimulationError(f"ngspice failed on {name}.sp (exit {run.returncode}); see {log}")
+    return run.stdout
+
+
 def figures_of(output):
     """The (name, value) pairs that a deck printed, in order."""
     return [match.groups() for match in map(FIGURE.match, output.splitlines()) if match]
@@ -64,18 +80,15 @@ def main():
     deck = [f"* {name} with the card's resistor coefficient", f".include {restored}", f".include {netlist}", *body[1:]]
     if not any(line.strip().lower() == ".end" for line in deck):
         deck.append(".end")
-    (folder / f"{name}_card.sp").write_text("\n".join(deck) + "\n")
-
-    run = subprocess.run(["ngspice", "-b", f"{name}_card.sp"], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}_card.log"
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", run.stdout + run.stderr):
-        print(f"card_header: ngspice failed (exit {run.returncode}); see {log}", file=sys.stderr)
+    try:
+        output = run_ngspice(folder, deck, f"{name}_card")
+    except SimulationError as error:
+        print(f"card_header: {error}", file=sys.stderr)
         return 1
 
-    figures = figures_of(run.stdout)
+    figures = figures_of(output)
     if not figures:
-        print(f"card_header: the deck printed no figure; see {log}", file=sys.stderr)
+        print(f"card_header: the deck printed no figure; see {folder / (name + '_card.log')}", file=sys.stderr)
         return 1
     for figure, value in figures:
         print(f"{figure} = {value}")

@@ -63,9 +63,11 @@ def fit_points():
 
 
 def check_points():
-    """Every temperature, supply and load end and checked code, on the output and on the pad."""
+    """Every temperature, supply and load end and checked code on the output, and on the pad the
+    checked codes at 1.2 V and code 16 at both ends of the load range."""
     points = [Point(t, vdd, v_node, code, 0) for t in TEMPERATURES for vdd, v_node in CONDITIONS for code in CHECK_CODES]
     points += [Point(t, *NOMINAL, code, 1) for t in TEMPERATURES for code in CHECK_CODES]
+    points += [Point(t, 5.0, v_pad, 16, 1) for t in TEMPERATURES for v_pad in (0.5, 3.0)]
     return points
 
 
@@ -129,15 +131,6 @@ def parse_readings(output, count):
     return [readings[index] for index in range(count)]
 
 
-def run_deck(lines, folder, name):
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", run.stdout + run.stderr):
-        raise BenchError(f"ngspice failed on {name}.sp (exit {run.returncode}); see {folder / (name + '.log')}")
-    return run.stdout
-
-
 def current_of(point, reading):
     return reading["pad"] if point.test_mode else reading["out"]
 
@@ -196,7 +189,7 @@ def simulate(points, header, netlist, vccd, folder):
     """Each point's current. An op point with implausible nodes is settled again by a power-up
     transient first, and only then are the curves judged, so that one false point does not cast
     doubt on its neighbours."""
-    readings = parse_readings(run_deck(deck_lines(points, header, netlist, vccd, False), folder, "model_op"), len(points))
+    readings = parse_readings(card_header.run_ngspice(folder, deck_lines(points, header, netlist, vccd, False), "model_op"), len(points))
     currents = [current_of(point, reading) for point, reading in zip(points, readings)]
 
     settled = 0
@@ -209,7 +202,7 @@ def simulate(points, header, netlist, vccd, folder):
             continue
         chosen = [points[index] for index in doubtful]
         lines = deck_lines(chosen, header, netlist, vccd, True)
-        for index, reading in zip(doubtful, parse_readings(run_deck(lines, folder, f"model_settle_{attempt}"), len(chosen))):
+        for index, reading in zip(doubtful, parse_readings(card_header.run_ngspice(folder, lines, f"model_settle_{attempt}"), len(chosen))):
             if reading["still"] > 5e-4:
                 raise BenchError(f"the settling transient at {points[index].describe()} still moves")
             currents[index] = current_of(points[index], reading)
@@ -244,7 +237,8 @@ def fit(points, currents):
 
 
 def parameter_lines(parameters, prefix):
-    return [f"localparam real {prefix}_{name} = {value:.9e};" for name, value in parameters.items()]
+    """The localparam lines of one parameter set, named as the model reads them."""
+    return [f"localparam real {prefix}_{name} = {parameters[name]:.7g};" for _, name, _ in PARAMETERS]
 
 
 def model_currents(points, model_folder, process, folder):
@@ -313,7 +307,7 @@ def main():
         lines = [line for prefix in ("TT", "SS", "FF") for line in parameter_lines(parameters, prefix)]
         (fitted_folder / "indwidref_params.svh").write_text("\n".join(lines) + "\n")
         fitted_error, fitted_where = worst_error(checking, check_currents, model_currents(checking, fitted_folder, process, folder))
-    except (BenchError, card_resistor.CardError, ValueError, OSError) as error:
+    except (BenchError, card_header.SimulationError, card_resistor.CardError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

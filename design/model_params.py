@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from model import PARAMETERS  # noqa: E402
+from model import PARAMETERS, parameter_lines  # noqa: E402
 
 # One parameter set for each process corner; the model takes temperature and vdd as inputs
 CORNERS = {"tt": "TT", "ss_cold": "SS", "ff_hot": "FF"}
@@ -20,11 +20,12 @@ def read_figures(log_text):
     return {match[1]: float(match[2]) for match in map(FIGURE.match, log_text.splitlines()) if match}
 
 
-def parameter_lines(figures, prefix):
+def parameters_of(figures, prefix):
+    """The parameter set in the model's units, from the figures that the bench printed."""
     missing = [figure for figure, _, _ in PARAMETERS if figure not in figures]
     if missing:
         raise ValueError(f"the {prefix} run printed no {', '.join(missing)}")
-    return [f"localparam real {prefix}_{name} = {figures[figure] * scale:.7g};" for figure, name, scale in PARAMETERS]
+    return {name: figures[figure] * scale for figure, name, scale in PARAMETERS}
 
 
 def parameter_file(figures_by_corner, command, commit):
@@ -33,7 +34,7 @@ def parameter_file(figures_by_corner, command, commit):
         "// Extracted core and output array, resistor body coefficient as on the kit's model card. Not to be edited.",
     ]
     for corner, prefix in CORNERS.items():
-        lines += ["", f"// {corner}", *parameter_lines(figures_by_corner[corner], prefix)]
+        lines += ["", f"// {corner}", *parameter_lines(parameters_of(figures_by_corner[corner], prefix), prefix)]
     return "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,4 @@
-"""Plot the datasheet's typical curves from signoff runs of the supply, load, trim and top benches."""
+"""Plot the datasheet's typical curves from signoff runs of the drift_card, supply, load, trim and top benches."""
 import argparse
 import subprocess
 import sys
@@ -43,6 +43,18 @@ def read_vector(path, length):
     return values
 
 
+def read_curve(path):
+    """Temperature and output current from the table that the drift deck prints."""
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].isdigit():
+            rows.append((float(words[1]), float(words[2])))
+    if len(rows) != 34:
+        raise SystemExit(f"plot_curves: {path} holds {len(rows)} temperatures, not 34")
+    return zip(*rows)
+
+
 def read_waves(path):
     """Time and each signal from ngspice's wrdata, which writes a time column before every signal."""
     rows = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
@@ -76,9 +88,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-run", action="store_true", help="plot the runs already in build/plots")
     if not parser.parse_args().no_run:
-        for bench in ("supply", "load", "trim"):
+        for bench in ("drift_card", "supply", "load", "trim"):
             simulate(bench, CORNERS)
         simulate("top", ("tt",))
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    for corner in CORNERS:
+        celsius, current = read_curve(run_file("drift_card", corner, "drift_curve.txt"))
+        axes.plot(celsius, [1e6 * value for value in current], marker=".", label=corner)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("output at the trimmed code (uA)")
+    axes.legend(fontsize=8)
+    save(figure, axes, "indwidref output at 5.0 V, resistor body TC as on the kit's model card (signoff sim drift_card)",
+         "drift_corners.png")
 
     sweep_plot("supply", "supply_curve.txt", [4.5 + 0.1 * step for step in range(11)], "vdd (V)",
                "indwidref output at code 16 against vdd, at each corner's temperature (signoff sim supply)", "output_supply.png")

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import card_header  # noqa: E402
 
@@ -14,3 +16,15 @@ def test_figures_with_and_without_a_plot_prefix():
 def test_other_lines_are_not_figures():
     output = "Note: vsupply: dc value used\nIndex   celsius   output\n0\t-40\t4.9e-06\n"
     assert card_header.figures_of(output) == []
+
+
+def test_ngspice_runner_fails_on_an_error(tmp_path):
+    good = ["* divider", "v1 a 0 1", "r1 a b 1k", "r2 b 0 1k", ".control", "op", "print v(b)", ".endc", ".end"]
+    assert "v(b) = 5.000000e-01" in card_header.run_ngspice(tmp_path, good, "good")
+    assert (tmp_path / "good.log").is_file()
+    flagged = [*good[:6], "echo Error: the settling transient still moves", ".endc", ".end"]
+    with pytest.raises(card_header.SimulationError):
+        card_header.run_ngspice(tmp_path, flagged, "flagged")
+    missing = ["* divider", ".include nowhere.spice", *good[1:]]
+    with pytest.raises(card_header.SimulationError):
+        card_header.run_ngspice(tmp_path, missing, "missing")

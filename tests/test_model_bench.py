@@ -76,12 +76,13 @@ def test_plausibility_of_nodes():
 
 def test_parameter_file_needs_every_figure():
     figures = {name: 1.0 for name, _, _ in model.PARAMETERS}
-    lines = model_params.parameter_lines(figures, "TT")
+    lines = model.parameter_lines(model_params.parameters_of(figures, "TT"), "TT")
     assert "localparam real TT_TC1_PER_C = 1e-06;" in lines
     assert "localparam real TT_PAD_ERROR = 0.01;" in lines
+    assert len(lines) == len(model.PARAMETERS)
     del figures["weight_3"]
     with pytest.raises(ValueError):
-        model_params.parameter_lines(figures, "SS")
+        model_params.parameters_of(figures, "SS")
 
 
 def test_figures_are_read_from_the_bench_log():

@@ -5,8 +5,8 @@ Its current is set by a self-biased core of two cross-connected mirrors, a modif
 under a Widlar (M3, M4, R3), sized for temperature compensation without any bipolar device. The current
 is copied to the load by an array of identical Widlar output units behind one cascode, and five trim
 bits add or remove units. A test-access controller in the 1.8 V domain lets a production tester steer
-the output to a pad and override the trim code. Every transistor is a g5v0d10v5 device and every
-resistor is res_xhigh_po.
+the output to a pad and override the trim code. Every transistor of the analog part is a g5v0d10v5 device
+and every resistor is res_xhigh_po. The controller is made of sky130_fd_sc_hd standard cells.
 
 The core and the output array are drawn, checked and extracted, and every row of the whole macro is
 simulated on their extracted netlists. A real-number SystemVerilog model, fitted to the transistors at
@@ -108,7 +108,7 @@ res_xhigh_po body temperature coefficient of the kit's model card restored, beca
 
 ![Output against temperature at the three corners](doc/drift_corners.png)
 
-The plot comes from `make plots` (doc/plot_drift.py), which runs the drift_card bench at the three
+The plot comes from `make plots` (doc/plot_curves.py), which runs the drift_card bench at the three
 corners on the extracted core and array, at the same commit as the table. The ss_cold curve rises by
 about 5% over the range, the tilt that the corners add to the bow of about 2% that every corner shares.
 
@@ -176,12 +176,16 @@ reference paper from ngspice sweeps.
 voltages, the trim code and test mode, with one parameter set for each process corner. Its equations
 and ports are in the datasheet, section "Real-number model".
 
-The model bench (`benches/model.py`) runs at every corner. It solves 148 operating points of the
-analog macro on the signoff header with the resistor body coefficient restored: eight temperatures
-from -40 to 125 C, each at 5.0 V and 1.2 V, at 4.5 and 5.5 V, and at 0.5 and 3.0 V on the output,
-for codes 0, 16 and 31, the pad in test mode, and the single-bit codes at 27 C. It fits the current
-at 27 C, a quadratic in temperature, the supply and load terms, the pad's error and the five leg
-weights, then runs the SystemVerilog model itself in Icarus at every point. max_error_pct
+The model bench (`benches/model.py`) runs at every corner. It solves 164 operating points of the
+analog macro, with the pins driven as the controller would drive them, on the signoff header with
+the resistor body coefficient restored. At each of eight temperatures from -40 to 125 C it takes
+codes 0, 16 and 31 at 5.0 V with the output at 1.2 V, at 4.5 and 5.5 V, and with the output at 0.5
+and 3.0 V, then the same codes on the pad in test mode, and code 16 on the pad at 0.5 and 3.0 V. The
+single-bit codes at 27 C serve the fit alone. It fits the current at 27 C, a quadratic in
+temperature, the supply and load terms, the pad's error and the five leg weights, then runs the
+SystemVerilog model itself in Icarus at the 160 checked points. Fourteen of those also fed the fit
+(code 16 along temperature, the supply and load ends at 27 C, codes 0 and 16, the pad at 27 C), and
+the other 146 did not. max_error_pct
 (model_agreement) is the worst error of the fitted model, and committed_error_pct (model_committed,
 a row of the project) the worst error of the committed parameter file, so a design change without
 `make model-params` fails. The planted fault `tests/faults/r3_digits_swapped.patch` draws the R3

@@ -1,8 +1,9 @@
 # indwidref: 5 µA bias-current reference for SKY130
 
 indwidref sources a trimmed 5 µA bias current from a 5 V supply. It is a hard macro for mixed-signal
-chips on SKY130 and needs no bipolar device, bandgap or external part. Every transistor is a
-g5v0d10v5 device and every resistor is res_xhigh_po.
+chips on SKY130 and needs no bipolar device, bandgap or external part. Every transistor of the
+analog part is a g5v0d10v5 device and every resistor is res_xhigh_po. The controller is made of
+sky130_fd_sc_hd standard cells.
 
 ## Description
 
