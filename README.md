@@ -61,7 +61,8 @@ threshold lower, shows that the core runs.
 
 ## Results
 
-All figures come from `signoff run` on the three configurations at commit c2b7c38. Rows of the
+All figures come from `signoff run` on the three configurations at commit c2b7c38, and the CI run
+at commit 079568b gave the same figures. Rows of the
 whole macro (`signoff/indwidref.toml`) simulate the extracted core and output array with the other
 blocks as schematics with junction areas and estimated wire loads. The rows of `signoff/core.toml` and
 `signoff/output_array.toml` simulate the extracted block alone with its neighbours as schematics. The
@@ -149,9 +150,9 @@ machine that has these, two commands are the whole set-up.
     make test     # the unit tests, then signoff run on each configuration in signoff/
 
 `make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
-them is missing, as `.ci/run` does. `make test` is what CI runs. On 8 cores the whole of `.ci/run`
-took 15 min 26 s on a clean clone at commit 69c73c2. Of that, the rows of `signoff/indwidref.toml`
-took 422 s and its four planted faults 406 s. `signoff` prints its verdict on its last line, and
+them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI runs. On 8 cores the whole of `.ci/run`
+took 16 min 3 s on a clean clone at commit 079568b. Of that, the rows of `signoff/indwidref.toml`
+took 470 s and its four planted faults 405 s. `signoff` prints its verdict on its last line, and
 only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
 and this macro is not signed off.
 

@@ -250,9 +250,10 @@ coefficient restored.
 | units of bits 0 to 4 | 0.997 to 15.94 | 0.997 to 15.94 | 0.997 to 15.94 | units |
 
 The figures above are rounded from the committed parameter file. In the model bench of the
-`signoff run` at commit c2b7c38 the model agrees with the transistors within 0.19 to 0.21% at each
-corner (rows model_agreement and model_committed), over 148 points from -40 to 125 C, 4.5 to 5.5 V
-and 0.5 to 3.0 V at codes 0, 16 and 31, worst at 0 C, 4.5 V and code 31. The pad's error is below
+CI run at commit 079568b the model agrees with the transistors within 0.19 to 0.21% at each corner
+(rows model_agreement and model_committed), over 160 points from -40 to 125 C, 4.5 to 5.5 V and 0.5
+to 3.0 V at codes 0, 16 and 31, on the output and on the pad, worst at 0 C, 4.5 V and code 31.
+Fourteen of those points also fed the fit. The pad's error is below
 1e-9 at every corner, because the pad and the output node sit at the same voltage in the fit. The
 fit holds only inside the operating conditions above.
 
