@@ -24,6 +24,7 @@ module logic_tb;
     logic [4:0] trim;
     logic [4:0] trim_code;
     logic       test_mode;
+    logic       enable = 1'b1;
 
     real temperature = 27.0;
     real vdd         = 5.0;
@@ -57,6 +58,7 @@ module logic_tb;
         .v_pad      (v_pad),
         .trim_code  (trim_code),
         .test_mode  (test_mode),
+        .enable     (enable),
         .i_out      (i_out),
         .i_pad      (i_pad)
     );
@@ -68,6 +70,7 @@ module logic_tb;
         .v_pad      (v_pad),
         .trim_code  (expected_code),
         .test_mode  (expected_mode),
+        .enable     (enable),
         .i_out      (expected_i_out),
         .i_pad      (expected_i_pad)
     );
@@ -414,6 +417,28 @@ module logic_tb;
         expect_key("key after reset", 1'b1, 5'd2);
     endtask
 
+    // The enable pin bypasses the controller: both pins go quiet and the code is kept
+    task automatic test_enable();
+        restart(5'd6);
+        send_key("key");
+        expect_frame(OP_LOAD, 5'd19, "load 19", 1'b1, 5'd19);
+        enable = 1'b0;
+        #(PERIOD_NS);
+        checks++;
+        if (i_out != 0.0 || i_pad != 0.0)
+            fail($sformatf("enable low: %g uA at the output and %g uA at the pad", i_out, i_pad));
+        expect_state("enable low in test mode", 1'b1, 5'd19);
+        enable = 1'bx;
+        #(PERIOD_NS);
+        checks++;
+        if (!is_nan(i_out) || !is_nan(i_pad))
+            fail($sformatf("enable unknown: %g uA at the output and %g uA at the pad", i_out, i_pad));
+        enable = 1'b1;
+        #(PERIOD_NS);
+        check_outputs("enable high again in test mode");
+        expect_frame(OP_EXIT, 5'd0, "exit", 1'b0, 5'd6);
+    endtask
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
@@ -431,6 +456,7 @@ module logic_tb;
         test_exit_sequences();
         test_key_after_reset();
         test_reset_in_test_mode();
+        test_enable();
 
         $display("logic bench: %0d checks", checks);
         $display("failures = %0d", failures);

@@ -47,6 +47,7 @@ class Point:
     v_node: float
     code: int
     test_mode: int
+    enable: int = 1
 
     def describe(self):
         node = "pad" if self.test_mode else "output"
@@ -244,7 +245,7 @@ def parameter_lines(parameters, prefix):
 def model_currents(points, model_folder, process, folder):
     """The SystemVerilog model's current at each point, in amperes, through Icarus Verilog."""
     rows = [
-        f"{p.temperature} {p.vdd} {1.2 if p.test_mode else p.v_node} {p.v_node if p.test_mode else 1.2} {p.code} {p.test_mode}"
+        f"{p.temperature} {p.vdd} {1.2 if p.test_mode else p.v_node} {p.v_node if p.test_mode else 1.2} {p.code} {p.test_mode} {p.enable}"
         for p in points
     ]
     (folder / "points.txt").write_text("\n".join(rows) + "\n")

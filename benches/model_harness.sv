@@ -1,4 +1,4 @@
-// Evaluates the model at the points of a file, one line each: temperature vdd v_out v_pad code mode
+// Evaluates the model at the points of a file, one line each: temperature vdd v_out v_pad code mode enable
 `timescale 1ns / 1ps
 
 module model_harness;
@@ -9,6 +9,7 @@ module model_harness;
     real        v_pad;
     logic [4:0] trim_code;
     logic       test_mode;
+    logic       enable;
     real        i_out;
     real        i_pad;
 
@@ -21,6 +22,7 @@ module model_harness;
         integer fields;
         integer code;
         integer mode;
+        integer on;
 
         points  = $fopen("points.txt", "r");
         results = $fopen("model_currents.txt", "w");
@@ -31,12 +33,13 @@ module model_harness;
         // the model's own evaluation at time zero comes first
         #1;
         while (!$feof(points)) begin
-            fields = $fscanf(points, "%f %f %f %f %d %d\n", temperature, vdd, v_out, v_pad, code, mode);
-            if (fields != 6) begin
+            fields = $fscanf(points, "%f %f %f %f %d %d %d\n", temperature, vdd, v_out, v_pad, code, mode, on);
+            if (fields != 7) begin
                 $fatal(1, "model_harness: unreadable line in points.txt");
             end
             trim_code = code[4:0];
             test_mode = mode[0];
+            enable    = on[0];
             #1;
             $fdisplay(results, "%.9e %.9e", i_out, i_pad);
         end

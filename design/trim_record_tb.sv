@@ -47,6 +47,7 @@ module trim_record_tb;
             .v_pad      (v_node),
             .trim_code  (trim_code[die]),
             .test_mode  (test_mode[die]),
+            .enable     (1'b1),
             .i_out      (i_out[die]),
             .i_pad      (i_pad[die])
         );

@@ -1,7 +1,8 @@
 // Real-number model of the bias reference. The output current is the 27 C current at code 16,
 // scaled by the share of the code's units in the array and by fitted temperature, supply and
 // load terms. In test mode the same current leaves through the pad, with the pad's own voltage
-// on the output cascode, and the output pin carries none. Unknown logic inputs give NaN.
+// on the output cascode, and the output pin carries none. With enable low neither pin carries
+// current, whatever the code and mode. Unknown logic inputs give NaN.
 `timescale 1ns / 1ps
 
 module indwidref_model #(
@@ -16,6 +17,7 @@ module indwidref_model #(
     input  real        v_pad,
     input  logic [4:0] trim_code,
     input  logic       test_mode,
+    input  logic       enable,
     output real        i_out,
     output real        i_pad
 );
@@ -70,7 +72,13 @@ module indwidref_model #(
     endfunction
 
     task automatic evaluate;
-        if ($isunknown(trim_code) || $isunknown(test_mode)) begin
+        if ($isunknown(enable)) begin
+            i_out = NAN;
+            i_pad = NAN;
+        end else if (!enable) begin
+            i_out = 0.0;
+            i_pad = 0.0;
+        end else if ($isunknown(trim_code) || $isunknown(test_mode)) begin
             i_out = NAN;
             i_pad = NAN;
         end else if (test_mode) begin
@@ -84,6 +92,6 @@ module indwidref_model #(
 
     // The functions read the inputs and the die's scales, which @* would not see. Inputs that
     // stay unknown from time zero give no event, so the die's draw evaluates once as well.
-    always @(temperature, vdd, v_out, v_pad, trim_code, test_mode) evaluate();
+    always @(temperature, vdd, v_out, v_pad, trim_code, test_mode, enable) evaluate();
 
 endmodule
