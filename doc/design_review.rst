@@ -51,10 +51,12 @@ runs are those of the document "Crossing runs", made by ``make crossings`` outsi
      - The supply budget gave the array all of 2500 ppm/V, while M3's channel-length
        modulation and the resistors' substrate term add as much again.
      - high
-     - Resistor bodies sit over n-well at vdd. The unit's own output conductance turned out
-       to dominate, see Design failures.
-     - Present: ``supply`` at every corner, and at the nine crossing runs (11600 to
-       34600 ppm/V on the schematic). The row is open.
+     - The unit's own output conductance turned out to dominate, so one cascode from pcas
+       now holds the units' V_SD, M3 has a cascode too, and M2's drain sits one NMOS diode
+       below pbias to keep its impact ionization out of the core (see Design failures). R1
+       and R3 lie over p-substrate, and only the R4 units over the n-well tied to vdd.
+     - Present: row ``supply_regulation`` at every corner, met on the extracted core and
+       array, and ``core_supply`` for the core's own share.
    * - 5
      - A trim leg's pass and pull-up devices, driven from the two outputs of one shifter,
        conduct together during a code change and can stop the core.
@@ -75,7 +77,8 @@ runs are those of the document "Crossing runs", made by ``make crossings`` outsi
      - Present: the top bench holds vccd at 0 for 25 us after the ramp (rows
        ``power_up_preset_output`` and ``power_up_preset_pad``), and later lowers vccd to 0 from
        test mode and raises it again (rows ``falling_vccd_output`` and ``falling_vccd_pad``).
-       The mismatch samples of this case are not run.
+       The ``preset`` bench powers up with vccd at 0 over 20 fixed-seed mismatch samples
+       (rows ``power_up_preset_output_mismatch`` and ``power_up_preset_pad_mismatch``).
    * - 7
      - A settling time taken against the run's own last value passes a core that never starts.
      - high
