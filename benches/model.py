@@ -20,6 +20,7 @@ TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
 NOMINAL = (5.0, 1.2)
 CONDITIONS = (NOMINAL, (4.5, 1.2), (5.5, 1.2), (5.0, 0.5), (5.0, 3.0))
 CHECK_CODES = (0, 16, 31)
+DISABLED_TEMPERATURES = (-40, 27, 125)
 FIT_CODES = (0, 1, 2, 4, 8, 16)
 BASE_UNITS = 28
 PROCESSES = {"tt": "tt", "ss": "ss", "ff": "ff"}
@@ -72,6 +73,11 @@ def check_points():
     return points
 
 
+def disabled_points():
+    """Code 16 with enable low, on the output and on the pad, at both ends of the range and 27 C."""
+    return [Point(t, *NOMINAL, 16, mode, 0) for t in DISABLED_TEMPERATURES for mode in (0, 1)]
+
+
 def pin_levels(point, vccd):
     levels = [vccd * ((point.code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
     return levels, vccd * point.test_mode
@@ -86,7 +92,8 @@ def deck_lines(points, header, netlist, vccd, settle):
         levels, test = pin_levels(point, vccd)
         lines += [f"option temp={point.temperature}", f"alter vsupply dc = {point.vdd}"]
         lines += [f"alter vcode{bit} dc = {level}" for bit, level in zip((4, 3, 2, 1, 0), levels)]
-        lines += [f"alter vtest dc = {test}", f"alter vout dc = {point.v_node}", f"alter vpad dc = {point.v_node}"]
+        lines += [f"alter vtest dc = {test}", f"alter venable dc = {vccd * point.enable}"]
+        lines += [f"alter vout dc = {point.v_node}", f"alter vpad dc = {point.v_node}"]
         if settle:
             lines += [
                 f"alter @vsupply[pwl] = [ 0 0 10u {point.vdd} ]",
@@ -211,6 +218,24 @@ def simulate(points, header, netlist, vccd, folder):
     return currents, settled
 
 
+def simulate_disabled(points, header, netlist, vccd, folder):
+    """Output and pad current of each point with enable low. The off state has no false operating
+    point to settle, but its nodes must show it: pbias at vdd and node b at vss."""
+    readings = parse_readings(card_header.run_ngspice(folder, deck_lines(points, header, netlist, vccd, False), "model_disabled"), len(points))
+    for point, reading in zip(points, readings):
+        if reading["bias"] < point.vdd - 0.1 or abs(reading["core"]) > 0.05:
+            raise BenchError(f"enable low at {point.describe()} leaves pbias at {reading['bias']:.3g} V and b at {reading['core']:.3g} V")
+    return [(reading["out"], reading["pad"]) for reading in readings]
+
+
+def disabled_error(simulated, modelled):
+    """The largest difference of output or pad current with enable low, in nA."""
+    differences = [abs(a - b) for pair, model_pair in zip(simulated, modelled) for a, b in zip(pair, model_pair)]
+    if not differences or any(not numpy.isfinite(difference) for difference in differences):
+        raise BenchError("the disabled points gave no current or one that is not a number")
+    return 1e9 * max(differences)
+
+
 def fit(points, currents):
     """The model's parameters, in the units of its parameter file."""
     measured = dict(zip(points, currents))
@@ -242,8 +267,8 @@ def parameter_lines(parameters, prefix):
     return [f"localparam real {prefix}_{name} = {parameters[name]:.7g};" for _, name, _ in PARAMETERS]
 
 
-def model_currents(points, model_folder, process, folder):
-    """The SystemVerilog model's current at each point, in amperes, through Icarus Verilog."""
+def model_pairs(points, model_folder, process, folder):
+    """The SystemVerilog model's output and pad current at each point, in amperes, through Icarus Verilog."""
     rows = [
         f"{p.temperature} {p.vdd} {1.2 if p.test_mode else p.v_node} {p.v_node if p.test_mode else 1.2} {p.code} {p.test_mode} {p.enable}"
         for p in points
@@ -265,7 +290,13 @@ def model_currents(points, model_folder, process, folder):
     values = [line.split() for line in results.read_text().splitlines()]
     if len(values) != len(points) or any(len(value) != 2 for value in values):
         raise BenchError(f"the model harness gave {len(values)} results for {len(points)} points")
-    return [1e-6 * float(value[1] if point.test_mode else value[0]) for point, value in zip(points, values)]
+    return [(1e-6 * float(value[0]), 1e-6 * float(value[1])) for value in values]
+
+
+def model_currents(points, model_folder, process, folder):
+    """The model's current at each point where the point's mode sends it, in amperes."""
+    pairs = model_pairs(points, model_folder, process, folder)
+    return [pair[1] if point.test_mode else pair[0] for point, pair in zip(points, pairs)]
 
 
 def worst_error(points, simulated, modelled):
@@ -327,6 +358,16 @@ def main():
         return 1
     print(f"worst committed point: {committed_where.describe()}")
     print(f"committed_error_pct = {committed_error:.4f}")
+
+    # With enable low the model gives no current, and the transistors only leakage
+    try:
+        disabled = disabled_points()
+        simulated = simulate_disabled(disabled, restored, netlist, vccd, folder)
+        error_na = disabled_error(simulated, model_pairs(disabled, ROOT / "model", PROCESSES[process], folder))
+    except (BenchError, card_header.SimulationError, OSError) as error:
+        print(f"model: enable low: {error}", file=sys.stderr)
+        return 1
+    print(f"disabled_error_na = {error_na:.4g}")
     return 0
 
 

@@ -1,17 +1,19 @@
-indwidref top: whole macro with its test-access logic, from power-up through normal output, key, pad and a fall of vccd
+indwidref top: whole macro with its test-access logic, from power-up through normal output, key, pad, a fall of vccd and power-down
 .include spice/indwidref_analog.spice
 
-* vdd ramps first, vccd follows 25 us later, then falls to 0 for 20 us and returns with vdd held
+* vdd ramps first, vccd follows 25 us later, then falls to 0 for 20 us and returns with vdd held,
+* once from test mode and once with the macro powered down
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-vlogic logic 0 pwl(0 0 35u 0 37u {vccd} 178u {vccd} 183u 0 203u 0 205u {vccd})
+vlogic logic 0 pwl(0 0 35u 0 37u {vccd} 178u {vccd} 183u 0 203u 0 205u {vccd} 310u {vccd} 315u 0 335u 0 337u {vccd})
 rlogic logic vccd 10
 
-* tester: clock from 41 us at 1 MHz, data, reset and trim pins from a pattern file
+* tester: clock from 41 us at 1 MHz, data, reset and trim pins from a pattern file, and the chip's
+* own enable
 vclock clock_src 0 pulse(0 {vccd} 41u 5n 5n 495n 1u)
 rclock clock_src test_clock 1k
 .model tester d_source(input_file="$ROOT/benches/top_tester.txt")
-atester [d_data d_reset d_t4 d_t3 d_t2 d_t1 d_t0] tester
+atester [d_data d_reset d_t4 d_t3 d_t2 d_t1 d_t0 d_enable] tester
 .model tester_driver dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=5n t_fall=5n)
 adrive [d_data d_reset d_t4 d_t3 d_t2 d_t1 d_t0] [data_src reset_src t4_src t3_src t2_src t1_src t0_src] tester_driver
 rdata data_src test_data 1k
@@ -38,6 +40,8 @@ bcode3 code3_drv 0 v=v(code3_bit)*v(vccd)
 bcode2 code2_drv 0 v=v(code2_bit)*v(vccd)
 bcode1 code1_drv 0 v=v(code1_bit)*v(vccd)
 bcode0 code0_drv 0 v=v(code0_bit)*v(vccd)
+aenable [d_enable] [enable_bit] to_analog
+benable enable_drv 0 v=v(enable_bit)*v(vccd)
 
 * a standard cell's output resistance and the wire to the macro
 rmode mode_drv test_mode 2k
@@ -46,14 +50,16 @@ rcode3 code3_drv code3 2k
 rcode2 code2_drv code2 2k
 rcode1 code1_drv code1 2k
 rcode0 code0_drv code0 2k
+renable enable_drv enable 2k
 cmode test_mode 0 10f
 ccode4 code4 0 10f
 ccode3 code3 0 10f
 ccode2 code2 0 10f
 ccode1 code1 0 10f
 ccode0 code0 0 10f
+cenable enable 0 10f
 
-xdut vdd vccd 0 iout pad code4 code3 code2 code1 code0 test_mode indwidref_analog
+xdut vdd vccd 0 iout pad code4 code3 code2 code1 code0 test_mode enable indwidref_analog
 
 * output node and tester pad both held at 1.2 V
 vout iout 0 1.2
@@ -62,9 +68,9 @@ vpad pad 0 1.2
 .control
 set num_threads=1
 option numdgt=8
-save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0) v(vdd) v(vccd) v(xdut.pbias) v(xdut.preset)
+save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0) v(vdd) v(vccd) v(enable) v(xdut.pbias) v(xdut.preset)
 * from zero, since a false operating point at t = 0 would persist through the ramp
-tran 20n 218u 0 100n uic
+tran 20n 378u 0 100n uic
 
 * vccd still off: preset to normal mode at code 16
 meas tran preset_iout avg i(vout) from=25u to=30u
@@ -130,8 +136,40 @@ let rising = (time ge 30u) and (time le 40u)
 let detect_falling_v = vecmax(v(vccd)*preset_high*falling)
 let detect_rising_v = vecmax(v(vccd)*preset_high*rising)
 
+* enable low and high again in test mode at code 21
+meas tran code21 avg i(vpad) from=246u to=250u
+meas tran off_test_pad avg i(vpad) from=260u to=265u
+meas tran off_test_out avg i(vout) from=260u to=265u
+meas tran off_test_mode avg v(test_mode) from=260u to=265u
+meas tran woken_pad avg i(vpad) from=286u to=291u
+let enable_test_error_pct = 100*abs(woken_pad/code21 - 1)
+let enable_off_na = 1e9*max(abs(off_test_pad), abs(off_test_out))
+let enable_off_mode_v = off_test_mode
+
+* Enable low, vccd off for 20 us and back with enable still low on the pin. The supply current
+* and the output are averaged over 5 us windows, so the charge of an edge is spread over its window.
+let sleep_windows = 8
+let sleep_supply = vector(sleep_windows)
+let sleep_out = vector(sleep_windows)
+let window = 0
+while window < sleep_windows
+  let window_start = 307e-6 + 5e-6*window
+  let window_stop = window_start + 5e-6
+  meas tran window_supply avg i(vsupply) from=$&window_start to=$&window_stop
+  meas tran window_out avg i(vout) from=$&window_start to=$&window_stop
+  let sleep_supply[window] = abs(window_supply)
+  let sleep_out[window] = abs(window_out)
+  let window = window + 1
+end
+let sleep_supply_ua = 1e6*vecmax(sleep_supply)
+let sleep_iout_na = 1e9*vecmax(sleep_out)
+meas tran woken_out avg i(vout) from=372u to=377u
+let sleep_error_pct = 100*abs(woken_out/normal - 1)
+let enable_cycle_error_pct = max(enable_test_error_pct, sleep_error_pct)
+
 print iout_ua idd_ua pad_error_pct preset_iout_ua preset_error_pct preset_pad_na test_mode_v code_step_error_pct idle_pad_na idle_out_na
+print enable_test_error_pct enable_off_na enable_off_mode_v sleep_supply_ua sleep_iout_na sleep_error_pct enable_cycle_error_pct
 print code_step_dip_pct code_step_settle_us code_step_bias_mv falling_vccd_error_pct falling_vccd_pad_na detect_falling_v detect_rising_v
-wrdata top_waves.txt i(vout) i(vpad) v(test_mode) v(vccd)
+wrdata top_waves.txt i(vout) i(vpad) v(test_mode) v(vccd) v(enable) i(vsupply)
 .endc
 .end

@@ -103,3 +103,20 @@ def test_a_point_far_from_its_unit_share_is_doubted():
     currents = [transistor_like(point) for point in points]
     currents[1] = 115e-6
     assert model.doubtful_points(points, currents) == [1]
+
+
+def test_disabled_error_takes_the_worst_pin_in_both_orders():
+    assert model.disabled_error([(1e-12, 3e-12), (0.0, 0.0)], [(0.0, 0.0), (0.0, 0.0)]) == pytest.approx(0.003)
+    assert model.disabled_error([(0.0, 0.0), (-2e-9, 0.0)], [(0.0, 0.0), (0.0, 0.0)]) == pytest.approx(2.0)
+    assert model.disabled_error([(5e-6, 0.0)], [(0.0, 0.0)]) == pytest.approx(5000.0)
+    with pytest.raises(model.BenchError):
+        model.disabled_error([(float("nan"), 0.0)], [(0.0, 0.0)])
+    with pytest.raises(model.BenchError):
+        model.disabled_error([], [])
+
+
+def test_disabled_points_are_off_on_both_pins():
+    points = model.disabled_points()
+    assert {point.enable for point in points} == {0}
+    assert {point.test_mode for point in points} == {0, 1}
+    assert {point.temperature for point in points} == {-40, 27, 125}
