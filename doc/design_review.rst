@@ -196,3 +196,67 @@ Further cases
        the whole macro at every corner.
      - Present: ``signoff/core.toml`` and ``signoff/output_array.toml``, and the layout keys
        in ``signoff/indwidref.toml``.
+
+Review of the revision after the drawn blocks
+---------------------------------------------
+
+The core and the output array were drawn and every row was met except the drift at ss_cold, so
+the plan was revised: M4 at the units' V_SD through a cascode from pcas, a power-down mode with a
+new pin enable, and a start-up that does not overshoot. The revised plan was reviewed again, with
+the built netlists and their measured figures, and gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A wake-up is the worst overshoot. With enable low, pcas would drift up towards vdd, and
+       an unlimited kick at a full supply makes the units conduct twenty times their share. A
+       peak row only on the ramp bench, where pcas starts at 0 V, would not see it.
+     - high
+     - In power-down pcas is held at vss with the stack of cascode_bias cut, so a wake-up starts
+       as a power-up does, and the kick is current-limited and sized at 5.5 V and at ss_cold,
+       -40 C.
+     - Present: the ``power_down`` bench at every corner, -40 and 125 C, with rows on the
+       wake-up time and on the wake-up's peak over its final value.
+   * - 19
+     - Holding the output cascode off until the core runs locks the core at zero, because pcas
+       also drives the cascodes of M3 and M4.
+     - high
+     - Not built. Only a separate gate node for the output cascode, switched to pcas, could
+       do it.
+     - Present: ``startup_card`` and ``core_startup`` at -40 and 125 C at every corner, whose
+       settling measure requires the final current inside its capture range.
+   * - 20
+     - Centring the core cannot reach a drift well below 4%, since every searched core swings
+       by 6.4% or more between ss_cold and ff_hot and the sizes move every corner along one
+       line.
+     - high
+     - The target stays 4% at every corner. Margin needs a change that narrows the swing, and
+       each one tried is an attempt in Design failures.
+     - Present: ``drift_card`` at every corner with its tilt and bow, and
+       ``drift_card_tc_mismatch`` over 20 fixed-seed mismatch samples.
+   * - 21
+     - A falling vccd would turn a disabled macro back on if enable's shifter were preset by the
+       vccd detector, so a chip that sets enable low and then turns vccd off for deep sleep
+       would restart the core at code 16.
+     - high
+     - Enable's shifter is preset only at vdd power-up and keeps its state when vccd falls and
+       returns.
+     - Present: the top bench sets enable low, turns vccd off for 20 us and back with enable
+       still low, and holds the 5 V supply current and iout over every 5 us window (rows
+       ``sleep_supply`` and ``sleep_output``).
+   * - 22
+     - A drop in cascode_bias that moves with vdd shifts M3, M4 and every unit by the same V_SD
+       and cannot explain the supply term of the first matched trial (5200 to 9100 ppm/V). A
+       current into pbias, a or b must.
+     - medium
+     - Every current into pbias, a and b was measured against vdd in the trial netlist before
+       anything was resized (see Design failures).
+     - Present: the recorded run in Design failures, and ``supply`` and ``core_supply`` at
+       every corner.
