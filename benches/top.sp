@@ -5,7 +5,7 @@ indwidref top: whole macro with its test-access logic, from power-up through nor
 * once from test mode and once with the macro powered down
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-vlogic logic 0 pwl(0 0 35u 0 37u {vccd} 178u {vccd} 183u 0 203u 0 205u {vccd} 310u {vccd} 315u 0 335u 0 337u {vccd})
+vlogic logic 0 pwl(0 0 35u 0 37u {vccd} 178u {vccd} 183u 0 203u 0 205u {vccd} 361u {vccd} 366u 0 386u 0 388u {vccd})
 rlogic logic vccd 10
 
 * tester: clock from 41 us at 1 MHz, data, reset and trim pins from a pattern file, and the chip's
@@ -70,7 +70,7 @@ set num_threads=1
 option numdgt=8
 save i(vout) i(vpad) i(vsupply) v(test_mode) v(code4) v(code0) v(vdd) v(vccd) v(enable) v(xdut.pbias) v(xdut.preset)
 * from zero, since a false operating point at t = 0 would persist through the ramp
-tran 20n 378u 0 100n uic
+tran 20n 430u 0 100n uic
 
 * vccd still off: preset to normal mode at code 16
 meas tran preset_iout avg i(vout) from=25u to=30u
@@ -138,22 +138,24 @@ let detect_rising_v = vecmax(v(vccd)*preset_high*rising)
 
 * enable low and high again in test mode at code 21
 meas tran code21 avg i(vpad) from=246u to=250u
-meas tran off_test_pad avg i(vpad) from=260u to=265u
-meas tran off_test_out avg i(vout) from=260u to=265u
-meas tran off_test_mode avg v(test_mode) from=260u to=265u
-meas tran woken_pad avg i(vpad) from=286u to=291u
+meas tran off_test_pad avg i(vpad) from=281u to=286u
+meas tran off_test_out avg i(vout) from=281u to=286u
+meas tran off_test_mode avg v(test_mode) from=281u to=286u
+meas tran woken_pad avg i(vpad) from=307u to=312u
 let enable_test_error_pct = 100*abs(woken_pad/code21 - 1)
 let enable_off_na = 1e9*max(abs(off_test_pad), abs(off_test_out))
 let enable_off_mode_v = off_test_mode
 
 * Enable low, vccd off for 20 us and back with enable still low on the pin. The supply current
 * and the output are averaged over 5 us windows, so the charge of an edge is spread over its window.
-let sleep_windows = 8
+* The windows start 30 us after enable falls: the output cascode's source node discharges into
+* the load as a 1/t tail, about 1 nA after 20 us. The same wait applies in test mode.
+let sleep_windows = 9
 let sleep_supply = vector(sleep_windows)
 let sleep_out = vector(sleep_windows)
 let window = 0
 while window < sleep_windows
-  let window_start = 307e-6 + 5e-6*window
+  let window_start = 356e-6 + 5e-6*window
   let window_stop = window_start + 5e-6
   meas tran window_supply avg i(vsupply) from=$&window_start to=$&window_stop
   meas tran window_out avg i(vout) from=$&window_start to=$&window_stop
@@ -163,7 +165,7 @@ while window < sleep_windows
 end
 let sleep_supply_ua = 1e6*vecmax(sleep_supply)
 let sleep_iout_na = 1e9*vecmax(sleep_out)
-meas tran woken_out avg i(vout) from=372u to=377u
+meas tran woken_out avg i(vout) from=424u to=429u
 let sleep_error_pct = 100*abs(woken_out/normal - 1)
 let enable_cycle_error_pct = max(enable_test_error_pct, sleep_error_pct)
 
