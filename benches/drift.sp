@@ -107,5 +107,37 @@ let hot_ua = 1e6*output[33]
 
 .include benches/drift_fit.inc
 print drift_pct drift_0_100_pct cold_ua hot_ua tilt_pct bow_pct settled_points
+
+* V_SD of M4 and of one base unit of the array at -40, 27 and 125 C, at the code in use. Each
+* reading must fall on the drift curve, or it came from another operating point.
+setplot const
+let vsd = vector(6)
+let slot = 0
+let expected = 0
+foreach temperature -40 27 125
+  option temp=$temperature
+  op
+  let vsd[slot] = v(vdd) - v(xdut.xcore.m4_drain)
+  let vsd[slot + 1] = "xdut.xarray.source_base[0]" - v(xdut.xarray.summed)
+  let expected = output[0]
+  if $temperature = 27
+    let expected = 0.6*output[13] + 0.4*output[14]
+  end
+  if $temperature = 125
+    let expected = output[33]
+  end
+  if abs(i(vout)/expected - 1) > 0.01
+    echo Error: the V_SD reading at $temperature C is off the drift curve
+  end
+  let slot = slot + 2
+end
+setplot const
+let m4_vsd_cold = vsd[0]
+let unit_vsd_cold = vsd[1]
+let m4_vsd_trim = vsd[2]
+let unit_vsd_trim = vsd[3]
+let m4_vsd_hot = vsd[4]
+let unit_vsd_hot = vsd[5]
+print m4_vsd_cold unit_vsd_cold m4_vsd_trim unit_vsd_trim m4_vsd_hot unit_vsd_hot
 .endc
 .end

@@ -1,4 +1,4 @@
-* Headroom of the output cascode, the units and the M3 cascode after a settled power-up
+* Headroom of the output cascode, the units, and the M3 and M4 cascodes after a settled power-up
 .include @HEADER@
 .include build/xschem/core.spice
 .include build/xschem/startup.spice
@@ -27,10 +27,11 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 .control
 set num_threads=1
 save v(vdd) i(vout) v(xdut.pbias) v(xdut.pcas) v(xdut.a) v(xdut.drain)
-+ "xdut.xarray.summed" "xdut.xarray.source_1" "xdut.xcore.m3_drain" "xdut.xcore.s3[0]"
++ "xdut.xarray.summed" "xdut.xarray.source_1" "xdut.xcore.m3_drain" "xdut.xcore.s3[0]" "xdut.xcore.m4_drain"
 + @m.xdut.xarray.xu1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xdut.xarray.xmcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xdut.xcore.xmcascode3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
++ @m.xdut.xcore.xmcascode4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 * Start from every node at 0 V, as the start-up bench does, to keep off the poly resistor's false
 * solutions at 0 V of supply.
 tran 50n 40u 0 500n uic
@@ -49,6 +50,11 @@ let cascode_vsd = summed - v(xdut.drain)[n]
 let cascode_margin = cascode_vsd - abs(@m.xdut.xarray.xmcascode.msky130_fd_pr__pfet_g5v0d10v5[vdsat][n])
 let m3_vsd = "xdut.xcore.s3[0]"[n] - "xdut.xcore.m3_drain"[n]
 let m3_cascode_margin = "xdut.xcore.m3_drain"[n] - v(xdut.a)[n] - abs(@m.xdut.xcore.xmcascode3.msky130_fd_pr__pfet_g5v0d10v5[vdsat][n])
+* M4's cascode sits between M4's drains and pbias, so its V_SD is V_SG4 less M4's V_SD
+let m4_vsd = v(vdd)[n] - "xdut.xcore.m4_drain"[n]
+let m4_cascode_vsd = "xdut.xcore.m4_drain"[n] - pbias
+let m4_cascode_margin = m4_cascode_vsd - abs(@m.xdut.xcore.xmcascode4.msky130_fd_pr__pfet_g5v0d10v5[vdsat][n])
 print iout_ua pbias pcas window cascode_vsg unit_vsd unit_margin cascode_vsd cascode_margin m3_vsd m3_cascode_margin
+print m4_vsd m4_cascode_vsd m4_cascode_margin
 .endc
 .end

@@ -34,7 +34,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -340 -350 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -340 -320 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=pbias}
+C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=m4_drain}
 C {lab_pin.sym} -380 -320 0 0 {name=l4 lab=pbias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -320 0 0 {name=M3[38:0]
 W=1
@@ -137,3 +137,22 @@ C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
 T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, because with 3 to 4 V
 across it M2's impact ionization reached the output through M4 (13400 ppm/V of supply at ff_hot)} -20 40 0 0 0.2 0.2 {}
+T {MCASCODE4: low-voltage cascode from pcas, so that M4 and the output units share their V_SD at every
+corner and temperature; pbias, the gate of M4 and of the units, is its drain. W 53 L 20: the output
+cascode's density (W 40 for the 44 units of code 16) at M4's 58 units. At ff_hot it sits 15 mV into
+triode (design/headroom.sp), which costs M4 nothing, since V_SD4 is set by pcas} -420 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -120 0 0 {name=MCASCODE4
+W=53
+L=20
+nf=1
+mult=1
+ad=15.37 as=15.37 pd=106.58 ps=106.58
+nrd=0.00547 nrs=0.00547
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -340 -150 0 0 {name=l35 lab=m4_drain}
+C {lab_pin.sym} -340 -120 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} -340 -90 0 0 {name=l37 lab=pbias}
+C {lab_pin.sym} -380 -120 0 0 {name=l38 lab=pcas}
