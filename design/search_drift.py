@@ -21,6 +21,7 @@ import card_resistor  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "indwidref.limits.toml"
 STARTUP = ROOT / "build" / "xschem" / "startup.spice"
+CASCODE_BIAS = ROOT / "build" / "xschem" / "cascode_bias.spice"
 
 DRIFT_VDD = 5.0
 TRIM_TEMP = 27.0
@@ -28,6 +29,7 @@ LOW_TEMP = -40.0
 HIGH_TEMP = 125.0
 STEP_TEMP = 5.0
 CODE16_UNITS = 44
+ARRAY_UNITS = 59
 TARGET_UA = 5.0
 UNIT_TARGET = TARGET_UA * 1e-6 / CODE16_UNITS
 
@@ -35,7 +37,11 @@ BRANCH_MIN = 2e-6
 BRANCH_MAX = 10e-6
 CORE_MAX = 20e-6
 HEADROOM = 0.3
-BOW_TARGET = 1.0
+JUDGED = ("ss_cold", "ff_hot")
+# cascode widths per unit of current: the output cascode's W 40 at the 44 units of code 16, and
+# M3's cascode W 12 at its 39 units
+CASCODE_PER_UNIT = 40.0 / CODE16_UNITS
+M3_CASCODE_PER_UNIT = 12.0 / 39
 
 # body of res_xhigh_po_0p35 in ohm per um at 2 kohm/sq, for a first guess of R1 only
 RESISTOR_PER_UM = 7400.0
@@ -97,65 +103,89 @@ def fit(celsius, current):
     return {"drift_pct": 100 * drift, "tilt_pct": 200 * linear, "bow_pct": -100 * quadratic}
 
 
-def worst(results):
-    """The corner with the largest drift, and that drift."""
-    if not results:
-        raise SearchError("no corner to judge")
-    name = max(results, key=lambda corner: results[corner]["drift_pct"])
+def worst(results, judged=JUDGED):
+    """Of the judged corners, the one with the largest drift, and that drift."""
+    present = [name for name in judged if name in results]
+    if len(present) != len(judged):
+        raise SearchError(f"no result for {', '.join(sorted(set(judged) - set(present)))}")
+    name = max(present, key=lambda corner: results[corner]["drift_pct"])
     return name, results[name]["drift_pct"]
 
 
 # decks
 
-def pfet(name, drain, gate, source):
-    return (f"x{name} {drain} {gate} {source} vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 "
-            "ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0")
-
-
-def nfet(name, drain, gate, source, width, length):
+def transistor(kind, name, drain, gate, source, body, width, length):
     area = 0.29 * width
     perimeter = 2 * (width + 0.29)
-    return (f"x{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_g5v0d10v5 L={length:g} W={width:g} nf=1 "
+    return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_g5v0d10v5 L={length:g} W={width:.6g} nf=1 "
             f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
             f"nrd={0.29 / width:.4g} nrs={0.29 / width:.4g} sa=0 sb=0 sd=0")
 
 
+def pfet(name, drain, gate, source, width=1.0):
+    return transistor("pfet", name, drain, gate, source, "vdd", width, 20)
+
+
+def nfet(name, drain, gate, source, width, length):
+    return transistor("nfet", name, drain, gate, source, "vss", width, length)
+
+
 def core_lines(sizes):
     """The core as the schematic draws it, with every unit repeated and the branch currents metered."""
-    lines = [".subckt core_candidate vdd vss pbias a b",
+    lines = [".subckt core_candidate vdd vss pbias a b pcas",
              "vbranch1 vdd top1 0",
              "vbranch2 vdd top2 0"]
     for index in range(sizes.m4_count):
-        lines.append(pfet(f"m4_{index}", "pbias", "pbias", "top2"))
+        lines.append(pfet(f"m4_{index}", "m4_drain", "pbias", "top2"))
+    # M4's low-voltage cascode at the output cascode's density, and M3's at its own
+    lines.append(pfet("mcascode4", "pbias", "pcas", "m4_drain", CASCODE_PER_UNIT * sizes.m4_count))
     for index in range(sizes.m3_count):
-        lines.append(pfet(f"m3_{index}", "a", "pbias", f"s3_{index}"))
+        lines.append(pfet(f"m3_{index}", "m3_drain", "pbias", f"s3_{index}"))
         lines.append(f"xr3_{index} s3_{index} top1 vdd sky130_fd_pr__res_xhigh_po_0p35 L={sizes.r3_length:g}")
+    lines.append(pfet("mcascode3", "a", "pcas", "m3_drain", M3_CASCODE_PER_UNIT * sizes.m3_count))
     for index in range(sizes.m1_count):
         lines.append(nfet(f"m1_{index}", "a", "b", "vss", sizes.m1_width, sizes.m1_length))
-    lines.append(nfet("m2", "pbias", "a", "b", 4, 4))
+    lines.append(nfet("m2", "m2_drain", "a", "b", 4, 4))
+    lines.append(nfet("mdiode2", "pbias", "pbias", "m2_drain", 4, 4))
+    # Ccomp as in the schematic, 30 x 30 um for M1's gate of 2640 um^2 on b, grown with that gate:
+    # without it the M1-M2 loop rings into the kick in a transient
+    side = 30 * math.sqrt(max(1.0, sizes.m1_count * sizes.m1_width * sizes.m1_length / 2640))
+    lines.append(f"xccomp a vss sky130_fd_pr__cap_mim_m3_1 W={side:.4g} L={side:.4g} MF=1")
     lines.append("xr1 b vss vss sky130_fd_pr__res_xhigh_po_0p35 L={r1_length}")
     lines.append(".ends core_candidate")
     return lines
 
 
 def deck(sizes, header, vdd, control, r1_length):
-    if not STARTUP.is_file():
-        raise SearchError(f"no {STARTUP}; run make netlists first")
+    for netlist in (STARTUP, CASCODE_BIAS):
+        if not netlist.is_file():
+            raise SearchError(f"no {netlist}; run make netlists first")
     return "\n".join([
-        "search_drift candidate: core, start-up and one output unit",
+        "search_drift candidate: core, start-up, cascode bias and one cascoded output unit",
         f".include {header}",
         ".option reltol=1e-4",
         f".param r1_length={r1_length:.6g}",
         *core_lines(sizes),
         f".include {STARTUP}",
-        f"vsupply vdd 0 {vdd:g}",
-        "xcore vdd 0 pbias a b core_candidate",
-        "xstartup vdd 0 pbias a startup",
-        f"xr4 source4 vdd vdd sky130_fd_pr__res_xhigh_po_0p35 L={sizes.r4_length:g}",
-        pfet("m5", "drain5", "pbias", "source4"),
+        f".include {CASCODE_BIAS}",
+        f"vsupply vdd 0 dc {vdd:g} pwl(0 {vdd:g} 1 {vdd:g})",
+        "xcore vdd 0 pbias a b pcas core_candidate",
+        "xstartup vdd 0 pbias a pcas startup",
+        "xbias vdd 0 pbias pcas cascode_bias",
+        # the output at code 16: its units with their R4 units under the W 40 cascode, since a
+        # single unit under a cascode of its own share of the width meets the narrow-width bin
+        *(f"xr4_{index} source4_{index} vdd vdd sky130_fd_pr__res_xhigh_po_0p35 L={sizes.r4_length:g}"
+          for index in range(CODE16_UNITS)),
+        *(pfet(f"m5_{index}", "summed5", "pbias", f"source4_{index}") for index in range(CODE16_UNITS)),
+        pfet("mcascode5", "drain5", "pcas", "summed5", CASCODE_PER_UNIT * CODE16_UNITS),
         "vout drain5 0 1.2",
+        # the off legs' gates on pbias, which a power-up transient needs to settle
+        *(pfet(f"load{index}", "vdd", "pbias", "vdd") for index in range(ARRAY_UNITS - CODE16_UNITS)),
         # the poly resistor's model has false operating points far from these
-        f".nodeset v(pbias)={vdd - 1.4:g} v(a)=1.7 v(b)=0.45",
+        f".nodeset v(pbias)={vdd - 1.4:g} v(a)=1.7 v(b)=0.45 v(pcas)={vdd - 2.5:g}"
+        f" v(xcore.m4_drain)={vdd - 0.6:g} v(summed5)={vdd - 0.6:g}"
+        + "".join(f" v(source4_{index})={vdd:g}" for index in range(CODE16_UNITS))
+        + "".join(f" v(xcore.s3_{index})={vdd - 0.05:g}" for index in range(sizes.m3_count)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -167,7 +197,8 @@ def deck(sizes, header, vdd, control, r1_length):
     ]) + "\n"
 
 
-PROBES = "v(a) v(b) v(pbias) v(source4) v(xcore.s3_0) i(vout) i(v.xcore.vbranch1) i(v.xcore.vbranch2)"
+PROBES = ("v(a) v(b) v(pbias) v(pcas) v(source4_0) v(summed5) v(xcore.m4_drain) v(xcore.s3_0) i(vout)"
+          " i(v.xcore.vbranch1) i(v.xcore.vbranch2)")
 
 
 def run(folder, name, text):
@@ -195,13 +226,57 @@ def read_table(path):
     return {name: np.array([row[index] for row in rows]) for index, name in enumerate(names)}
 
 
-def sane(table, vdd):
-    """True when every probed node lies inside the rails and the core is on."""
+def sane_rows(table, vdd):
+    """For each row, true when every probed node lies inside the rails and the core is on."""
+    good = np.ones(len(table["v(b)"]), dtype=bool)
     for name, values in table.items():
-        if name.startswith("v(") and (np.any(values < -0.1) or np.any(values > vdd + 0.1)):
-            return False
+        if name.startswith("v("):
+            good &= (values >= -0.1) & (values <= vdd + 0.1)
     b = table["v(b)"]
-    return bool(np.all(b > 0.05) and np.all(b < 1.5) and np.all(table["i(vout)"] > 1e-9))
+    return good & (b > 0.05) & (b < 1.5) & (table["i(vout)"] > 1e-9)
+
+
+def sane(table, vdd):
+    return bool(np.all(sane_rows(table, vdd)))
+
+
+def settle_again(table, celsius, sizes, corner, header, folder, name):
+    """Solve the temperatures of a sweep that landed on a false point of the poly resistor model
+    again. An operating point from the deck's starting guesses can land on the same false point,
+    so each is reached by a short sweep from 1 C below that ends 0.01 C short of it (the false
+    points seen sat at one exact temperature, and the sweep's own last step landed on them), and
+    failing that by a power-up transient from zero. A point that is still false stops the
+    candidate."""
+    bad = np.flatnonzero(~sane_rows(table, DRIFT_VDD))
+    if not len(bad):
+        return table
+    control = []
+    for index in bad:
+        control += [f"dc temp {celsius[index] - 1:g} {celsius[index] - 0.01:g} 0.33",
+                    f"wrdata again_{name}_{index}.txt {PROBES}"]
+    run(folder, f"again_{name}", deck(sizes, header, DRIFT_VDD, control, sizes.r1_length))
+    rows = {}
+    for index in bad:
+        swept = read_table(folder / f"again_{name}_{index}.txt")
+        rows[index] = {probe: values[-1:] for probe, values in swept.items()}
+    late = [index for index in bad if not sane(rows[index], DRIFT_VDD)]
+    if late:
+        control = [f"alter @vsupply[pwl] = [ 0 0 10u {DRIFT_VDD:g} ]"]
+        for index in late:
+            control += [f"option temp={celsius[index]:g}", "tran 50n 60u 0 200n uic",
+                        f"wrdata settled_{name}_{index}.txt {PROBES}"]
+        run(folder, f"settled_{name}", deck(sizes, header, DRIFT_VDD, control, sizes.r1_length))
+        for index in late:
+            settled = read_table(folder / f"settled_{name}_{index}.txt")
+            rows[index] = {probe: values[-1:] for probe, values in settled.items()}
+    for index in bad:
+        row = rows[index]
+        if not sane(row, DRIFT_VDD):
+            raise SearchError(f"false or dead operating point at {corner.name}, {celsius[index]:g} C")
+        for probe, values in row.items():
+            if probe.startswith(("v(", "i(")) and probe in table:
+                table[probe][index] = values[0]
+    return table
 
 
 # steps of one candidate
@@ -211,17 +286,25 @@ def solve_r1(sizes, header, folder):
     length = sizes.r1_length
     for attempt in range(4):
         scan = [length * factor for factor in (0.85, 1.0, 1.15)]
-        control = ["option temp=27"]
+        # an operating point on a false solution of the poly resistor model is settled again
+        # by a power-up transient from zero
+        control = ["option temp=27", f"alter @vsupply[pwl] = [ 0 0 10u {DRIFT_VDD:g} ]"]
         for index, value in enumerate(scan):
             control += [f"alterparam r1_length={value:.6g}", "reset", "op",
-                        f"let unit_{index} = i(vout)", f"let node_{index} = v(b)",
+                        f"let unit_{index} = i(vout)/{CODE16_UNITS}", f"let node_{index} = v(b)",
+                        "if v(b) < 0.3 or v(b) > 1.5",
+                        "tran 50n 60u 0 200n uic",
+                        "meas tran settled avg i(vout) from=55u to=60u",
+                        f"meas tran node_{index} avg v(b) from=55u to=60u",
+                        f"let unit_{index} = settled/{CODE16_UNITS}",
+                        "end",
                         f"print unit_{index} node_{index}"]
         figures = run(folder, f"solve_{attempt}", deck(sizes, header, DRIFT_VDD, control, length))
         points = []
         for index, value in enumerate(scan):
             unit = figures.get(f"unit_{index}")
             node = figures.get(f"node_{index}")
-            if unit is not None and node is not None and 1e-9 < unit < 1e-5 and 0.05 < node < 1.5:
+            if unit is not None and node is not None and 1e-9 < unit < 1e-5 and 0.3 < node < 1.5:
                 points.append((math.log(value), math.log(unit)))
         if len(points) < 2:
             raise SearchError("no operating point near the R1 guess")
@@ -237,27 +320,41 @@ def solve_r1(sizes, header, folder):
     return length
 
 
+def headroom_run(sizes, corner, header, folder):
+    """Saturation margins of M3 and M2 and node b at the corner's own supply and temperature, from
+    an operating point or, where that lands on a false solution, a power-up transient."""
+    devices = {"3": "@m.xcore.xm3_0.msky130_fd_pr__pfet_g5v0d10v5", "2": "@m.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5"}
+    def margins(point):
+        return [f"let margin{name} = abs({device}[vds]{point}) - abs({device}[vdsat]{point})"
+                for name, device in devices.items()] + [f"let headroom_b = v(b){point}"]
+    control = [f"option temp={corner.temp:g}",
+               "save all " + " ".join(f"{device}[{value}]" for device in devices.values() for value in ("vds", "vdsat")),
+               "op", *margins(""),
+               "if v(b) < 0.3 or v(b) > 1.5",
+               f"alter @vsupply[pwl] = [ 0 0 10u {corner.vdd:g} ]",
+               "tran 50n 60u 0 200n uic",
+               "let last = length(time) - 1",
+               *margins("[last]"),
+               "end",
+               "print margin3 margin2 headroom_b"]
+    return run(folder, f"headroom_{corner.name}", deck(sizes, header, corner.vdd, control, sizes.r1_length))
+
+
 def corner_run(sizes, corner, header, folder):
     """Drift at 5.0 V from -40 to 125 C, and the headroom at the corner's own supply and temperature."""
     control = [
         "option temp=27", "op", f"wrdata trim_{corner.name}.txt {PROBES}",
         f"dc temp {TRIM_TEMP - 2:g} {HIGH_TEMP:g} {STEP_TEMP:g}", f"wrdata hot_{corner.name}.txt {PROBES}",
         f"dc temp {TRIM_TEMP - 2:g} {LOW_TEMP:g} {-STEP_TEMP:g}", f"wrdata cold_{corner.name}.txt {PROBES}",
-        f"alter vsupply dc={corner.vdd:g}", f"option temp={corner.temp:g}", "op",
-        "let margin3 = abs(@m.xcore.xm3_0.msky130_fd_pr__pfet_g5v0d10v5[vds])"
-        " - abs(@m.xcore.xm3_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])",
-        "let margin2 = @m.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]"
-        " - @m.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]",
-        "let headroom_b = v(b)",
-        "print margin3 margin2 headroom_b",
     ]
-    figures = run(folder, corner.name, deck(sizes, header, DRIFT_VDD, control, sizes.r1_length))
+    run(folder, corner.name, deck(sizes, header, DRIFT_VDD, control, sizes.r1_length))
+    figures = headroom_run(sizes, corner, header, folder)
     trim = read_table(folder / f"trim_{corner.name}.txt")
     hot = read_table(folder / f"hot_{corner.name}.txt")
     cold = read_table(folder / f"cold_{corner.name}.txt")
-    for table in (trim, hot, cold):
-        if not sane(table, DRIFT_VDD):
-            raise SearchError(f"false or dead operating point at {corner.name}")
+    trim = settle_again(trim, [TRIM_TEMP], sizes, corner, header, folder, f"trim_{corner.name}")
+    hot = settle_again(hot, hot["temp-sweep"], sizes, corner, header, folder, f"hot_{corner.name}")
+    cold = settle_again(cold, cold["temp-sweep"], sizes, corner, header, folder, f"cold_{corner.name}")
 
     celsius = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
     output = np.concatenate([cold["i(vout)"][::-1], hot["i(vout)"][1:]])
@@ -270,14 +367,16 @@ def corner_run(sizes, corner, header, folder):
 
     result = fit(celsius, output)
     result["core_i2_drift_pct"] = fit(celsius, core)["drift_pct"]
-    result["unit_na"] = 1e9 * trim["i(vout)"][0]
+    result["unit_na"] = 1e9 * trim["i(vout)"][0] / CODE16_UNITS
     result["i1_ua"] = 1e6 * trim["i(v.xcore.vbranch1)"][0]
     result["i2_ua"] = 1e6 * trim["i(v.xcore.vbranch2)"][0]
     result["vb"] = trim["v(b)"][0]
+    result["m4_vsd"] = DRIFT_VDD - trim["v(xcore.m4_drain)"][0]
+    result["unit_vsd"] = trim["v(source4_0)"][0] - trim["v(summed5)"][0]
     for name in ("margin3", "margin2", "headroom_b"):
         if name not in figures:
             raise SearchError(f"no {name} at {corner.name}")
-    if not (0.05 < figures["headroom_b"] < 1.5 and max(figures["margin3"], figures["margin2"]) < corner.vdd):
+    if not (0.3 < figures["headroom_b"] < 1.5 and max(figures["margin3"], figures["margin2"]) < corner.vdd):
         raise SearchError(f"false operating point in the headroom run at {corner.name}")
     result["margin3"] = figures["margin3"]
     result["margin2"] = figures["margin2"]
@@ -302,16 +401,57 @@ def evaluate(sizes, corners, headers, folder, solve=True):
         if (typical["i1_ua"] + typical["i2_ua"]) * 1e-6 > CORE_MAX:
             problems.append("core current")
         for name, result in results.items():
-            if min(result["margin3"], result["margin2"]) < HEADROOM:
+            # M3 sits under its cascode at a V_SD that cascode_bias sets, so only M2 is judged here
+            if result["margin2"] < HEADROOM:
                 problems.append(f"headroom at {name}")
-        corner, drift = worst(results)
-        # a bow above 1% at tt leaves no room for the corners' tilt, so it counts against the score
-        score = drift + max(0.0, typical["bow_pct"] - BOW_TARGET)
+        corner, score = worst(results)
         return {"sizes": asdict(solved), "results": results, "worst_corner": corner,
                 "score": score, "problems": problems}
     except SearchError as error:
         return {"sizes": asdict(sizes), "results": {}, "worst_corner": None, "score": math.inf,
                 "problems": [str(error)]}
+
+
+def imbalance(entry):
+    """ss_cold's drift less ff_hot's, the quantity that centring brings to zero."""
+    results = entry["results"]
+    if any(name not in results for name in JUDGED):
+        raise SearchError("no result at a judged corner")
+    return results[JUDGED[0]]["drift_pct"] - results[JUDGED[1]]["drift_pct"]
+
+
+def centre(sizes, corners, headers, folder, tries=5):
+    """Move M1's width, with R1 solved again each time, until ss_cold and ff_hot carry equal drift.
+
+    M1's width moves the tilt of every corner alike, so a secant on the imbalance against the
+    width's logarithm finds it, starting 2% wider when ff_hot carries more drift (a wider M1
+    tilted the output up in the runs recorded). Returns every entry tried, the most nearly
+    balanced first.
+    """
+    tried = []
+    width = sizes.m1_width
+    previous = None
+    for attempt in range(tries):
+        entry = evaluate(replace(sizes, m1_width=round(width, 2)), corners, headers, folder / f"centre_{attempt}")
+        if entry["problems"] and not entry["results"]:
+            break
+        tried.append(entry)
+        gap = imbalance(entry)
+        if abs(gap) < 0.05:
+            break
+        if previous is None:
+            step = 1 / 1.02 if gap > 0 else 1.02
+            previous, width = (width, gap), width * step
+            continue
+        last_width, last_gap = previous
+        if gap == last_gap:
+            break
+        slope = (gap - last_gap) / (math.log(width) - math.log(last_width))
+        previous = (width, gap)
+        width = width * math.exp(max(-0.2, min(0.2, -gap / slope)))
+    if not tried:
+        raise SearchError("no centring run gave a result")
+    return sorted(tried, key=lambda entry: abs(imbalance(entry)))
 
 
 # candidates
@@ -392,7 +532,8 @@ def line(entry):
         text += (f"\n    {name:8s} drift {result['drift_pct']:5.2f}%  tilt {result['tilt_pct']:+5.2f}%  "
                  f"bow {result['bow_pct']:+5.2f}%  I2 drift {result['core_i2_drift_pct']:5.2f}%  "
                  f"unit {result['unit_na']:6.1f} nA  I1 {result['i1_ua']:.2f}  I2 {result['i2_ua']:.2f} uA  "
-                 f"margins {result['margin3']:.2f} {result['margin2']:.2f} V")
+                 f"margins {result['margin3']:.2f} {result['margin2']:.2f} V  "
+                 f"V_SD M4 {result['m4_vsd']:.3f} unit {result['unit_vsd']:.3f} V")
     if entry["problems"]:
         text += "\n    rejected: " + "; ".join(entry["problems"])
     return text
@@ -408,6 +549,8 @@ def main():
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "search_drift")
     parser.add_argument("--top", type=int, default=8)
     parser.add_argument("--check", type=Path, help="JSON file of sizes to evaluate as they are, with no search")
+    parser.add_argument("--centre", action="store_true",
+                        help="centre each checked entry, or the search's best, on M1's width")
     arguments = parser.parse_args()
     if not 0 <= arguments.random <= arguments.count or arguments.jobs < 1:
         parser.error("need 0 <= --random <= --count and --jobs >= 1")
@@ -424,8 +567,11 @@ def main():
         for index, values in enumerate(json.loads(arguments.check.read_text())):
             solve = "r1_length" not in values
             sizes = Sizes(r1_length=first_r1(values), **values) if solve else Sizes(**values)
-            entry = evaluate(sizes, corners, headers, arguments.folder / "check" / f"{index:02d}", solve=solve)
-            print(f"worst {entry['score']:.2f}% at {entry['worst_corner']}  " + line(entry))
+            place = arguments.folder / "check" / f"{index:02d}"
+            entry = evaluate(sizes, corners, headers, place, solve=solve)
+            print(f"worst {entry['score']:.2f}% at {entry['worst_corner']}  " + line(entry), flush=True)
+            if arguments.centre and entry["results"]:
+                report_centred(centre(Sizes(**entry["sizes"]), corners, headers, place))
         return 0
 
     generator = random.Random(arguments.seed)
@@ -468,7 +614,17 @@ def main():
     print(f"{len(entries)} candidates, seed {arguments.seed}; best first")
     for entry in ranked()[:arguments.top]:
         print(f"#{entry['index']} score {entry['score']:.2f}, worst at {entry['worst_corner']}  " + line(entry))
+    best = ranked()[0]
+    if arguments.centre and best["results"]:
+        report_centred(centre(Sizes(**best["sizes"]), corners, headers, arguments.folder / "centred"))
     return 0
+
+
+def report_centred(tried):
+    for entry in tried[::-1]:
+        print(f"  centring: worst {entry['score']:.2f}% at {entry['worst_corner']}, "
+              f"ss_cold less ff_hot {imbalance(entry):+.2f}%  " + line(entry), flush=True)
+    print(f"centred: worst {tried[0]['score']:.2f}%  " + line(tried[0]), flush=True)
 
 
 if __name__ == "__main__":

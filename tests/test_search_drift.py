@@ -52,11 +52,24 @@ def test_fit_rejects_garbled_input():
 def test_worst_in_both_orders():
     low = {"drift_pct": 2.5}
     high = {"drift_pct": 3.7}
-    assert search_drift.worst({"tt": low, "ss_cold": high}) == ("ss_cold", 3.7)
-    assert search_drift.worst({"ss_cold": high, "tt": low}) == ("ss_cold", 3.7)
-    assert search_drift.worst({"ff_hot": high, "tt": low}) == ("ff_hot", 3.7)
+    assert search_drift.worst({"ss_cold": high, "ff_hot": low}) == ("ss_cold", 3.7)
+    assert search_drift.worst({"ff_hot": low, "ss_cold": high}) == ("ss_cold", 3.7)
+    assert search_drift.worst({"ss_cold": low, "ff_hot": high}) == ("ff_hot", 3.7)
+    # tt is reported but not judged
+    assert search_drift.worst({"tt": {"drift_pct": 9.0}, "ss_cold": low, "ff_hot": high}) == ("ff_hot", 3.7)
     with pytest.raises(search_drift.SearchError):
         search_drift.worst({})
+    with pytest.raises(search_drift.SearchError):
+        search_drift.worst({"tt": high, "ss_cold": low})
+
+
+def test_imbalance_sign():
+    entry = {"results": {"ss_cold": {"drift_pct": 4.5}, "ff_hot": {"drift_pct": 3.5}}}
+    assert search_drift.imbalance(entry) == pytest.approx(1.0)
+    entry = {"results": {"ss_cold": {"drift_pct": 3.5}, "ff_hot": {"drift_pct": 4.5}}}
+    assert search_drift.imbalance(entry) == pytest.approx(-1.0)
+    with pytest.raises(search_drift.SearchError):
+        search_drift.imbalance({"results": {"ss_cold": {"drift_pct": 3.5}}})
 
 
 def test_read_table_rejects_garbled_file(tmp_path):
@@ -76,3 +89,12 @@ def test_sane_catches_a_false_operating_point():
     assert search_drift.sane(good, 5.0)
     assert not search_drift.sane({**good, "v(a)": np.array([1.7, 954.0])}, 5.0)
     assert not search_drift.sane({**good, "v(b)": np.array([0.5, 1e-9])}, 5.0)
+
+
+def test_sane_rows_marks_only_the_false_point():
+    table = {"v(a)": np.array([1.7, 1.7, 1.6]), "v(b)": np.array([0.5, 0.21, 0.45]),
+             "v(xcore.s3_0)": np.array([4.9, -2628.0, 4.9]), "i(vout)": np.array([1e-7, 2.9e-6, 1e-7])}
+    assert list(search_drift.sane_rows(table, 5.0)) == [True, False, True]
+    assert not search_drift.sane(table, 5.0)
+    dead = {**table, "v(xcore.s3_0)": np.array([4.9, 4.9, 4.9]), "i(vout)": np.array([1e-7, 1e-7, 0.0])}
+    assert list(search_drift.sane_rows(dead, 5.0)) == [True, True, False]
