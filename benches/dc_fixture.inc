@@ -23,4 +23,4 @@ vpad pad 0 1.2
 
 * The poly resistor's body equation admits false operating points thousands of volts away, so
 * the core's nodes and every unit's source get a starting guess.
-.nodeset v(xdut.pbias)=3.7 v(xdut.a)=2.1 v(xdut.b)=0.7 v(xdut.xcore.m4_drain)={vdd-0.6} v(xdut.xarray.source_base[0])={vdd} v(xdut.xarray.source_base[1])={vdd} v(xdut.xarray.source_base[2])={vdd} v(xdut.xarray.source_base[3])={vdd} v(xdut.xarray.source_base[4])={vdd} v(xdut.xarray.source_base[5])={vdd} v(xdut.xarray.source_base[6])={vdd} v(xdut.xarray.source_base[7])={vdd} v(xdut.xarray.source_base[8])={vdd} v(xdut.xarray.source_base[9])={vdd} v(xdut.xarray.source_base[10])={vdd} v(xdut.xarray.source_base[11])={vdd} v(xdut.xarray.source_base[12])={vdd} v(xdut.xarray.source_base[13])={vdd} v(xdut.xarray.source_base[14])={vdd} v(xdut.xarray.source_base[15])={vdd} v(xdut.xarray.source_base[16])={vdd} v(xdut.xarray.source_base[17])={vdd} v(xdut.xarray.source_base[18])={vdd} v(xdut.xarray.source_base[19])={vdd} v(xdut.xarray.source_base[20])={vdd} v(xdut.xarray.source_base[21])={vdd} v(xdut.xarray.source_base[22])={vdd} v(xdut.xarray.source_base[23])={vdd} v(xdut.xarray.source_base[24])={vdd} v(xdut.xarray.source_base[25])={vdd} v(xdut.xarray.source_base[26])={vdd} v(xdut.xarray.source_base[27])={vdd} v(xdut.xarray.source_1)={vdd} v(xdut.xarray.source_2[0])={vdd} v(xdut.xarray.source_2[1])={vdd} v(xdut.xarray.source_4[0])={vdd} v(xdut.xarray.source_4[1])={vdd} v(xdut.xarray.source_4[2])={vdd} v(xdut.xarray.source_4[3])={vdd} v(xdut.xarray.source_8[0])={vdd} v(xdut.xarray.source_8[1])={vdd} v(xdut.xarray.source_8[2])={vdd} v(xdut.xarray.source_8[3])={vdd} v(xdut.xarray.source_8[4])={vdd} v(xdut.xarray.source_8[5])={vdd} v(xdut.xarray.source_8[6])={vdd} v(xdut.xarray.source_8[7])={vdd} v(xdut.xarray.source_16[0])={vdd} v(xdut.xarray.source_16[1])={vdd} v(xdut.xarray.source_16[2])={vdd} v(xdut.xarray.source_16[3])={vdd} v(xdut.xarray.source_16[4])={vdd} v(xdut.xarray.source_16[5])={vdd} v(xdut.xarray.source_16[6])={vdd} v(xdut.xarray.source_16[7])={vdd} v(xdut.xarray.source_16[8])={vdd} v(xdut.xarray.source_16[9])={vdd} v(xdut.xarray.source_16[10])={vdd} v(xdut.xarray.source_16[11])={vdd} v(xdut.xarray.source_16[12])={vdd} v(xdut.xarray.source_16[13])={vdd} v(xdut.xarray.source_16[14])={vdd} v(xdut.xarray.source_16[15])={vdd}
+.nodeset v(xdut.pbias)=3.7 v(xdut.a)=2.1 v(xdut.b)=0.7 v(xdut.xarray.source_base[0])={vdd} v(xdut.xarray.source_base[1])={vdd} v(xdut.xarray.source_base[2])={vdd} v(xdut.xarray.source_base[3])={vdd} v(xdut.xarray.source_base[4])={vdd} v(xdut.xarray.source_base[5])={vdd} v(xdut.xarray.source_base[6])={vdd} v(xdut.xarray.source_base[7])={vdd} v(xdut.xarray.source_base[8])={vdd} v(xdut.xarray.source_base[9])={vdd} v(xdut.xarray.source_base[10])={vdd} v(xdut.xarray.source_base[11])={vdd} v(xdut.xarray.source_base[12])={vdd} v(xdut.xarray.source_base[13])={vdd} v(xdut.xarray.source_base[14])={vdd} v(xdut.xarray.source_base[15])={vdd} v(xdut.xarray.source_base[16])={vdd} v(xdut.xarray.source_base[17])={vdd} v(xdut.xarray.source_base[18])={vdd} v(xdut.xarray.source_base[19])={vdd} v(xdut.xarray.source_base[20])={vdd} v(xdut.xarray.source_base[21])={vdd} v(xdut.xarray.source_base[22])={vdd} v(xdut.xarray.source_base[23])={vdd} v(xdut.xarray.source_base[24])={vdd} v(xdut.xarray.source_base[25])={vdd} v(xdut.xarray.source_base[26])={vdd} v(xdut.xarray.source_base[27])={vdd} v(xdut.xarray.source_1)={vdd} v(xdut.xarray.source_2[0])={vdd} v(xdut.xarray.source_2[1])={vdd} v(xdut.xarray.source_4[0])={vdd} v(xdut.xarray.source_4[1])={vdd} v(xdut.xarray.source_4[2])={vdd} v(xdut.xarray.source_4[3])={vdd} v(xdut.xarray.source_8[0])={vdd} v(xdut.xarray.source_8[1])={vdd} v(xdut.xarray.source_8[2])={vdd} v(xdut.xarray.source_8[3])={vdd} v(xdut.xarray.source_8[4])={vdd} v(xdut.xarray.source_8[5])={vdd} v(xdut.xarray.source_8[6])={vdd} v(xdut.xarray.source_8[7])={vdd} v(xdut.xarray.source_16[0])={vdd} v(xdut.xarray.source_16[1])={vdd} v(xdut.xarray.source_16[2])={vdd} v(xdut.xarray.source_16[3])={vdd} v(xdut.xarray.source_16[4])={vdd} v(xdut.xarray.source_16[5])={vdd} v(xdut.xarray.source_16[6])={vdd} v(xdut.xarray.source_16[7])={vdd} v(xdut.xarray.source_16[8])={vdd} v(xdut.xarray.source_16[9])={vdd} v(xdut.xarray.source_16[10])={vdd} v(xdut.xarray.source_16[11])={vdd} v(xdut.xarray.source_16[12])={vdd} v(xdut.xarray.source_16[13])={vdd} v(xdut.xarray.source_16[14])={vdd} v(xdut.xarray.source_16[15])={vdd}

@@ -11,8 +11,9 @@ T {M3 with R3: 39 unit PMOS, each with its own R3 unit, at 1.45 times
 lower density than M4, which sets I1 = I2/2.1 with little degeneration} -20 -480 0 0 0.2 0.2 {}
 T {R3 unit: res_xhigh_po 0.35 x 93.5 um, about 0.69 Mohm, 53 mV at 77 nA;
 longer units trade drift tilt for bow and do not lower the corner swing. Body over p-substrate beside R1} 320 -480 0 0 0.2 0.2 {}
-T {M1: 16 x 33 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; a longer channel
-lowers the corner swing of the drift, but loads b with gate capacitance that Ccomp must outweigh} -420 -40 0 0 0.2 0.2 {}
+T {M1: 16 x 32.85 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; the width
+gives ss_cold and ff_hot equal drift. A longer channel lowers the corner swing of the drift, but loads b
+with gate capacitance that Ccomp must outweigh: at 16 x 65 / 10 um with Ccomp 60 x 60 um the kick stayed on} -420 -40 0 0 0.2 0.2 {}
 T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
 T {R1: res_xhigh_po 0.35 x 14.2 um, about 104 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
@@ -60,12 +61,12 @@ C {lab_pin.sym} 400 -350 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 400 -290 0 0 {name=l10 lab=s3[38:0]}
 C {lab_pin.sym} 380 -320 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 120 0 0 {name=M1[15:0]
-W=33
+W=32.85
 L=5
 nf=1
 mult=1
-ad=9.57 as=9.57 pd=66.58 ps=66.58
-nrd=0.00879 nrs=0.00879
+ad=9.527 as=9.527 pd=66.28 ps=66.28
+nrd=0.00883 nrs=0.00883
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
