@@ -11,8 +11,8 @@ Drift with the model card's resistor coefficient
 What failed
    The drift row on the restored resistor (``drift_card``) misses its 4% limit. The first cut
    drifted by 8.0% at tt, 11.2% at ss_cold and 12.1% at ff_hot (``signoff sim
-   signoff/indwidref.toml drift_card`` at each corner). The design now drifts by 2.90% at tt,
-   5.04% at ss_cold and 3.71% at ff_hot in the same bench on the extracted core and array.
+   signoff/indwidref.toml drift_card`` at each corner). The design now drifts by 2.19% at tt,
+   4.10% at ss_cold and 4.10% at ff_hot in the same bench on the extracted core and array.
 
 Cause
    In the first cut the core's I2 fell by about 27% over the range and the output Widlar's ratio
@@ -66,13 +66,104 @@ Attempts
        cascode_bias at W 1 um instead of 8 (scratch netlist) read 2.89%, 5.00% and 3.99% at tt,
        ss_cold and ff_hot, hardly better, while the load row broke (5900 to 7200 ppm/V) as the
        cascode ran out of headroom at 3.0 V.
+   12. M4 cascoded from pcas again, as a low-voltage cascode mirror: MCASCODE4 (W 53, L 20, the
+       output cascode's density at M4's 58 units) between M4's drains (node m4_drain) and pbias,
+       with M4's gates and the units' gates on its drain. On the extracted core and array
+       (``signoff sim signoff/indwidref.toml drift_card --corner C --samples 0``) it reads 2.17%
+       at tt, 4.07% at ss_cold and 4.13% at ff_hot, with tilts of +0.44, +3.84 and -2.69% and
+       bows of 2.07, 1.61 and 2.44%. The drift bench prints M4's and a base unit's V_SD at
+       -40, 27 and 125 C:
+
+       ========  =====  ================  ================  ================
+       corner    code   -40 C             27 C              125 C
+       ========  =====  ================  ================  ================
+       tt        15     0.517 / 0.525 V   0.611 / 0.619 V   0.719 / 0.729 V
+       ss_cold   21     0.489 / 0.480 V   0.579 / 0.568 V   0.690 / 0.676 V
+       ff_hot    10     0.554 / 0.579 V   0.652 / 0.682 V   0.757 / 0.794 V
+       ========  =====  ================  ================  ================
+
+       (M4 / unit). The two differ by the cascodes' densities: the output cascode carries 38
+       units at code 10 and 49 at code 21, M4's cascode always 58 units on 53 um, so the
+       difference changes sign with the trimmed code and moves by at most 11 mV over the range.
+       The supply row stays met (below), so this arrangement is kept; the search deck of
+       "Drift search of the core" reads the same sizes at 2.17%, 4.06% and 4.12%. The DC
+       benches need no guess for m4_drain. One was tried in the DC fixture (vdd - 0.6 V), and
+       the supply and load benches, which start their transient from zero, then stopped at
+       0.2 ns with too small a timestep at tt and ff_hot, so it was taken out again.
+
+       Supply coupling, measured before anything was resized. The scratch deck ran the whole
+       macro from the schematics on the kit's header at each corner's temperature, with the
+       supply bench's power-up, 25 us at 4.5 V and 25 us at 5.5 V, and averaged every device
+       current into pbias, a, b and pcas over the last 4 us of each step (ppm/V of the mean):
+
+       ========  ======  ==========  ==========  =============  ===============  ==========
+       corner    iout    I2 (M2,     I1 (M3's    kick on        kick on pcas     kick gate
+                         MDIODE2,    cascode)    pbias
+                         MCASCODE4)
+       ========  ======  ==========  ==========  =============  ===============  ==========
+       tt        166     34 to 37    445         59 to 64 fA    58 to 63 fA      9 to 11 mV
+       ss_cold   214     24          430         under 0.1 fA   under 0.1 fA     8 to 9.5 mV
+       ff_hot    168     70 to 86    566         25.0 to 26.6   24.5 to 26.2 pA  14 to 17 mV
+                                                 pA
+       ========  ======  ==========  ==========  =============  ===============  ==========
+
+       No current into pbias, a or b moves by more than 0.06%/V, and the kick leaks at most
+       27 pA against 5.7 uA of I2. pcas follows vdd at 0.98 to 0.99 V/V and m4_drain at 0.99,
+       so M4's and the units' V_SD move by about 10 mV/V together. The signoff benches on the
+       extracted core and array agree: ``supply`` reads 146, 224 and 273 ppm/V at tt, ss_cold
+       and ff_hot, ``core_supply`` 219, 165 and 392 ppm/V, and ``load`` 69, 64 and 122 ppm/V.
+       The 5200 to 9100 ppm/V of attempt 9 are not reproduced. That trial's netlist was not
+       kept; the same scratch deck with the start-up circuit and DC fixture of its day (the
+       disable device on node a itself, vccd at 1.8 V from t = 0) read 208 and 167 ppm/V at
+       ss_cold and ff_hot, and at tt pcas was still 0.17 V above its level 25 us after the step
+       to 4.5 V (stack current 0.66 against 0.99 uA), because the kick had been released early
+       and never pulled pcas down ("Kick released while the core was still off"). A supply bench
+       whose steps catch pcas settling reads a large term, which is the likeliest cause, but it
+       was not shown on that netlist.
+   13. The matched core centred. ``design/search_drift.py``, with the cascodes, cascode_bias,
+       MDIODE2 and Ccomp in its deck, reads M1 of 16 x 33/5 um at 4.06% at ss_cold and 4.12% at
+       ff_hot and 16 x 32.3/5 um at 4.20% and 3.97%. Interpolated, 16 x 32.85/5 um reads 4.09% at
+       both and 2.19% at tt in the same deck. On the extracted core and array (``drift_card``)
+       it reads 2.19% at tt, 4.10% at ss_cold and 4.10% at ff_hot (tilts +0.49, +3.88 and
+       -2.65%, bows 2.06, 1.61 and 2.44%), the best figure of this entry, and it is now in the
+       schematic. The other rows, each with ``signoff sim`` on the extracted core and array at
+       tt, ss_cold and ff_hot: ``supply`` 146, 224 and 275 ppm/V, ``load`` 69, 63 and 122 ppm/V,
+       ``core_supply`` 219, 165 and 393 ppm/V, ``trim`` errors of 0.65, -0.77 and 0.64% with a
+       span of 2.10 and steps of 3.55%, ``top`` 5.03 uA at tt and 4.28 to 5.20 uA over the
+       corners. Start-up is slower at 125 C: ``startup_card`` settles in 10.0 to 10.9 us at
+       -40 C and 14.6 to 15.3 us at 125 C (10.1 to 10.5 us before), and ``core_startup`` in
+       10.4 to 15.8 us. At tt, 125 C the output falls to 4.74 uA at 11 us and recovers with
+       pcas, which the kick has pulled down and which rises from 1.59 V at 10 us to 2.27 V by
+       30 us (scratch copy of the ``startup_card`` deck with pcas, pbias, m4_drain and the summed
+       drain saved). While pcas rises, M4's V_SD and the units' differ (1.02 and 1.18 V at
+       11 us), and the output follows pcas; the mechanism was not traced further. Before this
+       change only the units' V_SD followed pcas. The row stays met, with 4.7 us to spare.
+   14. A longer M1, which the earlier searches showed to narrow the swing: 16 x 66/10 um (the
+       same W/L, four times the gate) with Ccomp grown to 60 x 60 um (about 7.2 pF) read 1.98%,
+       3.79% and 4.01% at tt, ss_cold and ff_hot in the search deck, a swing of 6.35% against
+       6.54% and bows 0.13% lower, so about 3.9% once centred. The start-up failed:
+       ``startup_card`` at ss_cold ended at 34.1 uA at -40 C and 26.8 uA at 125 C and never
+       settled (16 x 65/10 um, extracted core). In the search deck at tt, 25 C the same sizes
+       found an operating point with pcas at 0.04 V and the code-16 output near 140 uA, and a
+       power-up transient from zero ended after 60 us with node a at 1.70 V (2.12 V in
+       operation), I2's branch at 55 uA of which about 48 uA went into the kick, and pcas at
+       0.18 V: the follower's output stays too low for the disable device, so the kick stays
+       half on. Taken back out; a kick that releases on a surer signal than node a would be
+       needed first, which is the start-up circuit's work.
 
 Status
-   Open, listed in ``signoff/pending`` with its best figure. The bow target of 1% at tt is out of
-   reach for this core in every search run (1.6 to 2.0%). The 4% row was met at every corner
-   only by the uncascoded output (attempt 6), which misses the load row by more than twice. A
-   cascode bias that holds the units at M4's own V_SD without tying I2 to the supply, a fresh
-   search of the core with the cascodes in the deck, or a per-die slope trim are the candidates.
+   Open, listed in ``signoff/pending`` with its best figure, 4.10% at ss_cold and ff_hot (attempt
+   13). The matched cascodes removed the output cascode's own tilt without any supply term, and
+   centring leaves both corners 0.10% above the row. What remains is the swing of about 6.5%
+   between ss_cold and ff_hot, which comes from the locked pairing of ss with the high resistor
+   corner and of ff with the low one, and which no size of this core moves by more than a few
+   tenths of a point, together with bows of 1.6 and 2.4% at those corners. The bow target of 1%
+   at tt is out of reach for this core in every search run (1.6 to 2.1%). Margin needs a change
+   that narrows the swing by about one point while the core and the trim stay as they are: a
+   compensation voltage whose temperature coefficient keeps a fixed ratio to the resistor's
+   across process, an output stage whose V_TN cancels the core's, or a per-die slope trim. A
+   longer M1 (attempt 14) would give about 0.2% once the start-up circuit releases the kick
+   reliably with a larger Ccomp.
 
 False operating points of short R4 units in the transient benches
 -----------------------------------------------------------------

@@ -140,8 +140,8 @@ T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, becau
 across it M2's impact ionization reached the output through M4 (13400 ppm/V of supply at ff_hot)} -20 40 0 0 0.2 0.2 {}
 T {MCASCODE4: low-voltage cascode from pcas, so that M4 and the output units share their V_SD at every
 corner and temperature; pbias, the gate of M4 and of the units, is its drain. W 53 L 20: the output
-cascode's density (W 40 for the 44 units of code 16) at M4's 58 units. At ff_hot it sits 15 mV into
-triode (design/headroom.sp), which costs M4 nothing, since V_SD4 is set by pcas} -420 -240 0 0 0.2 0.2 {}
+cascode's density (W 40 for the 44 units of code 16) at M4's 58 units. At ff_hot it sits 16 mV into
+triode (design/headroom.sp); M4's V_SD there stays 26 to 37 mV below the units' at code 10} -420 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -120 0 0 {name=MCASCODE4
 W=53
 L=20

@@ -3,24 +3,35 @@
 The core's output is I2 = V_GS1/R1, copied to the output units through M4. On the restored
 resistor, 1/R1 rises by about 2.5e-3/K, so V_GS1 at M1's current must fall at the same relative
 rate. `design/search_drift.py` searches M1 (unit width, count, length), R3, the M3 and M4 unit
-counts and the R4 unit length for the lowest drift at the worst of the three corners. For each
-candidate it solves R1 so that one output unit carries its share of 5 µA at code 16 (tt, 27 °C),
-then runs the core, the start-up circuit and one output unit from −40 to 125 °C at 5.0 V on the
-restored-resistor header of tt, ss_cold and ff_hot. The trim only multiplies the unit current,
-so one unit gives the drift of every code. Candidates outside I1 and I2 of 2 to 10 µA, a core
-above 20 µA at tt, or less than 300 mV of saturation margin on M3 or M2 at a corner's own supply
-and temperature are rejected.
+counts and the R4 unit length for the lowest drift. For each candidate it solves R1 so that one
+output unit carries its share of 5 µA at code 16 (tt, 27 °C), then runs the circuit from −40 to
+125 °C at 5.0 V on the restored-resistor header of tt, ss_cold and ff_hot. The trim only
+multiplies the unit current, so the code-16 output gives the drift of every code. Candidates
+outside I1 and I2 of 2 to 10 µA, a core above 20 µA at tt, or less than 300 mV of saturation
+margin on M2 at a corner's own supply and temperature are rejected.
 
-For every corner it reports the drift, the tilt (the change of a straight-line fit across the
-range) and the bow (the quadratic term, positive when concave), so that the budget
-L²/(16B) + L/2 + B can be read from each run. All figures below come from the schematic
-(no layout is extracted).
+The deck carries the core as the schematic draws it: M4's cascode (MCASCODE4, the output
+cascode's density at M4's unit count), M3's cascode (W 12 for 39 units, scaled with M3's count),
+M2's diode (MDIODE2), and Ccomp of 30 × 30 µm grown with the square root of M1's gate area. The
+start-up circuit and cascode_bias come from their schematics' netlists. The output is the code-16
+array: 44 units with their R4 units under the W 40 cascode, and 15 more unit gates on pbias as the
+off legs' load. A temperature whose operating point lands on a false solution of the poly
+resistor model is solved again by a short sweep that ends 0.01 °C short of it, and failing that
+by a power-up transient from zero; a point still false rejects the candidate.
+
+Each candidate is judged at the worse of ss_cold and ff_hot; tt is reported. `--centre` then
+moves M1's width, with R1 solved again each time, until those two corners carry equal drift.
+For every corner the script reports the drift, the tilt (the change of a straight-line fit
+across the range) and the bow (the quadratic term, positive when concave), so that the budget
+L²/(16B) + L/2 + B can be read from each run, and M4's and a unit's V_SD at 27 °C. Runs 1 to 4
+and the two checks after them used the deck before the cascodes (one bare unit, no cascode_bias).
 
 ## Commands
 
     make netlists
     python3 design/search_drift.py --count 300 --random 150 --seed 1 --folder FOLDER
     python3 design/search_drift.py --check SIZES.json --folder FOLDER
+    python3 design/search_drift.py --check SIZES.json --centre --folder FOLDER
 
 The ranges in the script are those of run 4 below; the earlier runs used the narrower ranges
 their rows give. `--start` seeds the local search with listed sizes. `--check` evaluates listed sizes without a
@@ -43,6 +54,67 @@ oscillate at start-up. The sizes in the schematics keep M1's gate near 2600 µm�
 and 3.95% at tt, ss_cold and ff_hot, but the transient benches then start from a false operating
 point of those short units. With 4 µm units it reads 2.14%, 4.04% and 4.02%. Both cases are in
 Design failures.
+
+### The matched core in the cascoded deck
+
+From here the deck carries the cascodes, cascode_bias, MDIODE2 and Ccomp (see above), and R3 is
+93.5 µm, M3 39 units, M4 58 units and R4 1 µm in every row. The rows are `--check` runs from the
+schematic netlists of the other blocks; a row with R1 given keeps it, the others solve it.
+
+| run | M1, R1 | tt drift, tilt, bow | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 5 | 16 × 33/5, 14.2 µm (the sizes before centring) | 2.17%, +0.46%, 2.08% | 4.06%, +3.85%, 1.62% | 4.12%, −2.69%, 2.46% |
+| 6 | 16 × 33/5, R1 solved to 14.35 µm | 2.13%, +0.36%, 2.09% | 4.00%, +3.76%, 1.63% | 4.19%, −2.79%, 2.47% |
+| 7 | 16 × 33.66/5, R1 solved to 14.32 µm | | | 4.32% (ss_cold 0.44% lower) |
+| 8 | 16 × 32.3/5, 14.2 µm | 2.27%, +0.66%, 2.06% | 4.20%, +4.05%, 1.60% | 3.97%, −2.49%, 2.44% |
+| 9 | 16 × 32.85/5, 14.2 µm, centred | 2.19%, +0.50%, 2.07% | 4.09%, +3.89%, 1.62% | 4.09%, −2.65%, 2.46% |
+| 10 | 16 × 66/10, 14.2 µm, Ccomp 60 × 60 µm | 1.98%, +0.31%, 1.95% | 3.79%, +3.61%, 1.49% | 4.01%, −2.74%, 2.33% |
+
+Runs 6 and 7 are the first two steps of `--centre` from run 5; its third step stopped on a false
+operating point before the re-solving of such points was added, so the centre was taken between
+runs 5 and 8 and checked as run 9. A 2% narrower M1 moves ss_cold up by 0.14% and ff_hot down by
+0.15%, and a shorter R1 (a higher I2) moves them the same way. In every row M4's V_SD and the
+unit's agree within 6 mV at 27 °C, since the deck's output is the code-16 array under its own
+cascode. Run 10 narrows the swing by 0.2% and lowers the bows by 0.13%, but with its start-up
+circuit the kick stays half on (Design failures, attempt 14).
+
+The project's `drift_card` bench on the extracted core and array (`signoff sim
+signoff/indwidref.toml drift_card --corner C --samples 0`) agrees with the deck within 0.1%:
+
+| sizes | corner | code | drift | tilt | bow | V_SD of M4 / unit at −40, 27, 125 °C |
+|---|---|---|---|---|---|---|
+| run 5 | tt | 15 | 2.17% | +0.44% | 2.07% | 0.517 / 0.525, 0.611 / 0.619, 0.719 / 0.729 V |
+| run 5 | ss_cold | 21 | 4.07% | +3.84% | 1.61% | 0.489 / 0.480, 0.579 / 0.568, 0.690 / 0.676 V |
+| run 5 | ff_hot | 10 | 4.13% | −2.69% | 2.44% | 0.554 / 0.579, 0.652 / 0.682, 0.757 / 0.794 V |
+| run 9 | tt | 15 | 2.19% | +0.49% | 2.06% | 0.517 / 0.525, 0.611 / 0.619, 0.719 / 0.729 V |
+| run 9 | ss_cold | 21 | 4.10% | +3.88% | 1.61% | 0.489 / 0.480, 0.580 / 0.568, 0.690 / 0.676 V |
+| run 9 | ff_hot | 10 | 4.10% | −2.65% | 2.44% | 0.554 / 0.580, 0.652 / 0.682, 0.757 / 0.794 V |
+
+The bench's unit sits under the output cascode at the trimmed code, 38 units at code 10 and 49 at
+code 21 against M4's 58 units on its 53 µm cascode, so the two V_SDs differ by −14 to +37 mV
+with the sign of the code's offset from 16, and the difference moves by at most 11 mV over the
+range.
+
+### Headroom of the three cascodes
+
+`design/headroom.sp` after a settled power-up, on the schematics with the card's resistor at the
+corner's supply and temperature. The unit figures are read on the leg-1 unit, so the code must be
+odd; code 9 stands for code 10, the lowest code that the trim and drift benches pick (ff_hot).
+
+| case | M3's cascode margin | M4's cascode V_SD, margin | M4's V_SD | output cascode margin | unit margin |
+|---|---|---|---|---|---|
+| ss_cold, iout at 3.0 V, code 31 | 1.46 V | 0.92 V, 0.65 V | 0.48 V | 0.69 V | 0.18 V |
+| ss_cold, iout at 3.0 V, code 9 | 1.46 V | 0.92 V, 0.65 V | 0.48 V | 0.71 V | 0.24 V |
+| ff_hot, iout at 0.5 V, code 9 | 2.44 V | 0.44 V, −0.016 V | 0.76 V | 3.78 V | 0.40 V |
+
+The margin is V_SD less V_DSsat. M4's cascode sits 16 mV into triode at ff_hot, where its V_SD is
+V_SG4 less M4's own V_SD. Its drain is pbias, which M4's current sets, so the loop still holds M4
+at I2; what the triode costs shows in M4's V_SD, which at ff_hot stays 26 to 37 mV below the
+unit's over the range in the drift bench, together with the cascodes' different densities at
+code 10. M3 itself keeps 0.35 V across it at ss_cold and 0.52 V at ff_hot. The deck was run from
+the project's root with @HEADER@ a corner's kit header with the resistor file restored (as
+`design/card_resistor.py` writes it), `.param vdd` and `vccd` and `.temp` of the corner added,
+and the output node and code pins set as in the table.
 
 ## What the runs show
 
@@ -70,3 +142,9 @@ drift settles at 3.6 to 4.0% at ss_cold and ff_hot, so the 4% row is met with li
 
 Short R4 units matter too: at R4 = 5 µm the tilt grows by 1.5% at tt and the bow by 0.1 to 0.2%,
 and run 4 found nothing below 4.05%.
+
+With M4 and the units at a shared V_SD, the cascoded core swings 6.54% between ss_cold and
+ff_hot (run 9: +3.89% and −2.65%), the same 6.5% as the uncascoded searches, and the bows stay at
+1.62% and 2.46%. Centred, both corners carry 4.09%, just above the 4% row. The only change tried
+that narrowed the swing, a longer M1, gave about 0.2% back, which is less than the one point the
+row would need for margin, and it broke the start-up.
