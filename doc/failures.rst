@@ -150,6 +150,12 @@ Attempts
        0.18 V: the follower's output stays too low for the disable device, so the kick stays
        half on. Taken back out; a kick that releases on a surer signal than node a would be
        needed first, which is the start-up circuit's work.
+   15. A shorter step of the same kind: M1 of 16 x 52.5/8 um read 2.13%, 3.71% and 4.20% at
+       tt, ss_cold and ff_hot in the search deck (Ccomp 48 x 48 um), and 16 x 46/7 um 2.14%,
+       3.78% and 4.21% (Ccomp 42 x 42 um), so about 3.96% and 4.00% once centred. The centred
+       16 x 50.7/8 um never settled in ``startup_card`` at any corner, with Ccomp of 48 x 48 um
+       (1.4 to 40.8 uA at 60 us) or of 30 x 30 um (2.6 to 28.6 uA), on the extracted core.
+       Taken back out.
 
 Status
    Open, listed in ``signoff/pending`` with its best figure, 4.10% at ss_cold and ff_hot (attempt
@@ -162,8 +168,8 @@ Status
    that narrows the swing by about one point while the core and the trim stay as they are: a
    compensation voltage whose temperature coefficient keeps a fixed ratio to the resistor's
    across process, an output stage whose V_TN cancels the core's, or a per-die slope trim. A
-   longer M1 (attempt 14) would give about 0.2% once the start-up circuit releases the kick
-   reliably with a larger Ccomp.
+   longer M1 (attempts 14 and 15) would give 0.1 to 0.2% once the start-up circuit starts such
+   a core reliably.
 
 False operating points of short R4 units in the transient benches
 -----------------------------------------------------------------

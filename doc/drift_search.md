@@ -69,14 +69,17 @@ schematic netlists of the other blocks; a row with R1 given keeps it, the others
 | 8 | 16 × 32.3/5, 14.2 µm | 2.27%, +0.66%, 2.06% | 4.20%, +4.05%, 1.60% | 3.97%, −2.49%, 2.44% |
 | 9 | 16 × 32.85/5, 14.2 µm, centred | 2.19%, +0.50%, 2.07% | 4.09%, +3.89%, 1.62% | 4.09%, −2.65%, 2.46% |
 | 10 | 16 × 66/10, 14.2 µm, Ccomp 60 × 60 µm | 1.98%, +0.31%, 1.95% | 3.79%, +3.61%, 1.49% | 4.01%, −2.74%, 2.33% |
+| 11 | 16 × 52.5/8, 14.2 µm, Ccomp 48 × 48 µm | 2.13%, +0.12%, 2.02% | 3.71%, +3.45%, 1.56% | 4.20%, −2.95%, 2.39% |
+| 12 | 16 × 46/7, 14.2 µm, Ccomp 42 × 42 µm | 2.14%, +0.17%, 2.04% | 3.78%, +3.51%, 1.59% | 4.21%, −2.92%, 2.42% |
 
 Runs 6 and 7 are the first two steps of `--centre` from run 5; its third step stopped on a false
 operating point before the re-solving of such points was added, so the centre was taken between
 runs 5 and 8 and checked as run 9. A 2% narrower M1 moves ss_cold up by 0.14% and ff_hot down by
 0.15%, and a shorter R1 (a higher I2) moves them the same way. In every row M4's V_SD and the
 unit's agree within 6 mV at 27 °C, since the deck's output is the code-16 array under its own
-cascode. Run 10 narrows the swing by 0.2% and lowers the bows by 0.13%, but with its start-up
-circuit the kick stays half on (Design failures, attempt 14).
+cascode. Runs 10 to 12 narrow the swing by 0.14 to 0.2% and lower the bows by up to 0.13%, so
+that their centred drift would be about 3.90, 3.96 and 4.00%, but none of those cores starts with
+the present start-up circuit (Design failures, attempts 14 and 15).
 
 The project's `drift_card` bench on the extracted core and array (`signoff sim
 signoff/indwidref.toml drift_card --corner C --samples 0`) agrees with the deck within 0.1%:
@@ -145,6 +148,7 @@ and run 4 found nothing below 4.05%.
 
 With M4 and the units at a shared V_SD, the cascoded core swings 6.54% between ss_cold and
 ff_hot (run 9: +3.89% and −2.65%), the same 6.5% as the uncascoded searches, and the bows stay at
-1.62% and 2.46%. Centred, both corners carry 4.09%, just above the 4% row. The only change tried
-that narrowed the swing, a longer M1, gave about 0.2% back, which is less than the one point the
-row would need for margin, and it broke the start-up.
+1.62% and 2.46%. Centred, both corners carry 4.09% in the deck and 4.10% in `drift_card`, just
+above the 4% row. The only change tried that narrowed the swing, a longer M1 (runs 10 to 12),
+gave 0.1 to 0.2% back, less than the one point the row would need for margin, and each such
+core failed to start.
