@@ -102,14 +102,14 @@ Attempts
                          MCASCODE4)
        ========  ======  ==========  ==========  =============  ===============  ==========
        tt        166     34 to 37    445         59 to 64 fA    58 to 63 fA      9 to 11 mV
-       ss_cold   214     24          430         under 0.1 fA   under 0.1 fA     8 to 9.5 mV
+       ss_cold   214     24          430         under 0.1 fA   under 0.1 fA     7.7 to 9.5 mV
        ff_hot    168     70 to 86    566         25.0 to 26.6   24.5 to 26.2 pA  14 to 17 mV
                                                  pA
        ========  ======  ==========  ==========  =============  ===============  ==========
 
        No current into pbias, a or b moves by more than 0.06%/V, and the kick leaks at most
        27 pA against 5.7 uA of I2. pcas follows vdd at 0.98 to 0.99 V/V and m4_drain at 0.99,
-       so M4's and the units' V_SD move by about 10 mV/V together. The signoff benches on the
+       so M4's V_SD moves by 9 to 13 mV/V, and the units' with it. The signoff benches on the
        extracted core and array agree: ``supply`` reads 146, 224 and 273 ppm/V at tt, ss_cold
        and ff_hot, ``core_supply`` 219, 165 and 392 ppm/V, and ``load`` 69, 64 and 122 ppm/V.
        The 5200 to 9100 ppm/V of attempt 9 are not reproduced. That trial's netlist was not
