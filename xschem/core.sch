@@ -11,8 +11,9 @@ T {M3 with R3: 39 unit PMOS, each with its own R3 unit, at 1.45 times
 lower density than M4, which sets I1 = I2/2.1 with little degeneration} -20 -480 0 0 0.2 0.2 {}
 T {R3 unit: res_xhigh_po 0.35 x 93.5 um, about 0.69 Mohm, 53 mV at 77 nA;
 longer units trade drift tilt for bow and do not lower the corner swing. Body over p-substrate beside R1} 320 -480 0 0 0.2 0.2 {}
-T {M1: 16 x 33 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; a longer channel
-lowers the corner swing of the drift, but loads b with gate capacitance that Ccomp must outweigh} -420 -40 0 0 0.2 0.2 {}
+T {M1: 16 x 32.85 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; the width
+gives ss_cold and ff_hot equal drift. A longer channel lowers the corner swing of the drift, but loads b
+with gate capacitance that Ccomp must outweigh: at 16 x 65 / 10 um with Ccomp 60 x 60 um the kick stayed on} -420 -40 0 0 0.2 0.2 {}
 T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
 T {R1: res_xhigh_po 0.35 x 14.2 um, about 104 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
@@ -34,7 +35,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -340 -350 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -340 -320 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=pbias}
+C {lab_pin.sym} -340 -290 0 0 {name=l3 lab=m4_drain}
 C {lab_pin.sym} -380 -320 0 0 {name=l4 lab=pbias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -320 0 0 {name=M3[38:0]
 W=1
@@ -60,12 +61,12 @@ C {lab_pin.sym} 400 -350 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 400 -290 0 0 {name=l10 lab=s3[38:0]}
 C {lab_pin.sym} 380 -320 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -360 120 0 0 {name=M1[15:0]
-W=33
+W=32.85
 L=5
 nf=1
 mult=1
-ad=9.57 as=9.57 pd=66.58 ps=66.58
-nrd=0.00879 nrs=0.00879
+ad=9.527 as=9.527 pd=66.28 ps=66.28
+nrd=0.00883 nrs=0.00883
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -137,3 +138,22 @@ C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
 T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, because with 3 to 4 V
 across it M2's impact ionization reached the output through M4 (13400 ppm/V of supply at ff_hot)} -20 40 0 0 0.2 0.2 {}
+T {MCASCODE4: low-voltage cascode from pcas, so that M4 and the output units share their V_SD at every
+corner and temperature; pbias, the gate of M4 and of the units, is its drain. W 53 L 20: the output
+cascode's density (W 40 for the 44 units of code 16) at M4's 58 units. At ff_hot it sits 16 mV into
+triode (design/headroom.sp); M4's V_SD there stays 26 to 37 mV below the units' at code 10} -420 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -120 0 0 {name=MCASCODE4
+W=53
+L=20
+nf=1
+mult=1
+ad=15.37 as=15.37 pd=106.58 ps=106.58
+nrd=0.00547 nrs=0.00547
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -340 -150 0 0 {name=l35 lab=m4_drain}
+C {lab_pin.sym} -340 -120 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} -340 -90 0 0 {name=l37 lab=pbias}
+C {lab_pin.sym} -380 -120 0 0 {name=l38 lab=pcas}
