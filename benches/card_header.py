@@ -34,6 +34,30 @@ def inline(path, seen=()):
     return lines
 
 
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+
+
+def without_header_parameters(deck, header):
+    """The deck less its own .param values for the names that the header sets, so that a deck may
+    hold defaults for running it by hand while a corner's or an --at value rules. ngspice can lose
+    a parameter that is defined twice, so none is."""
+    given = set()
+    for line in Path(header).read_text().splitlines():
+        if line.strip().lower().startswith(".param"):
+            given |= {name.lower() for name, _ in ASSIGNMENT.findall(line.strip()[6:])}
+    kept = []
+    for line in deck:
+        if not line.strip().lower().startswith(".param"):
+            kept.append(line)
+            continue
+        if ASSIGNMENT.sub("", line.strip()[6:]).strip():
+            raise ValueError(f"cannot read the parameters of {line.strip()!r}")
+        own = [f"{name}={value}" for name, value in ASSIGNMENT.findall(line.strip()[6:]) if name.lower() not in given]
+        if own:
+            kept.append(".param " + " ".join(own))
+    return kept
+
+
 class SimulationError(Exception):
     pass
 
@@ -71,7 +95,7 @@ def main():
 
     try:
         restored = card_resistor.restore_header(header, folder)
-        body = inline(ROOT / arguments.deck)
+        body = without_header_parameters(inline(ROOT / arguments.deck), restored)
     except (card_resistor.CardError, ValueError, OSError) as error:
         print(f"card_header: {error}", file=sys.stderr)
         return 1
@@ -96,13 +120,10 @@ def main():
     if arguments.settle:
         try:
             time_us, current_ua = settle.read_waveform(folder / "startup_iout.txt")
+            print("\n".join(settle.report(time_us, current_ua)))
         except ValueError as error:
             print(f"card_header: {error}", file=sys.stderr)
             return 1
-        settle_us, reason = settle.settle_time(time_us, current_ua)
-        if reason:
-            print(f"settle: never settled: {reason}")
-        print(f"settle_us = {settle_us:.6g}")
     return 0
 
 

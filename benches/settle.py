@@ -1,4 +1,4 @@
-"""Start-up settling time of the output current, from the waveform the startup deck writes."""
+"""Start-up settling time and peak of the output current, from the waveform the startup deck writes."""
 import argparse
 import os
 import sys
@@ -62,6 +62,24 @@ def settle_time(time_us, current_ua, capture_ua=CAPTURE_UA):
     return crossing, ""
 
 
+def peak_ratio(current_ua):
+    """Highest output over the final value."""
+    final = current_ua[-1]
+    if not (np.isfinite(final) and final > 0):
+        raise ValueError(f"final current {final:.4g} uA, so no ratio to it")
+    if not np.all(np.isfinite(current_ua)):
+        raise ValueError("the waveform holds a value that is not a number")
+    return float(current_ua.max() / final)
+
+
+def report(time_us, current_ua, capture_ua=CAPTURE_UA):
+    """The figure lines of a start-up. A start that never settled gives no peak ratio, so its row fails."""
+    settle_us, reason = settle_time(time_us, current_ua, capture_ua)
+    if reason:
+        return [f"settle: never settled: {reason}", f"settle_us = {settle_us:.6g}", "settle: no peak_ratio for a start that never settled"]
+    return [f"settle_us = {settle_us:.6g}", f"peak_ratio = {peak_ratio(current_ua):.6g}"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -70,14 +88,12 @@ def main():
     arguments = parser.parse_args()
     try:
         time_us, current_ua = read_waveform(Path(arguments.folder) / arguments.waveform)
+        lines = report(time_us, current_ua, tuple(arguments.capture))
     except ValueError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    settle_us, reason = settle_time(time_us, current_ua, tuple(arguments.capture))
-    if reason:
-        print(f"settle: never settled: {reason}")
     print(f"final_ua = {current_ua[-1]:.6g}")
-    print(f"settle_us = {settle_us:.6g}")
+    print("\n".join(lines))
     return 0
 
 

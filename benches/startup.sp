@@ -1,14 +1,15 @@
-indwidref start-up: vdd from 0 to {vdd} in 10 us, output into a diode-connected NMOS and 2 pF
+indwidref start-up: vdd from 0 to {vdd} in {ramp}, output into a diode-connected NMOS and 2 pF
 .include spice/indwidref_analog.spice
 
-* supplies ramp together from a source with some resistance
-vsupply supply 0 pwl(0 0 10u {vdd})
+* supplies ramp together from a source with some resistance, in 10 us unless --at ramp=1u
+.param ramp = 10u
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 10
-vlogic logic 0 pwl(0 0 10u {vccd})
+vlogic logic 0 pwl(0 0 {ramp} {vccd})
 rlogic logic vccd 10
 
 * code 16 from a logic driver on vccd
-vcode4 code4 0 pwl(0 0 10u {vccd})
+vcode4 code4 0 pwl(0 0 {ramp} {vccd})
 rcode4 code4 pin4 2k
 rcode3 0 pin3 2k
 rcode2 0 pin2 2k

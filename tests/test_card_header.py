@@ -28,3 +28,25 @@ def test_ngspice_runner_fails_on_an_error(tmp_path):
     missing = ["* divider", ".include nowhere.spice", *good[1:]]
     with pytest.raises(card_header.SimulationError):
         card_header.run_ngspice(tmp_path, missing, "missing")
+
+
+def test_header_parameters_replace_the_decks_own(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.spice\n.param vdd=4.5\n.param vccd=1.62 ramp=1u\n")
+    deck = ["* start-up", ".param ramp = 10u", ".param settle_window = {2*ramp} vdd=5", "v1 a 0 {vdd}", ".end"]
+    assert card_header.without_header_parameters(deck, header) == [
+        "* start-up", ".param settle_window={2*ramp}", "v1 a 0 {vdd}", ".end"]
+
+
+def test_deck_parameters_stand_where_the_header_has_none(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=4.5\n")
+    deck = ["* start-up", ".param ramp = 10u", ".end"]
+    assert card_header.without_header_parameters(deck, header) == ["* start-up", ".param ramp=10u", ".end"]
+
+
+def test_unreadable_deck_parameter_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=4.5\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        card_header.without_header_parameters(["* deck", ".param ramp = 10u +"], header)

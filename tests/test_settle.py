@@ -92,3 +92,58 @@ def test_capture_range_is_the_callers():
     settle_us, reason = settle.settle_time(TIME_US, current, (4.0, 30.0))
     assert reason == ""
     assert settle_us == pytest.approx(5.0 + 2.0 * math.log(100), abs=0.02)
+
+
+def test_peak_ratio_known_answer():
+    current = exponential_start(5.0, 2.0, 5.0)
+    current[1000:1100] = 12.5
+    assert settle.peak_ratio(current) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_peak_ratio_catches_a_factor_of_two():
+    current = exponential_start(5.0, 2.0, 5.0)
+    current[1000] = 10.0
+    once = settle.peak_ratio(current)
+    current[1000] = 20.0
+    assert settle.peak_ratio(current) == pytest.approx(2 * once)
+
+
+def test_peak_ratio_of_a_start_from_below_is_one():
+    assert settle.peak_ratio(exponential_start(5.0, 2.0, 5.0)) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_peak_ratio_needs_a_positive_final_value():
+    with pytest.raises(ValueError, match="no ratio"):
+        settle.peak_ratio(-exponential_start(5.0, 2.0, 5.0))
+    with pytest.raises(ValueError, match="no ratio"):
+        settle.peak_ratio(np.zeros(10))
+
+
+def test_peak_ratio_rejects_a_value_that_is_not_a_number():
+    current = exponential_start(5.0, 2.0, 5.0)
+    current[100] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        settle.peak_ratio(current)
+
+
+def test_report_gives_no_peak_for_a_start_that_never_settled():
+    lines = settle.report(TIME_US, np.full_like(TIME_US, 3e-6))
+    assert f"settle_us = {TIME_US[-1]:.6g}" in lines
+    assert not any(line.startswith("peak_ratio") for line in lines)
+
+
+def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
+    current = exponential_start(5.0, 2.0, 5.0)
+    current[1000] = 15.0
+    write(tmp_path / "startup_iout.txt", TIME_US, current)
+    monkeypatch.setattr(sys, "argv", ["settle.py", str(tmp_path)])
+    assert settle.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["peak_ratio"]) == pytest.approx(3.0, rel=1e-4)
+    assert float(figures["settle_us"]) == pytest.approx(5.0 + 2.0 * math.log(100), abs=0.02)
+
+
+def test_main_fails_on_a_garbled_waveform(tmp_path, monkeypatch):
+    (tmp_path / "startup_iout.txt").write_text("0.0 1e-6\n1e-6 garbage\n")
+    monkeypatch.setattr(sys, "argv", ["settle.py", str(tmp_path)])
+    assert settle.main() == 1
