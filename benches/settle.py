@@ -72,12 +72,15 @@ def peak_ratio(current_ua):
     return float(current_ua.max() / final)
 
 
-def report(time_us, current_ua, capture_ua=CAPTURE_UA):
+def report(time_us, current_ua, capture_ua=CAPTURE_UA, peak=True):
     """The figure lines of a start-up. A start that never settled gives no peak ratio, so its row fails."""
     settle_us, reason = settle_time(time_us, current_ua, capture_ua)
     if reason:
         return [f"settle: never settled: {reason}", f"settle_us = {settle_us:.6g}", "settle: no peak_ratio for a start that never settled"]
-    return [f"settle_us = {settle_us:.6g}", f"peak_ratio = {peak_ratio(current_ua):.6g}"]
+    lines = [f"settle_us = {settle_us:.6g}"]
+    if peak:
+        lines.append(f"peak_ratio = {peak_ratio(current_ua):.6g}")
+    return lines
 
 
 def main():
@@ -85,10 +88,11 @@ def main():
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--waveform", default="startup_iout.txt")
     parser.add_argument("--capture", nargs=2, type=float, metavar=("LOW_UA", "HIGH_UA"), default=CAPTURE_UA)
+    parser.add_argument("--no-peak", action="store_true", help="a supply current, whose first steps charge the wells")
     arguments = parser.parse_args()
     try:
         time_us, current_ua = read_waveform(Path(arguments.folder) / arguments.waveform)
-        lines = report(time_us, current_ua, tuple(arguments.capture))
+        lines = report(time_us, current_ua, tuple(arguments.capture), not arguments.no_peak)
     except ValueError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

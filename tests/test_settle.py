@@ -147,3 +147,11 @@ def test_main_fails_on_a_garbled_waveform(tmp_path, monkeypatch):
     (tmp_path / "startup_iout.txt").write_text("0.0 1e-6\n1e-6 garbage\n")
     monkeypatch.setattr(sys, "argv", ["settle.py", str(tmp_path)])
     assert settle.main() == 1
+
+
+def test_main_leaves_out_the_peak_when_asked(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "core_current.txt", TIME_US, exponential_start(5.0, 2.0, 5.0))
+    monkeypatch.setattr(sys, "argv", ["settle.py", str(tmp_path), "--waveform", "core_current.txt", "--no-peak"])
+    assert settle.main() == 0
+    printed = capsys.readouterr().out
+    assert "settle_us = " in printed and "peak_ratio" not in printed
