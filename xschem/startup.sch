@@ -7,7 +7,9 @@ E {}
 T {Start-up: Rpull holds the kick gate high until the core lifts node a} -420 -360 0 0 0.4 0.4 {}
 T {Rpull: res_xhigh_po 0.35 x 1470 um, about 10 Mohm, 0.5 uA while the core runs} -420 -300 0 0 0.2 0.2 {}
 T {Mdisable: 2/1 um, pulls kick to vss once a_shifted passes its threshold} -20 -300 0 0 0.2 0.2 {}
-T {Mkick: 1/2 um, sinks tens of uA from pbias while the core is off, so M3 and M4 turn on} -20 40 0 0 0.2 0.2 {}
+T {Mkick: W 0.42 L 20, a follower from vdd that lifts node a, M2's gate, while the core is off.
+M1 sinks what it brings, so the core's current rises only with M1's V_GS and the output cannot
+jump; a kick that pulled pbias down instead had no limit and gave 3 times the output} -20 40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -330 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -300 0 0 {name=p3 lab=pbias}
@@ -37,19 +39,19 @@ C {lab_pin.sym} 20 -160 0 0 {name=l5 lab=a_shifted}
 C {lab_pin.sym} 60 -130 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 60 -160 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 160 0 0 {name=Mkick
-W=1
-L=2
+W=0.42
+L=20
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.12 as=0.12 pd=1.42 ps=1.42
+nrd=0.69 nrs=0.69
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 60 130 0 0 {name=l8 lab=pbias}
+C {lab_pin.sym} 60 130 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 20 160 0 0 {name=l9 lab=kick}
-C {lab_pin.sym} 60 190 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 60 190 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 60 160 0 0 {name=l11 lab=vss}
 T {Mkick_cascode: 1/2 um, pulls pcas low with the kick, because from power-up the
 cascode bias would bring pcas down from near vdd with one unit's current, tens of us} 360 40 0 0 0.2 0.2 {}

@@ -24,8 +24,8 @@ shifters. While vccd is off a detector presets the shifters, so the macro powers
 code 16 whatever state the logic is in. The presets return as vccd falls through 0.63 to 1.00 V and
 let go as it rises through 0.87 to 1.22 V (detector alone, nine conditions of process, supply and
 temperature, schematic). Between that threshold and the logic's own range the shifters hold the last
-state that the logic set. A start-up circuit pulls the core's bias node low at power-up and lets go
-once the core conducts.
+state that the logic set. A start-up circuit feeds a small current into the core's lower mirror at power-up and lets go
+once the core conducts; the core's own feedback takes that current, so the output does not jump.
 
 ## Pins
 
