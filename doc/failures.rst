@@ -289,6 +289,65 @@ Fix
    ramps vccd with vdd, because a transient from zero with vccd already at 1.8 V stopped
    with too small a timestep at tt.
 
+Output overshoot at start-up
+----------------------------
+
+What failed
+   The output peaked well above its final value while the core started. On the 10 us ramp
+   the peak over the final value read 2.50 and 1.44 at tt (-40 and 125 C), 3.10 and 1.73 at
+   ss_cold and 1.95 and 1.27 at ff_hot, 13.2 uA at ss_cold and -40 C (``signoff sim
+   signoff/indwidref.toml startup_card --corner tt,ss_cold,ff_hot --at vdd=4.5 --at
+   temp=-40,125``, extracted core and array). With a 1 us ramp (the same with ``--at
+   ramp=1u``) it read 17.1 and 9.7 at tt, 18.5 and 10.3 at ss_cold and 15.3 and 8.6 at ff_hot,
+   78.6 uA at ss_cold and -40 C.
+
+Cause
+   The kick, W 1 L 2 from pbias to vss, pulled pbias down with no limit but its own size until
+   the core lifted node a. Every output unit then conducted far above its share, and the higher
+   vdd was when the kick fired, the harder it pulled.
+
+Fix
+   The kick now lifts node a, M2's gate, through a source follower from vdd (Mkick, W 0.42 L 20).
+   M1 sinks what it brings, so I2 = V_GS1/R1 rises only with M1's V_GS and
+   pbias falls no further than the core's own current takes it. The follower is off in operation,
+   with its gate near vss and its source at a (1.8 to 2.3 V). The pull on pcas is unchanged.
+   At 5.5 V, ss and -40 C, where it is strongest against I2 (about 5.6 uA), the follower alone
+   gives 18 uA with a at vss and 4.6 uA with a at 2 V (a DC sweep on the card's header); at
+   125 C it gives 9.6 and 2.4 uA.
+   In the same runs the peak over the final value on the 10 us ramp reads 1.56 and 1.16 at tt,
+   1.48 and 1.14 at ss_cold and 1.50 and 1.15 at ff_hot, and the output settles in 10.2 to
+   11.2 us, since the weaker kick starts the core later in the ramp (near 9 to 10 us against
+   about 5 us before). ``core_startup`` settles in 10.0 to 11.2 us (``signoff sim signoff/core.toml
+   core_startup`` at every corner and both temperatures, extracted core), against 10.0 us before. The supply row reads
+   501, 453 and 800 ppm/V at tt, ss_cold and ff_hot (``signoff sim signoff/indwidref.toml
+   supply``), against 567, 505 and 884 ppm/V in the last full run. A leak of the old kick into
+   pbias, its gate a few millivolts above vss, would explain the difference; that current was
+   not measured. The core's own supply term reads 263, 204 and 623 ppm/V (``core_supply``),
+   against 295, 216 and 751 ppm/V.
+
+   A wake-up from the planned power-down state, with vdd held at 4.5 or 5.5 V and pbias at vdd,
+   a, b and pcas at vss as initial conditions (a scratch copy of the start-up deck on the card's
+   resistor, kick gate high at t = 0), peaks at 1.09 to 1.24 times its final value and settles
+   within 1% in 1.8 to 3.3 us at every corner and both temperatures.
+
+Attempts
+   1. A follower of W 1 L 40 um: nfet_g5v0d10v5 has no model bin longer than 20.2 um, and
+      ngspice stopped with "could not find a valid modelname".
+   2. A follower of W 1 L 20 um: the wake-up at 5.5 V, ss_cold and -40 C peaked at 1.38 times
+      its final value, against 1.17 with W 0.42 L 20 um (scratch deck).
+
+Status
+   Met on the 10 us ramp. With a 1 us ramp the peak over the final value reads 2.64 and 1.49 at
+   tt, 3.31 and 1.90 at ss_cold and 2.02 and 1.13 at ff_hot, and the output settles in 3.3 to
+   4.5 us (``--at ramp=1u``). Those peaks are no longer the kick's. Until vdd reaches about
+   1.3 V the steering switches are open and the array's drain node floats up with vdd to about
+   0.8 V. When vccd_detect's preset rises, the test shifter closes the iout switch and the
+   drain's charge of 0.07 to 0.09 pC reaches the load in 7 to 11 ns (traced at ss_cold, -40 C
+   in a scratch copy of the deck). On the 10 us ramp the same step gives 3.2 uA. After the first
+   microsecond the core's own start peaks at 1.09 to 1.32 times the final value. With the old kick
+   the ss_cold, -40 C run on the 1 us ramp gave no settling time at all: the output rang by
+   0.1% on alternate time points to the end of the run, which the new circuit does not.
+
 Start-up and capture on the kit's flat resistor
 -----------------------------------------------
 

@@ -9,7 +9,9 @@ T {Rpull: res_xhigh_po 0.35 x 1470 um, about 10 Mohm, 0.5 uA while the core runs
 T {Mdisable: 2/1 um, pulls kick to vss once a_shifted passes its threshold} -20 -300 0 0 0.2 0.2 {}
 T {Mkick: W 0.42 L 20, a follower from vdd that lifts node a, M2's gate, while the core is off.
 M1 sinks what it brings, so the core's current rises only with M1's V_GS and the output cannot
-jump; a kick that pulled pbias down instead had no limit and gave 3 times the output} -20 40 0 0 0.2 0.2 {}
+jump; a kick that pulled pbias down instead had no limit and gave 3 times the output.
+At 5.5 V, ss, -40 C it gives 18 uA with a at vss and 4.6 uA with a at 2 V (I2 about 5.6 uA);
+L 20 is the longest bin of the kit's model} -20 40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -330 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -300 0 0 {name=p3 lab=pbias}
