@@ -56,9 +56,10 @@ tilt it, so the drift reads about 3 to 5% over the corners (see Status).
 One cascode on the summed drain of the units sets their V_SD from pcas, a fixed drop below vdd made by
 cascode_bias, so neither vdd nor the output voltage reaches the units. M3 has a cascode from pcas too.
 M2's drain sits one NMOS diode below pbias, because at the full pbias voltage its impact ionization
-carried the supply into I2. The start-up circuit lifts node a, M2's gate, through a long source follower and pulls pcas
-low until node a, seen one threshold lower, shows that the core runs. M1 sinks the kick's few
-microamperes, so I2 rises only with M1's V_GS and the output stays within twice its final value.
+carried the supply into I2. The start-up circuit lifts node a, M2's gate, through a long source
+follower and pulls pcas low until node a, seen one threshold lower, shows that the core runs. M1
+sinks the kick's current, at most 18 uA, so I2 rises only with M1's V_GS and the output stays
+within twice its final value.
 
 ## Results
 
