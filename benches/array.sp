@@ -10,7 +10,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 xunit pbias pbias unit_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit_r unit_source vdd vdd sky130_fd_pr__res_xhigh_po_0p35 l={r4_length}
 ibias pbias 0 {unit_current}
-xbias vdd 0 pbias pcas cascode_bias
+xbias vdd 0 pbias pcas 0 cascode_bias
 
 * one array at code 0 and one at code 31, legs driven from the supplies, outputs at 1.2 V
 xcode0 vdd 0 pbias pcas 0 0 0 0 0 vdd vdd vdd vdd vdd drain0 output_array

@@ -8,9 +8,10 @@ rsupply supply vdd 10
 
 * the core draws its current through the ammeter
 vmeas vdd core_vdd 0
-xcore core_vdd 0 pbias a b pcas core
-xstartup vdd 0 pbias a pcas startup
-xbias vdd 0 pbias pcas cascode_bias
+* power-down off: pd_hv at vss, pd_hv_b at vdd
+xcore core_vdd 0 pbias a b pcas 0 vdd core
+xstartup vdd 0 pbias a pcas 0 startup
+xbias vdd 0 pbias pcas 0 cascode_bias
 
 * the cascode bias, and the output array at code 16 with its legs driven from the supplies
 xarray vdd 0 pbias pcas vdd 0 0 0 0 0 vdd vdd vdd vdd drain output_array

@@ -10,9 +10,10 @@ vsupply vdd 0 pwl(0 0 10u {vdd} 14u {vdd} 15u 4.5 25u 4.5
 
 * the core draws its current through the ammeter
 vmeas vdd core_vdd 0
-xcore core_vdd 0 pbias a b pcas core
-xstartup vdd 0 pbias a pcas startup
-xbias vdd 0 pbias pcas cascode_bias
+* power-down off: pd_hv at vss, pd_hv_b at vdd
+xcore core_vdd 0 pbias a b pcas 0 vdd core
+xstartup vdd 0 pbias a pcas 0 startup
+xbias vdd 0 pbias pcas 0 cascode_bias
 xarray vdd 0 pbias pcas vdd 0 0 0 0 0 vdd vdd vdd vdd drain output_array
 vdrain drain 0 pwl(0 0 10u 1.2)
 

@@ -10,14 +10,16 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 vtest test 0 0
+venable enable 0 {vccd}
 rcode4 code4 pin4 2k
 rcode3 code3 pin3 2k
 rcode2 code2 pin2 2k
 rcode1 code1 pin1 2k
 rcode0 code0 pin0 2k
 rtest test pin_test 2k
+renable enable pin_enable 2k
 
-xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test indwidref_analog
+xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test pin_enable indwidref_analog
 
 vpad pad 0 1.2
 

@@ -15,8 +15,10 @@ rcode2 0 pin2 2k
 rcode1 0 pin1 2k
 rcode0 0 pin0 2k
 rtest 0 pin_test 2k
+venable enable_drv 0 pwl(0 0 10u {vccd})
+renable enable_drv pin_enable 2k
 
-xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test indwidref_analog
+xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test pin_enable indwidref_analog
 
 * load: ammeter, diode-connected NMOS and 2 pF of MIM
 vmeas iout load 0

@@ -47,13 +47,15 @@ rcode2 code2_drv code2 2k
 rcode1 code1_drv code1 2k
 rcode0 code0_drv code0 2k
 cmode test_mode 0 10f
+* enable held high from the logic supply
+renable vccd enable 2k
 ccode4 code4 0 10f
 ccode3 code3 0 10f
 ccode2 code2 0 10f
 ccode1 code1 0 10f
 ccode0 code0 0 10f
 
-xdut vdd vccd 0 iout pad code4 code3 code2 code1 code0 test_mode indwidref_analog
+xdut vdd vccd 0 iout pad code4 code3 code2 code1 code0 test_mode enable indwidref_analog
 
 * output node and tester pad both held at 1.2 V
 vout iout 0 1.2

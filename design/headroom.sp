@@ -7,6 +7,7 @@
 .include build/xschem/steering.spice
 .include build/xschem/level_shifter.spice
 .include build/xschem/vccd_detect.spice
+.include build/xschem/power_on.spice
 .include spice/indwidref_analog.spice
 
 * Run from the project's root after replacing @HEADER@ with a signoff header, @OUTPUT@ with the
@@ -19,7 +20,8 @@ vcode2 pin2 0 @CODE2@
 vcode1 pin1 0 @CODE1@
 vcode0 pin0 0 @CODE0@
 vtest pin_test 0 0
-xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test indwidref_analog
+venable pin_enable 0 {vccd}
+xdut vdd vccd 0 iout pad pin4 pin3 pin2 pin1 pin0 pin_test pin_enable indwidref_analog
 vpad pad 0 @OUTPUT@
 vout iout 0 @OUTPUT@
 vsupply vdd 0 pwl(0 0 10u {vdd})

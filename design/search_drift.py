@@ -150,7 +150,7 @@ def deck(sizes, header, vdd, control, r1_length):
         f".include {STARTUP}",
         f"vsupply vdd 0 {vdd:g}",
         "xcore vdd 0 pbias a b core_candidate",
-        "xstartup vdd 0 pbias a startup",
+        "xstartup vdd 0 pbias a pcas 0 startup",
         f"xr4 source4 vdd vdd sky130_fd_pr__res_xhigh_po_0p35 L={sizes.r4_length:g}",
         pfet("m5", "drain5", "pbias", "source4"),
         "vout drain5 0 1.2",

@@ -1,12 +1,12 @@
-* indwidref analog top: core, start-up, cascode bias, output array, steering, level shifters, vccd detector
+* indwidref analog top: core, start-up, cascode bias, output array, steering, level shifters, vccd detector, power-on latch
 
 .subckt indwidref_analog vdd vccd vss iout pad
-+ trim_code[4] trim_code[3] trim_code[2] trim_code[1] trim_code[0] test_mode
++ trim_code[4] trim_code[3] trim_code[2] trim_code[1] trim_code[0] test_mode enable
 
 * reference core, its start-up and the cascode bias
-xcore vdd vss pbias a b pcas core
-xstartup vdd vss pbias a pcas startup
-xbias vdd vss pbias pcas cascode_bias
+xcore vdd vss pbias a b pcas pd_hv enable_hv core
+xstartup vdd vss pbias a pcas pd_hv startup
+xbias vdd vss pbias pcas pd_hv cascode_bias
 
 * output units and trim legs
 xarray vdd vss pbias pcas
@@ -33,5 +33,11 @@ xshift2 vdd vccd vss trim_code[2] preset vss trim_hv[2] trim_hv_b[2] level_shift
 xshift1 vdd vccd vss trim_code[1] preset vss trim_hv[1] trim_hv_b[1] level_shifter
 xshift0 vdd vccd vss trim_code[0] preset vss trim_hv[0] trim_hv_b[0] level_shifter
 xshift_test vdd vccd vss test_mode preset vss test_hv test_hv_b level_shifter
+
+* Enable is preset on only by the vdd ramp, and keeps its state when vccd falls, so that a macro
+* disabled before the logic supply goes off stays off.
+xpower_on vdd vccd vss enable_preset power_on
+xshift_enable vdd vccd vss enable vss enable_preset enable_hv pd_hv level_shifter
+cwire_pd pd_hv vss 30f
 
 .ends indwidref_analog

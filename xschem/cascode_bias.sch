@@ -23,6 +23,7 @@ C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -470 0 0 {name=p4 lab=pcas}
+C {iopin.sym} -560 -440 0 0 {name=p5 lab=pd_hv}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=Mmirror[7:0]
 W=1
 L=20
@@ -79,7 +80,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 260 -230 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 260 -230 0 0 {name=l13 lab=stack_top}
 C {lab_pin.sym} 260 -170 0 0 {name=l14 lab=drop1}
 C {lab_pin.sym} 220 -200 0 0 {name=l15 lab=pcas}
 C {lab_pin.sym} 260 -200 0 0 {name=l16 lab=vdd}
@@ -197,3 +198,35 @@ mirror bring it down slowly, which leaves both cascodes off; held low, pcas rise
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=Chold model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l90 lab=pcas}
 C {lab_pin.sym} 900 230 0 0 {name=l91 lab=vss}
+T {Power-down: Mstack_off cuts the stack from vdd, W 4 L 1 so that its drop in operation stays near
+3 mV at the stack's 1 uA; Mpcas_off, W 1 L 1, holds pcas at vss, so that a wake-up starts as a power-up does} 180 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 420 0 0 {name=Mstack_off
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 260 390 0 0 {name=l_stack_off1 lab=vdd}
+C {lab_pin.sym} 220 420 0 0 {name=l_stack_off2 lab=pd_hv}
+C {lab_pin.sym} 260 450 0 0 {name=l_stack_off3 lab=stack_top}
+C {lab_pin.sym} 260 420 0 0 {name=l_stack_off4 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 420 0 0 {name=Mpcas_off
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 660 390 0 0 {name=l_pcas_off1 lab=pcas}
+C {lab_pin.sym} 620 420 0 0 {name=l_pcas_off2 lab=pd_hv}
+C {lab_pin.sym} 660 450 0 0 {name=l_pcas_off3 lab=vss}
+C {lab_pin.sym} 660 420 0 0 {name=l_pcas_off4 lab=vss}

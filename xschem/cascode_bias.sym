@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -10 -80 80 {}
-L 4 80 -10 80 80 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -10 -80 100 {}
+L 4 80 -10 80 100 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -23,5 +23,8 @@ T {pbias} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=pcas dir=inout}
 L 4 -100 60 -80 60 {}
 T {pcas} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=pd_hv dir=inout}
+L 4 -100 80 -80 80 {}
+T {pd_hv} -75 74 0 0 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
 T {@name} 60 -30 0 0 0.2 0.2 {}

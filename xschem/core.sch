@@ -21,6 +21,8 @@ C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -470 0 0 {name=p4 lab=a}
 C {iopin.sym} -560 -440 0 0 {name=p5 lab=b}
 C {iopin.sym} -560 -410 0 0 {name=p6 lab=pcas}
+C {iopin.sym} -560 -380 0 0 {name=p7 lab=pd_hv}
+C {iopin.sym} -560 -350 0 0 {name=p8 lab=pd_hv_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -360 -320 0 0 {name=M4[57:0]
 W=1
 L=20
@@ -137,3 +139,51 @@ C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
 T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, because with 3 to 4 V
 across it M2's impact ionization reached the output through M4 (13400 ppm/V of supply at ff_hot)} -20 40 0 0 0.2 0.2 {}
+T {Power-down switches, off in operation and outside the current path. Moff_pbias: W 1 L 1 from vdd,
+its off leakage into pbias in pA at ff 125 C against I2 near 5.6 nA per 0.1%; Moff_a, Moff_b: W 1 L 1,
+hold a and b at vss so that M1, M2 and the start-up's follower stay off} 1200 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -160 0 0 {name=Moff_pbias
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -190 0 0 {name=l_off1 lab=vdd}
+C {lab_pin.sym} 1260 -160 0 0 {name=l_off2 lab=vdd}
+C {lab_pin.sym} 1260 -130 0 0 {name=l_off3 lab=pbias}
+C {lab_pin.sym} 1220 -160 0 0 {name=l_off4 lab=pd_hv_b}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 0 0 0 {name=Moff_a
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -30 0 0 {name=l_off5 lab=a}
+C {lab_pin.sym} 1220 0 0 0 {name=l_off6 lab=pd_hv}
+C {lab_pin.sym} 1260 30 0 0 {name=l_off7 lab=vss}
+C {lab_pin.sym} 1260 0 0 0 {name=l_off8 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 120 0 0 {name=Moff_b
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 90 0 0 {name=l_off9 lab=b}
+C {lab_pin.sym} 1220 120 0 0 {name=l_off10 lab=pd_hv}
+C {lab_pin.sym} 1260 150 0 0 {name=l_off11 lab=vss}
+C {lab_pin.sym} 1260 120 0 0 {name=l_off12 lab=vss}

@@ -13,12 +13,13 @@ C {iopin.sym} -560 -330 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -300 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -560 -270 0 0 {name=p4 lab=a}
 C {iopin.sym} -560 -240 0 0 {name=p5 lab=pcas}
+C {iopin.sym} -560 -210 0 0 {name=p6 lab=pd_hv}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -360 -160 0 0 {name=Rpull
 L=1470
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -360 -190 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -360 -190 0 0 {name=l1 lab=pull_top}
 C {lab_pin.sym} -360 -130 0 0 {name=l2 lab=kick}
 C {lab_pin.sym} -380 -160 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 -160 0 0 {name=Mdisable
@@ -94,3 +95,35 @@ mult=1}
 C {lab_pin.sym} 400 330 0 0 {name=l20 lab=a_shifted}
 C {lab_pin.sym} 400 390 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 380 360 0 0 {name=l22 lab=vss}
+T {Power-down: Mpull_off cuts Rpull from vdd and Mkick_off holds the kick gate at vss, both W 1 L 1.
+Rshift needs no switch: the core holds a at vss, so Mfollow is off} 800 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -240 0 0 {name=Mpull_off
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -270 0 0 {name=l_pull_off1 lab=vdd}
+C {lab_pin.sym} 820 -240 0 0 {name=l_pull_off2 lab=pd_hv}
+C {lab_pin.sym} 860 -210 0 0 {name=l_pull_off3 lab=pull_top}
+C {lab_pin.sym} 860 -240 0 0 {name=l_pull_off4 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 -60 0 0 {name=Mkick_off
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -90 0 0 {name=l_kick_off1 lab=kick}
+C {lab_pin.sym} 820 -60 0 0 {name=l_kick_off2 lab=pd_hv}
+C {lab_pin.sym} 860 -30 0 0 {name=l_kick_off3 lab=vss}
+C {lab_pin.sym} 860 -60 0 0 {name=l_kick_off4 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -10 -80 100 {}
-L 4 80 -10 80 100 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -10 -80 120 {}
+L 4 80 -10 80 120 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {a} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=pcas dir=inout}
 L 4 -100 80 -80 80 {}
 T {pcas} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=pd_hv dir=inout}
+L 4 -100 100 -80 100 {}
+T {pd_hv} -75 94 0 0 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
 T {@name} 60 -30 0 0 0.2 0.2 {}
