@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "design"))
 sys.path.insert(0, str(ROOT / "benches"))
 import card_resistor  # noqa: E402
 import settle  # noqa: E402
+import wake_up  # noqa: E402
 
 # ngspice prefixes a vector of another plot with that plot's name (tran68.drift_pct)
 FIGURE = re.compile(r"\s*(?:[A-Za-z]\w*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -59,6 +60,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
     parser.add_argument("--settle", action="store_true", help="also measure the start-up settling time")
+    parser.add_argument("--wake", action="store_true", help="also measure the wake-up after enable rises")
     arguments = parser.parse_args()
 
     try:
@@ -103,6 +105,21 @@ def main():
         if reason:
             print(f"settle: never settled: {reason}")
         print(f"settle_us = {settle_us:.6g}")
+
+    if arguments.wake:
+        try:
+            edge = dict(figures).get("enable_edge_us")
+            if edge is None:
+                raise ValueError("the deck printed no enable_edge_us")
+            time_us, current_ua = settle.read_waveform(folder / "wake_iout.txt")
+            wake_us, peak, reason = wake_up.wake_up(time_us, current_ua, float(edge))
+        except ValueError as error:
+            print(f"card_header: {error}", file=sys.stderr)
+            return 1
+        if reason:
+            print(f"wake_up: never settled: {reason}")
+        print(f"wake_us = {wake_us:.6g}")
+        print(f"wake_peak = {peak:.6g}")
     return 0
 
 
