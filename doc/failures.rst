@@ -519,3 +519,79 @@ Fix
    are implausible is settled again by a power-up transient, and only then are the temperature
    curves and the unit shares judged, so that one false point does not cast doubt on its
    neighbours. At tt one point of 148 (code 16, -20 C, 4.5 V, 115 uA by op) needed the transient.
+
+Wake-up overshoot with the unlimited kick
+-----------------------------------------
+
+What failed
+   With enable raised at 4.5 V, the output peaks at 9.5 to 25 times its final value within
+   about 1 us of the edge, against the ``wake_up_peak`` row's 2 (``power_down`` at ff_hot
+   and ss_cold, extracted core and array, the other blocks from their schematics, card's
+   resistor, commit 57a52ec with the bench's gear integration). The same runs settle within
+   1.7 to 2.5 us, inside ``wake_up_time``.
+
+Cause
+   In power-down pcas is held at vss and the stack of cascode_bias is cut, so a wake-up starts
+   as a power-up does. The kick, which has no current limit, then fires with vdd already at
+   4.5 V, pulls pbias far below its level and opens every unit and all three cascodes at once.
+
+Status
+   Open. The kick is the start-up circuit's, and its current limit is being designed with the
+   start-up's own peak row; the kick was not resized here.
+
+Output current after the vdd ramp with enable low
+-------------------------------------------------
+
+What failed
+   The first power-down bench read iout 20 to 26 us after the vdd ramp and found 0.83 nA at tt
+   at 4.5 V and 1.13 nA at ff_hot, against the 1 nA of ``power_down_output``
+   (``signoff sim signoff/indwidref.toml power_down``, extracted core and array). The current
+   fell as 1/t and was the same into a diode load and into a source at 1.2 V.
+
+Cause
+   No leakage. During the ramp the junctions of the unit drains couple the output cascode's
+   source up with vdd, and with pcas at vss that node then discharges into iout through the
+   cascode below its threshold, where its current falls as 1/t. About 0.7 pF gives the
+   figures above.
+
+Fix
+   The bench reads the current 40 us after the ramp and later, where the tail has fallen to
+   0.32 to 0.62 nA. A real vdd ramp of a millisecond or more leaves no such charge. The tail
+   returns whenever the macro is disabled while running, for some tens of microseconds, and
+   no row judges that case yet.
+
+Bench errors of the power-down bench
+------------------------------------
+
+What failed
+   Two errors of the bench, not of the design. With the pad held at 1.2 V from the start, the
+   supply source sank 392 uA while vdd was still at 0 V. With the trapezoidal rule the output
+   current alternated by 0.2% from one time step to the next after the wake-up, so no run
+   settled in the measure's sense (``wake_us`` at 60 us at tt and ss_cold).
+
+Cause
+   The pad forward-biased the junctions of the steering's PMOS into their n-well at vdd. The
+   ringing is the trapezoidal rule's undamped mode on the nodes that ideal sources hold.
+
+Fix
+   The pad rises with vdd, and the bench integrates with the Gear method. At tt the same deck
+   then settled in 2.47 us with the same supply and output figures (84.6 nA and 0.41 nA).
+
+A planted pull-up fault below the supply row
+--------------------------------------------
+
+What failed
+   The planted fault that leaves the start-up's pull-up connected in power-down (its switch's
+   gate at vss) raises the supply current with enable low to 988 nA at ff_hot, 125 C, 5.5 V,
+   against 236 nA without it, and so does not fail ``power_down_supply`` (at most 1 uA) at its
+   worst corner (``power_down`` on a scratch copy with the patch, extracted core and array).
+
+Cause
+   Rpull is about 7 Mohm at that corner on the card's resistor, so the fault adds only about
+   0.75 uA, and less at every other corner.
+
+Fix
+   The bench now prints the voltage across the start-up's two resistors with enable low, and
+   the row ``power_down_startup_resistors`` holds it at 10 mV, 1 nA in 10 Mohm, which is what
+   the design asks of them. The fault names that row, which reads 5488 mV with the patch at the
+   same corner. The design and the supply row are unchanged.
