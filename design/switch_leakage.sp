@@ -10,9 +10,10 @@
 .include build/xschem/power_on.spice
 .include spice/indwidref_analog.spice
 
-* Run from the project's root after replacing @HEADER@ with a signoff header. The switches' own
-* currents include their junctions only at the terminals, so each switch is copied beside the
-* macro with its drain held at the macro's pbias and its gate, source and body as in operation.
+* Run from the project's root with ngspice -b after replacing @HEADER@ with the header.spice that a
+* signoff sim run of power_down writes at ff_hot, 125 C. A device's drain current leaves out its
+* junctions, so each switch is copied beside the macro with its drain held at the macro's pbias and
+* its gate, source and body as in operation, and the copy's terminal current is read.
 vlogic vccd 0 pwl(0 0 10u {vccd})
 vcode4 pin4 0 pwl(0 0 10u {vccd})
 vcode3 pin3 0 0

@@ -139,8 +139,9 @@ C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
 T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, because with 3 to 4 V
 across it M2's impact ionization reached the output through M4 (13400 ppm/V of supply at ff_hot)} -20 40 0 0 0.2 0.2 {}
-T {Power-down switches, off in operation and outside the current path. Moff_pbias: W 1 L 1 from vdd,
-its off leakage into pbias in pA at ff 125 C against I2 near 5.6 nA per 0.1%; Moff_a, Moff_b: W 1 L 1,
+T {Power-down switches, off in operation and outside the current path. Moff_pbias: W 1 L 1 from vdd;
+at ff 125 C 5.5 V it leaks 2.5 pA into pbias and Mkick 32 pA out of it, 0.0006% of I2 (5.66 uA)
+against 0.1% (design/switch_leakage.sp on the schematics, kit header). Moff_a, Moff_b: W 1 L 1,
 hold a and b at vss so that M1, M2 and the start-up's follower stay off} 1200 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -160 0 0 {name=Moff_pbias
 W=1
