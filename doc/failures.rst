@@ -524,11 +524,19 @@ Wake-up overshoot with the unlimited kick
 -----------------------------------------
 
 What failed
-   With enable raised at 4.5 V, the output peaks at 9.5 to 25 times its final value within
-   about 1 us of the edge, against the ``wake_up_peak`` row's 2 (``power_down`` at ff_hot
-   and ss_cold, extracted core and array, the other blocks from their schematics, card's
-   resistor, commit 57a52ec with the bench's gear integration). The same runs settle within
-   1.7 to 2.5 us, inside ``wake_up_time``.
+   With enable raised at 4.5 V, the output peaks at 9.5 to 18.8 times its final value within
+   about 1 us of the edge, against the ``wake_up_peak`` row's 2 (``power_down`` at every
+   corner, extracted core and array, the other blocks from their schematics, card's resistor,
+   commit 4093a8b). The worst is ss_cold at -40 C, and at ff_hot, -40 C and 5.5 V it reaches
+   25. The same runs settle within 1.9 to 2.9 us, inside ``wake_up_time``.
+
+   ============ ============== =============== ========== ===========
+   corner       peak at -40 C  peak at 125 C   us, -40 C  us, 125 C
+   ============ ============== =============== ========== ===========
+   tt           17.7           10.2            2.40       2.31
+   ss_cold      18.8           10.6            2.88       2.64
+   ff_hot       16.2           9.5             2.16       1.94
+   ============ ============== =============== ========== ===========
 
 Cause
    In power-down pcas is held at vss and the stack of cascode_bias is cut, so a wake-up starts
