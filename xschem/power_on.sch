@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {vdd power-on latch} -400 -420 0 0 0.4 0.4 {}
+T {vdd power-on latch} -400 -500 0 0 0.4 0.4 {}
 T {The vdd ramp sets the latch through Cup and Cdown, and the first rise of vccd clears it. Nothing sets it
 again until vdd falls: a falling vccd leaves it clear, held by Mn_keep, and both states draw no static current.
 Ramps of 1 and 10 ms with vccd off still set it and preset enable on, at ss -40 C 4.5 V and ff 125 C 5.5 V
-(scratch deck of this cell and one level shifter on the kit's header)} -400 -390 0 0 0.2 0.2 {}
+(scratch deck of this cell and one level shifter on the kit's header)} -400 -460 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=vccd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p3 lab=vss}
