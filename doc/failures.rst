@@ -564,9 +564,13 @@ Cause
 
 Fix
    The bench reads the current 40 us after the ramp and later, where the tail has fallen to
-   0.32 to 0.62 nA. A real vdd ramp of a millisecond or more leaves no such charge. The tail
-   returns whenever the macro is disabled while running, for some tens of microseconds, and
-   no row judges that case yet.
+   0.32 to 0.62 nA. A real vdd ramp of a millisecond or more leaves no such charge.
+
+Status
+   The tail returns whenever the macro is disabled while running. A scratch copy of the bench
+   at tt with enable falling at 40 us read iout at 212 nA 0.5 us after the edge, 6.1 nA after
+   5 us, 1.2 nA after 20 us and 0.79 nA after 30 us, while the supply current fell to 90 nA
+   within 10 us. No row judges that case yet; a row on it must wait about 30 us after the edge.
 
 Bench errors of the power-down bench
 ------------------------------------
