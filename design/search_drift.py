@@ -170,8 +170,8 @@ def deck(sizes, header, vdd, control, r1_length):
         f".include {CASCODE_BIAS}",
         f"vsupply vdd 0 dc {vdd:g} pwl(0 {vdd:g} 1 {vdd:g})",
         "xcore vdd 0 pbias a b pcas core_candidate",
-        "xstartup vdd 0 pbias a pcas startup",
-        "xbias vdd 0 pbias pcas cascode_bias",
+        "xstartup vdd 0 pbias a pcas 0 startup",
+        "xbias vdd 0 pbias pcas 0 cascode_bias",
         # the output at code 16: its units with their R4 units under the W 40 cascode, since a
         # single unit under a cascode of its own share of the width meets the narrow-width bin
         *(f"xr4_{index} source4_{index} vdd vdd sky130_fd_pr__res_xhigh_po_0p35 L={sizes.r4_length:g}"
