@@ -52,8 +52,6 @@ rcode1 code1_drv code1 2k
 rcode0 code0_drv code0 2k
 renable enable_drv enable 2k
 cmode test_mode 0 10f
-* enable held high from the logic supply
-renable vccd enable 2k
 ccode4 code4 0 10f
 ccode3 code3 0 10f
 ccode2 code2 0 10f
