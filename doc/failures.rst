@@ -595,6 +595,30 @@ Status
    and after it returns (rows ``falling_vccd_output`` and ``falling_vccd_pad``, met at every
    corner).
 
+Supply current of the vccd detector while vccd falls
+----------------------------------------------------
+
+What failed
+   With enable low, the top bench's 5 V supply current over the 5 us window in which vccd falls
+   read 1.41 uA at ff_hot against 1 uA (row ``sleep_supply``, 0.80 uA at tt). Outside the
+   vccd edges it read 236 nA (``signoff sim signoff/indwidref.toml top`` at the three corners,
+   extracted core and array).
+
+Cause
+   The detector's sense node moves for microseconds as vccd passes its threshold, and both of its
+   inverters (Mp_inv and Mn_inv at L 1 um, Mp_out and Mn_out at L 0.5 um) conduct from vdd to vss
+   all that time. A scratch deck of the detector and the six shifters it presets (schematics,
+   vccd falling from 1.98 V to 0 in 5 us and rising in 2 us) drew 5.7 pC on the falling edge and
+   3.5 pC on the rising edge at ff, 125 C, 5.5 V, beyond the detector's steady current.
+
+Fix
+   Both inverters are longer, L 8 um for the first and L 4 um for the output stage, which only
+   charges the shifters' preset gates. In the same scratch deck the edges now draw 0.15 to
+   0.99 pC falling and 0.72 to 1.18 pC rising over five conditions (ff 125 C at 5.5 and 4.5 V,
+   ss -40 C at 4.5 and 5.5 V, tt 27 C). The presets return as vccd falls through 0.44 to 0.82 V
+   (0.51 to 0.87 V before) and let go as it rises through 0.98 to 1.25 V (0.94 to 1.22 V before)
+   in that deck, whose 5 us fall makes the thresholds partly dynamic.
+
 Crossing runs
 -------------
 

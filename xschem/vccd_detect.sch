@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 520 150 0 1 {name=l_Mp_cap_3 sig_type=std_logic lab=vdd}
 T {gate capacitor so that sense follows the vdd ramp} 570 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=Mp_inv
 W=0.42
-L=1
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,10 +122,11 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l_Mp_inv_0 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_Mp_inv_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l_Mp_inv_2 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_Mp_inv_3 sig_type=std_logic lab=vdd}
-T {small first inverter to limit crowbar current} 1070 -10 0 0 0.2 0.2 {}
+T {L 8: sense moves slowly, so the crowbar current of this inverter and the next is drawn for
+microseconds; at L 1 and 0.5 they drew 5.7 pC from vdd on a falling vccd at ff 125 C, against 0.5 pC now} 1070 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 150 0 0 {name=Mn_inv
 W=0.42
-L=1
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,7 +164,7 @@ C {devices/lab_pin.sym} 1020 330 0 1 {name=l_Mn_cap_3 sig_type=std_logic lab=vss
 T {gate capacitor so that sense_b stays low on the ramp} 1070 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=Mp_out
 W=1
-L=0.5
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,10 +180,10 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l_Mp_out_0 sig_type=std_logic lab=sense
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_Mp_out_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l_Mp_out_2 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l_Mp_out_3 sig_type=std_logic lab=vdd}
-T {drives the presets of six shifters} 1570 -10 0 0 0.2 0.2 {}
+T {drives the presets of six shifters; L 4 to limit its crowbar current, since it only charges gates} 1570 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 150 0 0 {name=Mn_out
 W=0.5
-L=0.5
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,4 +199,4 @@ C {devices/lab_pin.sym} 1480 150 0 0 {name=l_Mn_out_0 sig_type=std_logic lab=sen
 C {devices/lab_pin.sym} 1520 120 0 1 {name=l_Mn_out_1 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1520 180 0 1 {name=l_Mn_out_2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 150 0 1 {name=l_Mn_out_3 sig_type=std_logic lab=vss}
-T {output inverter} 1570 140 0 0 0.2 0.2 {}
+T {output inverter, L 4 as Mp_out} 1570 140 0 0 0.2 0.2 {}
