@@ -1,4 +1,4 @@
-"""Plot the datasheet's typical curves from signoff runs of the drift_card, supply, load, trim and top benches."""
+"""Plot the datasheet's typical curves from signoff runs of the drift_card, supply, load, trim, top and power_down benches."""
 import argparse
 import subprocess
 import sys
@@ -15,9 +15,11 @@ OUT = Path("build/plots")
 SOURCE = "extracted core and array, other blocks from their schematics"
 
 
-def simulate(bench, corners):
+def simulate(bench, corners, conditions=()):
     command = ["signoff", "sim", "signoff/indwidref.toml", bench, "--corner", ",".join(corners), "--samples", "0",
                "--out", str(OUT / bench)]
+    for condition in conditions:
+        command += ["--at", condition]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits 1 for a missed row, which still leaves every run's files
     if run.returncode not in (0, 1):
@@ -91,6 +93,7 @@ def main():
         for bench in ("drift_card", "supply", "load", "trim"):
             simulate(bench, CORNERS)
         simulate("top", ("tt",))
+        simulate("power_down", CORNERS, ("temp=-40", "vdd=4.5"))
 
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     for corner in CORNERS:
@@ -117,7 +120,7 @@ def main():
     axes.legend(fontsize=8)
     save(figure, axes, "indwidref output at each trim code, 27 C, 5.0 V (signoff sim trim)", "output_codes.png")
 
-    time, (output, pad, mode, _) = read_waves(run_file("top", "tt", "top_waves.txt"))
+    time, (output, pad, mode, *_) = read_waves(run_file("top", "tt", "top_waves.txt"))
     window = [index for index, moment in enumerate(time) if 40e-6 <= moment <= 170e-6]
     figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     axes.plot([1e6 * time[i] for i in window], [1e6 * output[i] for i in window], label="iout")
@@ -132,6 +135,17 @@ def main():
     axes.legend(fontsize=8, loc="upper left")
     save(figure, axes, "code 13 to 16 on the pins, the key, loads of codes 15, 16, 0, 31 and 16 (signoff sim top, tt)",
          "code_steps.png")
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    for corner in CORNERS:
+        time, (output,) = read_waves(run_file("power_down", corner, "wake_iout.txt"))
+        window = [index for index, moment in enumerate(time) if 85e-6 <= moment <= 120e-6]
+        axes.plot([1e6 * time[i] - 90 for i in window], [1e6 * output[i] for i in window], label=corner)
+    axes.set_xlabel("time after enable rises (us)")
+    axes.set_ylabel("output at code 16 (uA)")
+    axes.legend(fontsize=8)
+    save(figure, axes, "indwidref wake-up at 4.5 V and -40 C, resistor body TC as on the kit's model card "
+         "(signoff sim power_down)", "wake_up.png")
     return 0
 
 

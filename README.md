@@ -17,18 +17,18 @@ of the macro. Some rows are still open (see Status).
 ```
  vdd ─┬──────────────┬──────────────────────────────────┬──────────────┐
       │ core          │ pbias                            │ startup      │
-      │ M3, R3   M4 ──┼──────────► output_array          │ kick and     │
-      │ M1   M2, R1   │            28 base units,        │ disable      │
-      │               │            legs of 1 to 16,      └──────────────┘
-      │               │            one cascode ◄── pcas ── cascode_bias
+      │ M3, R3 ─casc  ┼──────────► output_array          │ limited kick │
+      │ M4 ─casc      │            28 base units,        │ on node a    │
+      │ M1   M2, R1   │            legs of 1 to 16,      └──────────────┘
+      │ off switches  │            one cascode ◄── pcas ── cascode_bias
       │               │                 │ drain
       │               │            steering ──► iout (load) or pad (tester)
-      │               │                 ▲ test_hv           ▲ trim_hv[4:0]
-      │            level_shifter x6 (vccd to vdd) ◄── vccd_detect presets code 16
+      │               │                 ▲ test_hv      ▲ trim_hv[4:0]      pd_hv ──► core, startup,
+      │            level_shifter x7 (vccd to vdd) ◄── vccd_detect presets code 16    cascode_bias
+      │                   ▲ enable's shifter ◄── power_on presets it on at vdd power-up only
  vccd ┴─ test_access (SystemVerilog): trim[4:0], test_clock, test_data, reset_n
                                       ──► trim_code[4:0], test_mode
 ```
-
 ## Pins
 
 | pin | direction | domain | function |
@@ -37,13 +37,14 @@ of the macro. Some rows are still open (see Status).
 | vccd | supply | 1.8 V | 1.62 to 1.98 V, logic and level-shifter inputs |
 | iout | output | 5 V | 5 µA sourcing, 0.5 to 3.0 V compliance, nominal 1.2 V |
 | pad | output | 5 V | the same current in test mode, to the tester |
+| enable | input | 1.8 V | high to run, low to power the macro down |
 | trim[4:0] | input | 1.8 V | trim code from fuses or registers |
 | test_clock, test_data | input | 1.8 V | serial test port, sampled on the rising edge, at most 20 MHz |
 | reset_n | input | 1.8 V | asynchronous assert, released through two flip-flops |
 | test_mode | output | 1.8 V | high while the output is steered to the pad |
 
 The analog part, `spice/indwidref_analog.spice`, takes trim_code[4:0] and test_mode from the
-controller, `rtl/test_access.sv`.
+controller, `rtl/test_access.sv`, and enable straight from the pin.
 
 ## Design
 
@@ -51,15 +52,27 @@ I2 is made flat to first order in the core: M1 runs in moderate inversion, where
 falls at the same relative rate as R1, so I2 = V_GS1/R1 holds. The output units are copies of M4 with a
 short R4 unit each, so the output branch adds almost no slope of its own. A V_GS/R current that is flat
 to first order keeps a bow of about 2% over -40 to 125 C, and the NMOS, PMOS and resistor corners each
-tilt it, so the drift reads about 3 to 5% over the corners (see Status).
+tilt it, so the drift reads about 2 to 4% over the corners (see Status).
 
 One cascode on the summed drain of the units sets their V_SD from pcas, a fixed drop below vdd made by
-cascode_bias, so neither vdd nor the output voltage reaches the units. M3 has a cascode from pcas too.
-M2's drain sits one NMOS diode below pbias, because at the full pbias voltage its impact ionization
-carried the supply into I2. The start-up circuit lifts node a, M2's gate, through a long source
-follower and pulls pcas low until node a, seen one threshold lower, shows that the core runs. M1
-sinks the kick's current, at most 18 uA, so I2 rises only with M1's V_GS and the output stays
-within twice its final value.
+cascode_bias, so neither vdd nor the output voltage reaches the units. M4 has a cascode of the same
+density from the same pcas, and its gate and the units' gates are taken from that cascode's drain, so
+M4 and every unit sit at the same V_SD at every corner and temperature. When M4 was a plain diode at
+its own V_SG, the copy ratio took a temperature coefficient of its own and added about 2% of drift.
+M3 has a cascode from pcas too. M2's drain sits one NMOS diode below pbias, because at the full pbias
+voltage its impact ionization carried the supply into I2.
+
+The start-up circuit lifts node a, M2's gate, through a long source follower and pulls pcas low until
+node a, seen one threshold lower, shows that the core runs. M1 sinks the kick's current, at most 18 uA,
+so I2 rises only with M1's V_GS and the output stays within twice its final value. An earlier kick that
+pulled pbias low had no current limit, and the output peaked at three times its final value.
+
+With enable low the macro is off. Switches outside the current path pull pbias to vdd and nodes a, b
+and pcas to vss, cut the stack of cascode_bias and the start-up's pull-up, and hold the kick off, so a
+wake-up starts from the same state as a power-up. Enable has a level shifter of its own, which the
+power_on cell presets to on while vdd ramps up, so a die whose logic is not yet up still biases its
+blocks. vccd_detect does not preset it, so enable keeps its state when vccd falls and returns, and a
+chip that sets enable low and then turns vccd off stays off.
 
 ## Results
 
