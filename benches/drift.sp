@@ -109,7 +109,8 @@ let hot_ua = 1e6*output[33]
 print drift_pct drift_0_100_pct cold_ua hot_ua tilt_pct bow_pct settled_points
 
 * V_SD of M4 and of one base unit of the array at -40, 27 and 125 C, at the code in use. Each
-* reading must fall on the drift curve, or it came from another operating point.
+* reading must fall on the drift curve, or it came from another operating point, which is then
+* settled again by a power-up transient from zero and read at its end.
 setplot const
 let vsd = vector(6)
 let slot = 0
@@ -127,7 +128,18 @@ foreach temperature -40 27 125
     let expected = output[33]
   end
   if abs(i(vout)/expected - 1) > 0.01
-    echo Error: the V_SD reading at $temperature C is off the drift curve
+    tran 50n 60u 0 200n uic
+    let last = length(time) - 1
+    let settled_output = i(vout)
+    let settled_m4 = v(xdut.xcore.m4_drain)
+    let settled_source = "xdut.xarray.source_base[0]"
+    let settled_summed = v(xdut.xarray.summed)
+    let settled_vdd = v(vdd)
+    let vsd[slot] = settled_vdd[last] - settled_m4[last]
+    let vsd[slot + 1] = settled_source[last] - settled_summed[last]
+    if abs(settled_output[last]/expected - 1) > 0.01
+      echo Error: the V_SD reading at $temperature C is off the drift curve
+    end
   end
   let slot = slot + 2
 end

@@ -445,6 +445,28 @@ Status
    the ss_cold, -40 C run on the 1 us ramp gave no settling time at all: the output rang by
    0.1% on alternate time points to the end of the run, which the new circuit does not.
 
+Start-up settling at 125 C with the matched cascodes and the limited kick
+-------------------------------------------------------------------------
+
+What failed
+   With M4's cascode and the follower kick together, ``startup_card`` settles in 11.9 to
+   13.3 us at -40 C but in 16.8 to 18.4 us at 125 C, worst at ss_cold (``signoff sim
+   signoff/indwidref.toml startup_card --corner tt,ss_cold,ff_hot``, extracted core and array).
+   The row holds at 20 us with 1.6 us to spare.
+
+Cause
+   At ss_cold and 125 C the output overshoots to 4.73 uA at 9 us, falls to 3.91 uA (13% below
+   its final 4.51 uA) at 11 us and recovers with pcas, which the kick holds near 0.3 V until the
+   core runs. pcas then rises through cascode_bias from 0.83 V at 10 us to 2.08 V at 20 us and
+   2.29 V at 40 us, while m4_drain follows it from 3.34 to 3.81 V (a scratch copy of the
+   ``startup_card`` deck with those nodes saved). The gate of M4's cascode (W 53 L 20) adds
+   about 5 pF to pcas, and the stack of cascode_bias charges it at a current that falls as pcas
+   nears its level.
+
+Status
+   Met, with no change made. A faster pcas would need more current in cascode_bias or less
+   capacitance on pcas, and neither was tried.
+
 Start-up and capture on the kit's flat resistor
 -----------------------------------------------
 
@@ -611,13 +633,25 @@ Cause
    vccd falling from 1.98 V to 0 in 5 us and rising in 2 us) drew 5.7 pC on the falling edge and
    3.5 pC on the rising edge at ff, 125 C, 5.5 V, beyond the detector's steady current.
 
+Attempts
+   1. Both inverters long, L 8 um for the first and L 4 um for the output stage: 0.15 to 0.99 pC
+      falling and 0.72 to 1.18 pC rising over five conditions in the scratch deck, and
+      ``sleep_supply`` read 0.54 uA at ff_hot. The presets then followed the vdd ramp only from
+      about 1.5 V instead of 1.0 to 1.1 V, the test-mode shifter resolved towards test mode
+      before they arrived, and its steering switches dumped about 0.1 pC into the load in 7 ns.
+      ``startup_peak`` read 7.3 at ss_cold and -40 C (6.3 at tt, 5.2 at ff_hot), the CI run at
+      commit 27b8867.
+   2. Both inverters at L 2 and 1 um: 2.2 pC falling at ff 125 C, and at fs, -40 C the test-mode
+      shifter still rose before the presets (scratch deck of the vdd ramp).
+
 Fix
-   Both inverters are longer, L 8 um for the first and L 4 um for the output stage, which only
-   charges the shifters' preset gates. In the same scratch deck the edges now draw 0.15 to
-   0.99 pC falling and 0.72 to 1.18 pC rising over five conditions (ff 125 C at 5.5 and 4.5 V,
-   ss -40 C at 4.5 and 5.5 V, tt 27 C). The presets return as vccd falls through 0.44 to 0.82 V
-   (0.51 to 0.87 V before) and let go as it rises through 0.98 to 1.25 V (0.94 to 1.22 V before)
-   in that deck, whose 5 us fall makes the thresholds partly dynamic.
+   Only the device of each inverter that is idle during the vdd ramp is long: Mp_inv at L 8 um and
+   Mn_out at L 4 um, with Mn_inv and Mp_out as before, so the crowbar current is limited by the
+   long device while the presets still follow vdd from 1.0 to 1.1 V. The scratch deck reads
+   1.45 pC falling and 1.51 pC rising at ff, 125 C, 5.5 V, and no shifter moves before the
+   presets at tt, ss, ff, sf and fs at -40 C. The presets return as vccd falls through 0.53 to
+   0.87 V and let go as it rises through 0.99 to 1.26 V at three conditions (ff 125 C at 5.5 and
+   4.5 V, ss -40 C at 5.5 V) in that deck, whose 5 us fall makes the thresholds partly dynamic.
 
 Crossing runs
 -------------

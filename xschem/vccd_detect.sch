@@ -122,11 +122,13 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l_Mp_inv_0 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_Mp_inv_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l_Mp_inv_2 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_Mp_inv_3 sig_type=std_logic lab=vdd}
-T {L 8: sense moves slowly, so the crowbar current of this inverter and the next is drawn for
-microseconds; at L 1 and 0.5 they drew 5.7 pC from vdd on a falling vccd at ff 125 C, against 0.5 pC now} 1070 -10 0 0 0.2 0.2 {}
+T {L 8: sense moves slowly, so each inverter conducts from vdd to vss for microseconds as vccd
+passes the threshold. Only the device that is idle during the vdd ramp is long, Mp_inv here and
+Mn_out below, so the presets still follow vdd from about 1 V. Both edges of vccd drew 9.2 pC at
+ff 125 C 5.5 V with every device short, 3.0 pC now} 1070 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 150 0 0 {name=Mn_inv
 W=0.42
-L=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +144,7 @@ C {devices/lab_pin.sym} 980 150 0 0 {name=l_Mn_inv_0 sig_type=std_logic lab=sens
 C {devices/lab_pin.sym} 1020 120 0 1 {name=l_Mn_inv_1 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l_Mn_inv_2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l_Mn_inv_3 sig_type=std_logic lab=vss}
-T {as Mp_inv} 1070 140 0 0 0.2 0.2 {}
+T {short, since it holds sense_b low while vdd ramps} 1070 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 330 0 0 {name=Mn_cap
 W=2
 L=2
@@ -164,7 +166,7 @@ C {devices/lab_pin.sym} 1020 330 0 1 {name=l_Mn_cap_3 sig_type=std_logic lab=vss
 T {gate capacitor so that sense_b stays low on the ramp} 1070 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=Mp_out
 W=1
-L=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,7 +182,7 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l_Mp_out_0 sig_type=std_logic lab=sense
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_Mp_out_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l_Mp_out_2 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l_Mp_out_3 sig_type=std_logic lab=vdd}
-T {drives the presets of six shifters; L 4 to limit its crowbar current, since it only charges gates} 1570 -10 0 0 0.2 0.2 {}
+T {drives the presets of six shifters, short so that the presets follow the vdd ramp} 1570 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 150 0 0 {name=Mn_out
 W=0.5
 L=4
@@ -199,4 +201,4 @@ C {devices/lab_pin.sym} 1480 150 0 0 {name=l_Mn_out_0 sig_type=std_logic lab=sen
 C {devices/lab_pin.sym} 1520 120 0 1 {name=l_Mn_out_1 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1520 180 0 1 {name=l_Mn_out_2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 150 0 1 {name=l_Mn_out_3 sig_type=std_logic lab=vss}
-T {output inverter, L 4 as Mp_out} 1570 140 0 0 0.2 0.2 {}
+T {output inverter, L 4 to limit the crowbar current, as Mp_inv} 1570 140 0 0 0.2 0.2 {}

@@ -16,16 +16,18 @@ The output is an array of identical units, each a copy of M4 with its own short 
 unit carries the same current at the same density. Twenty-eight units always conduct, and the five trim
 bits add legs of 1, 2, 4, 8 and 16 units, so code 16 gives the nominal output and each code step is
 about 3.55% of the code-0 current. One cascode on the summed drain, biased a fixed drop below vdd by its
-own bias circuit, keeps both vdd and the output node's voltage away from the units.
+own bias circuit, keeps both vdd and the output node's voltage away from the units. M4 has a cascode of
+the same density from the same bias, and the units' gates come from its drain, so M4 and every unit
+run at the same V_SD at every corner and temperature.
 
 A transmission-gate pair steers the summed current either to iout or, in test mode, to the tester pad.
 The trim bits and test_mode come from a test-access controller in the 1.8 V domain through six level
-shifters. While vccd is off a detector presets the shifters, so the macro powers up in normal mode at
-code 16 whatever state the logic is in. The presets return as vccd falls through 0.63 to 1.00 V and
-let go as it rises through 0.87 to 1.22 V (detector alone, nine conditions of process, supply and
-temperature, schematic). Between that threshold and the logic's own range the shifters hold the last
-state that the logic set. A start-up circuit feeds a small current into the core's lower mirror at power-up and lets go
-once the core conducts; the core's own feedback takes that current, so the output does not jump.
+shifters, and the enable pin has a seventh. While vccd is off a detector presets the shifters, so the macro powers up in normal mode at
+code 16 whatever state the logic is in. The presets return as vccd falls through 0.53 to 0.87 V and
+let go as it rises through 0.99 to 1.26 V (the detector and six shifters at ff, 125 C, 4.5 and 5.5 V
+and at ss, -40 C, 5.5 V, vccd falling in 5 µs and rising in 2 µs, schematic). Between that threshold and the logic's own range the shifters hold the last
+state that the logic set. A start-up circuit feeds a limited current into the core's lower mirror at power-up and lets go
+once the core conducts. The core's own feedback takes that current, so the output does not jump.
 
 ## Pins
 
@@ -35,6 +37,7 @@ once the core conducts; the core's own feedback takes that current, so the outpu
 | vccd | supply | 1.8 V | logic and level-shifter supply |
 | iout | output | 5 V | trimmed output current, sourcing |
 | pad | output | 5 V | the same current in test mode, to a tester pad |
+| enable | input | 1.8 V | high to run, low to power the macro down |
 | trim[4:0] | input | 1.8 V | trim code from fuses or registers |
 | test_clock | input | 1.8 V | serial test clock, at most 20 MHz |
 | test_data | input | 1.8 V | serial test data, sampled on the rising edge of test_clock |
@@ -166,6 +169,45 @@ of its share of the code-16 output (row code_steps). These figures come from the
 `signoff run` at commit c2b7c38, extracted core and array. No row judges the spike or the settling
 time, so the code should change only while the load can tolerate its bias settling for about 1.3 µs.
 
+## Start-up
+
+The core starts on its own when vdd rises. On a 10 µs ramp to 4.5 V the output stays within 1% of
+its final value from 11.9 to 18.4 µs after the ramp begins, latest at ss_cold and 125 C, and its
+highest value is at most 1.44 times the final one (rows startup_card_tc and startup_peak, resistor
+body coefficient as on the kit's model card). At 125 C the last percent takes longest, because pcas
+rises to its level through cascode_bias after the start-up circuit lets it go.
+
+RAMP_SENTENCE
+
+## Power-down
+
+With enable low the macro is off. pbias is held at vdd, nodes a, b and pcas at vss, the cascode
+bias's stack and the start-up's pull-up are cut, and the kick is held off, so the outputs carry only
+leakage. Enable low overrides test mode, and the controller keeps its state and its code meanwhile.
+Enable's level shifter is preset to on while vdd ramps up with vccd still off, and afterwards it
+keeps its state when vccd falls and returns, so a macro that was disabled before the logic supply
+went off stays off.
+
+| parameter | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| 5 V supply current with enable low, -40 / 125 C | 70 / 121 | 21 / 60 | 172 / 236 | nA |
+| iout with enable low, output at 1.2 V, worst of -40 and 125 C | 0.56 | 0.54 | 0.62 | nA |
+| pad with enable low, pad at 1.2 V, worst of -40 and 125 C | 0.009 | 0.010 | 0.009 | nA |
+| wake-up to within 1% of final at 4.5 V, -40 / 125 C | 7.1 / 14.1 | 7.9 / 14.6 | 5.5 / 13.4 | µs |
+| wake-up peak over final at 4.5 V | 1.00 | 1.00 | 1.00 | |
+| 5 V supply current while vccd falls and returns with enable low, worst 5 µs average | SLEEP_TT | SLEEP_SS | SLEEP_FF | µA |
+
+The figures come from the power_down and top benches in the CI run at commit COMMIT, on the extracted
+core and array with the other blocks from their schematics. Most of the supply current with enable
+low is the vccd detector's own, which flows while vccd is up. When enable falls, the charge on the
+output cascode's source node drains into the load as a tail that falls as 1/t, about 1 nA after
+20 µs, so a load that needs less than 1 nA should allow about 30 µs.
+
+![Wake-up after enable rises](wake_up.png)
+
+The output at code 16 after enable rises at 4.5 V and -40 C, from the power_down bench, on the
+resistor with its body coefficient as on the kit's model card. The output rises without overshoot.
+
 ## Test access
 
 The controller samples test_data on the rising edge of test_clock. After reset_n rises, the tester
@@ -223,7 +265,8 @@ Its output current is
 
 where share(code) is (28 + the code's units) / (28 + the units of bit 4) and v is the voltage of the
 node the current flows into. In test mode the same current flows into the pad at the pad's voltage and
-the output carries none. Unknown logic inputs give NaN.
+the output carries none. With enable low neither pin carries current, whatever the code and mode.
+Unknown logic inputs give NaN, and an unknown enable gives NaN on both pins.
 
 | port | direction | type | function |
 |---|---|---|---|
@@ -232,6 +275,7 @@ the output carries none. Unknown logic inputs give NaN.
 | v_out, v_pad | input | real | voltage of the output node and of the pad, V |
 | trim_code[4:0] | input | logic | trim code after the controller |
 | test_mode | input | logic | steers the current to the pad |
+| enable | input | logic | low gives zero current on both pins |
 | i_out, i_pad | output | real | output and pad current, µA |
 
 The parameter PROCESS selects one of three parameter sets, "tt", "ss" (resistors and capacitors
