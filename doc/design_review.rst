@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, each working concrete cases through it by hand. The revision after the first cut
 was reviewed again in the same way (cases 11 to 14), and a second reading of the plan added
-cases 15 to 17. The tables keep each case, its severity, the fix, and the test or run that
+cases 15 to 17. The revision after the drawn blocks was reviewed once more (cases 18 to 22). The tables keep each case, its severity, the fix, and the test or run that
 covers it. "Present" means the test or run is in the project now. "To come" means it waits
 for a part that is not built yet, which is then listed in ``signoff/pending``. The crossing
 runs are those of the document "Crossing runs", made by ``make crossings`` outside CI.

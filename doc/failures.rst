@@ -452,7 +452,9 @@ What failed
    With M4's cascode and the follower kick together, ``startup_card`` settles in 11.9 to
    13.3 us at -40 C but in 16.8 to 18.4 us at 125 C, worst at ss_cold (``signoff sim
    signoff/indwidref.toml startup_card --corner tt,ss_cold,ff_hot``, extracted core and array).
-   The row holds at 20 us with 1.6 us to spare.
+   The row holds at 20 us with 1.6 us to spare. The core alone (``core_startup`` in
+   ``signoff/core.toml``, drawn core) reads 12.2 to 14.3 us at -40 C and 17.8 to 19.1 us at 125 C
+   in the CI run at commit c96c268, 0.9 us inside its 20 us.
 
 Cause
    At ss_cold and 125 C the output overshoots to 4.73 uA at 9 us, falls to 3.91 uA (13% below

@@ -76,51 +76,62 @@ chip that sets enable low and then turns vccd off stays off.
 
 ## Results
 
-All figures come from `signoff run` on the three configurations at commit c2b7c38, and the CI run
-at commit 079568b gave the same figures. Rows of the
-whole macro (`signoff/indwidref.toml`) simulate the extracted core and output array with the other
-blocks as schematics with junction areas and estimated wire loads. The rows of `signoff/core.toml` and
-`signoff/output_array.toml` simulate the extracted block alone with its neighbours as schematics. The
-corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V)
-and ff_hot (ff, 5.5 V, 125 C, low, vccd 1.98 V). Rows marked "card" run the same deck with the
-res_xhigh_po body temperature coefficient of the kit's model card restored, because ngspice drops it.
+All figures come from the CI run of `.ci/run` on a clean clone at commit c96c268, which runs
+`signoff run` on the three configurations. Rows of the whole macro (`signoff/indwidref.toml`)
+simulate the extracted core and output array with the other blocks as schematics with junction areas
+and estimated wire loads. The rows of `signoff/core.toml` and `signoff/output_array.toml` simulate the
+extracted block alone with its neighbours as schematics. The corners are tt (5.0 V, 27 C), ss_cold
+(ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V) and ff_hot (ff, 5.5 V, 125 C, low,
+vccd 1.98 V). Rows marked "card" run the same deck with the res_xhigh_po body temperature coefficient
+of the kit's model card restored, because ngspice drops it.
 
 | row | limit | tt | ss_cold | ff_hot | netlists | status |
 |---|---|---|---|---|---|---|
-| output at code 16 | 4.75 to 5.25 µA, tt | 4.96 µA | | | extracted core and array | met |
-| untrimmed output at code 16 | 3.8 to 7.8 µA | 4.96 µA | 5.10 µA | 4.24 µA | extracted core and array | met |
-| pad against iout in test mode | ±1% | -0.0003% | -0.0006% | -0.0002% | extracted core and array | met |
-| 5 V supply current | ≤ 50 µA, tt | 17.2 µA | | | extracted core and array | met |
-| drift -40 to 125 C, card | ≤ 4% | 2.90% | 5.04% | 3.71% | extracted core and array | open |
-| drift 0 to 100 C, card | ≤ 1.5%, stretch | 1.15% | 2.74% | 1.84% | extracted core and array | missed |
-| drift -40 to 125 C, card, 5 mismatch samples at tt | ≤ 4% | 2.68 to 2.98% | | | extracted core and array | met |
-| drift -40 to 125 C, kit's flat resistor | ≤ 4% | 44.4% | 44.0% | 44.6% | extracted core and array | open (tool) |
-| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 567 | 505 | 884 | extracted core and array | met |
-| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 167 | 122 | 357 | extracted core and array | met |
-| error after trim, 27 C | ±2.5% | -0.76% | -0.33% | -0.59% | extracted core and array | met |
-| error after trim, 20 mismatch samples at tt | ±2.5% | -1.00 to +1.00% | | | extracted core and array | met |
-| untrimmed output, 20 mismatch samples at tt | reported | 4.63 to 5.19 µA | | | extracted core and array | |
-| untrimmed output at 27 C | reported | 4.96 µA | 4.39 µA | 5.75 µA | extracted core and array | |
-| trim span, code 31 over code 0 | ≥ 2 | 2.101 | 2.101 | 2.102 | extracted core and array | met |
+| output at code 16 | 4.75 to 5.25 µA, tt | 5.03 µA | | | extracted core and array | met |
+| untrimmed output at code 16 | 3.8 to 7.8 µA | 5.03 µA | 5.20 µA | 4.28 µA | extracted core and array | met |
+| pad against iout in test mode | ±1% | 0.0002% | 0.0004% | 0.0001% | extracted core and array | met |
+| 5 V supply current | ≤ 50 µA, tt | 17.3 µA | | | extracted core and array | met |
+| drift -40 to 125 C, card | ≤ 4% | 2.19% | 4.10% | 4.10% | extracted core and array | open |
+| drift 0 to 100 C, card | ≤ 1.5%, stretch | 0.80% | 2.16% | 2.16% | extracted core and array | missed |
+| drift -40 to 125 C, card, 20 mismatch samples at tt | ≤ 4% | 2.11 to 2.38% | | | extracted core and array | met |
+| drift -40 to 125 C, kit's flat resistor | ≤ 4% | 45.0% | 44.6% | 45.2% | extracted core and array | open (tool) |
+| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 151 | 308 | 163 | extracted core and array | met |
+| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 64 | 59 | 151 | extracted core and array | met |
+| error after trim, 27 C | ±2.5% | +0.65% | -0.77% | +0.64% | extracted core and array | met |
+| error after trim, 20 mismatch samples at tt | ±2.5% | -1.01 to +1.07% | | | extracted core and array | met |
+| untrimmed output, 20 mismatch samples at tt | reported | 4.84 to 5.25 µA | | | extracted core and array | |
+| untrimmed output at 27 C | reported | 5.03 µA | 4.46 µA | 5.82 µA | extracted core and array | |
+| trim span, code 31 over code 0 | ≥ 2 | 2.102 | 2.101 | 2.102 | extracted core and array | met |
 | trim step | 3 to 4% | 3.553% | 3.553% | 3.554% | extracted core and array | met |
-| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs | 10.25 µs | 10.45 µs | 10.21 µs | extracted core and array | met |
-| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 10.26 µs | extracted core and array | open (tool) |
+| uneven trim steps after settling (project row) | 0 | 0 | 0 | 0 | extracted core and array | met |
+| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs | 17.65 µs | 18.41 µs | 16.81 µs | extracted core and array | met |
+| start-up peak over final, card (project row) | ≤ 2 | 1.35 | 1.44 | 1.22 | extracted core and array | met |
+| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 17.45 µs | extracted core and array | open (tool) |
 | pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | extracted core and array | met |
-| output with vccd off against code 16 | ±1% | 0.005% | 0.004% | 0.011% | extracted core and array | met |
-| the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.006% | | | extracted core and array | met |
+| output with vccd off against code 16 | ±1% | -0.012% | -0.009% | -0.037% | extracted core and array | met |
+| the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.012% | | | extracted core and array | met |
 | settled code steps against their share | ≤ 5% | 0.14% | 0.15% | 0.13% | extracted core and array | met |
-| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.0008%, 0.003 nA | 0.0007%, 0.002 nA | 0.0015%, 0.008 nA | extracted core and array | met |
+| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.0011%, 0.003 nA | 0.0008%, 0.002 nA | 0.0023%, 0.008 nA | extracted core and array | met |
+| 5 V supply current with enable low, -40 and 125 C (project row) | ≤ 1000 nA, stretch 100 nA at tt | 121 nA (85 nA at 27 C) | 60 nA | 236 nA | extracted core and array | met |
+| iout, pad with enable low (project rows) | ≤ 1 nA | 0.56, 0.009 nA | 0.54, 0.010 nA | 0.62, 0.009 nA | extracted core and array | met |
+| start-up resistors with enable low (project row) | ≤ 10 mV | 0.35 mV | 0.22 mV | 0.54 mV | extracted core and array | met |
+| wake-up to 1%, -40 and 125 C, 4.5 V, card (project row) | ≤ 20 µs | 14.07 µs | 14.64 µs | 13.43 µs | extracted core and array | met |
+| wake-up peak over final (project row) | ≤ 2 | 1.00 | 1.00 | 1.00 | extracted core and array | met |
+| enable low with vccd off and back: supply, iout (project rows) | ≤ 1 µA, ≤ 1 nA | 0.43 µA, 0.58 nA | 0.30 µA, 0.44 nA | 0.69 µA, 0.78 nA | extracted core and array | met |
+| enable low in test mode: iout and pad (project row) | ≤ 1 nA | 0.58 nA | 0.44 nA | 0.78 nA | extracted core and array | met |
+| current after enable returns, against before (project row) | ±1% | 0.014% | 0.007% | 0.068% | extracted core and array | met |
 | level shifter delay, rising and falling | ≤ 50 ns | 1.55, 0.89 ns | 1.73, 1.35 ns | 1.44, 0.68 ns | schematic | met |
-| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 10.00 µs | 10.01 µs | 10.00 µs | extracted core | met |
-| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 295 | 216 | 751 | extracted core | met |
-| array span (array configuration) | ≥ 2 | 2.1015 | 2.1014 | 2.1015 | extracted array | met |
+| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 18.19 µs | 19.08 µs | 17.76 µs | extracted core | met |
+| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 131 | 397 | 198 | extracted core | met |
+| array span (array configuration) | ≥ 2 | 2.1015 | 2.1015 | 2.1016 | extracted array | met |
 | DRC, LVS of the core and the array | none, match | pass | | | layout | met |
 | model against the transistors, fitted in the run | ≤ 1% | 0.20% | 0.19% | 0.21% | extracted core and array, and the model | met |
 | model against the transistors, committed parameters (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | extracted core and array, and the model | met |
+| model against the transistors with enable low (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.24 nA | extracted core and array, and the model | met |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and the model | met |
 | flow: setup and hold slack at slow and fast Liberty, 5% derate | ≥ 0 ns | 22.93, 0.117 ns | | | routed layout | met |
 | flow: detailed router's violations | 0 | 0 | | | routed layout | met |
-| planted faults caught (two circuit, one layout, one logic) | 4 of 4 | 4 | | | as the fault needs | met |
+| planted faults caught (two circuit, one layout, one logic, one power-down) | 5 of 5 | 5 | | | as the fault needs | met |
 
 ![Output against temperature at the three corners](doc/drift_corners.png)
 
@@ -133,9 +144,9 @@ or still moves by 0.1% in its last 10 µs, reads as the whole 60 µs run. On the
 core, compensated against the card's coefficient, ends below the capture range at 125 C, which is why
 those runs read 60 µs.
 
-After a code step the output settles to 1% within 1.16 to 1.31 µs over the three corners. Its worst
-excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads 213 to 273% of the
-settled output, and pbias rises by 189 to 228 mV when a leg's gates join it (top bench, same run, no
+After a code step the output settles to 1% within 1.21 to 1.61 µs over the three corners. Its worst
+excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads 212 to 269% of the
+settled output, and pbias rises by 185 to 235 mV when a leg's gates join it (top bench, same run, no
 row judges these). The settled currents after every step are within 0.15% of their share (row
 code_steps).
 
@@ -165,9 +176,10 @@ machine that has these, two commands are the whole set-up.
     make test     # the unit tests, then signoff run on each configuration in signoff/
 
 `make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
-them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI runs. On 8 cores the whole of `.ci/run`
-took 16 min 3 s on a clean clone at commit 079568b. Of that, the rows of `signoff/indwidref.toml`
-took 470 s and its four planted faults 405 s. `signoff` prints its verdict on its last line, and
+them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI
+runs. On 8 cores the whole of `.ci/run` took 23 min 59 s on a clean clone at commit c96c268. Of
+that, the rows of `signoff/indwidref.toml` took 653 s and its five planted faults 704 s, of which
+the top bench, rerun at tt for the layout fault, is the longest single run (about 6 minutes). `signoff` prints its verdict on its last line, and
 only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
 and this macro is not signed off.
 
@@ -192,7 +204,7 @@ reference paper from ngspice sweeps.
 voltages, the trim code and test mode, with one parameter set for each process corner. Its equations
 and ports are in the datasheet, section "Real-number model".
 
-The model bench (`benches/model.py`) runs at every corner. It solves 164 operating points of the
+The model bench (`benches/model.py`) runs at every corner. It solves 170 operating points of the
 analog macro, with the pins driven as the controller would drive them, on the signoff header with
 the resistor body coefficient restored. At each of eight temperatures from -40 to 125 C it takes
 codes 0, 16 and 31 at 5.0 V with the output at 1.2 V, at 4.5 and 5.5 V, and with the output at 0.5
@@ -201,13 +213,15 @@ single-bit codes at 27 C serve the fit alone. It fits the current at 27 C, a qua
 temperature, the supply and load terms, the pad's error and the five leg weights, then runs the
 SystemVerilog model itself in Icarus at the 160 checked points. Fourteen of those also fed the fit
 (code 16 along temperature, the supply and load ends at 27 C, codes 0 and 16, the pad at 27 C), and
-the other 146 did not. max_error_pct
+the other 146 did not. Six more points hold enable low at -40, 27 and 125 C, on the output and on the
+pad, where the model gives no current and the transistors only leakage (disabled_error_na, row
+model_disabled, at most 1 nA). max_error_pct
 (model_agreement) is the worst error of the fitted model, and committed_error_pct (model_committed,
 a row of the project) the worst error of the committed parameter file, so a design change without
 `make model-params` fails. The planted fault `tests/faults/r3_digits_swapped.patch` draws the R3
-units at 39.5 um instead of 93.5 um, which moves the fitted first-order term from 182 to 233 ppm/C
-at tt (a scratch run of the model bench). In the `signoff run` at commit c2b7c38 the fault check
-found the committed model 2.13 to 2.18% off at the three corners and caught it by model_committed.
+units at 39.5 um instead of 93.5 um, which moved the fitted first-order term from 182 to 233 ppm/C
+at tt on the design of commit c2b7c38 (a scratch run of the model bench). In the CI run at commit
+c96c268 the fault check found the committed model 2.12 to 2.17% off at the three corners and caught it by model_committed.
 
 ## Test access and production trim
 
@@ -273,20 +287,22 @@ Each sequence starts from a reset and two idle clocks unless it tests the reset 
 | frames 110_10010 and 111_00001, a high bit, then 31 clocks (case 9) | normal mode on every clock |
 | the key from the first clock after reset, after one idle clock, after two (case 10) | test mode only after two |
 | reset_n asserted in test mode under override | normal mode at the pin code without a clock |
+| enable low, unknown, then high again in test mode at code 19 | no current on either pin, then NaN on both, then the code's current on the pad, with test mode and the code kept |
 
 The reset test starts with every input unknown, asserts reset_n and then sets the pins. It counts the
 unknown bits of trim_code and test_mode and the NaN currents of the model while reset is held and again
 after two idle clocks. The bench prints each failed check and then both counts, and `benches/logic.py`
 fails the run when the compilation or the simulation fails or a count is missing.
 
-The bench runs once, apart from the analog corners. The first row below comes from the fitted
-parameter file at commit c2b7c38. The other two rows come from commit 14e6ef0, when the parameter
+The bench runs once, apart from the analog corners. The first row below comes from the CI run at
+commit c96c268, whose fault check also read 412 failures with the planted fault. The other two rows
+come from commit 14e6ef0, before the enable sequence was added, when the parameter
 file still held nominal values (5.0 uA at code 16, no temperature, supply or load terms, legs weighted
 1 to 16), which the bench does not depend on.
 
 | run | checks | failures | reset_unknowns |
 |---|---|---|---|
-| `make logic` | 1806 | 0 | 0 |
+| the logic bench in the CI run | 1848 | 0 | 0 |
 | the same on a copy with `tests/faults/key_compare_short.patch` | 1806 | 412 | 0 |
 | `python3 benches/logic.py` on a copy whose override flop was left out of the reset | 1806 | 207 | 6 |
 
@@ -298,19 +314,24 @@ mode. In the last row trim_code bit 4 and both currents were unknown at both sam
 `signoff/pending` lists every open row and every part not built yet, and CI prints it. The main open
 points are these.
 
-- The drift on the card's resistor misses 4% at ss_cold. The core keeps a bow of about 2% that no
-  size removes, and the corners swing its tilt by about 6.5%. The output cascode added about 2% of
-  tilt, because the units run at a lower V_SD than M4. Each attempt is in `doc/failures.rst`.
+- The drift on the card's resistor misses 4% by 0.10% at ss_cold and ff_hot. With M4 and the units
+  at one V_SD the output cascode no longer adds its own tilt, and the core is centred so that the two
+  corners carry equal drift. What remains is a bow of 1.6 to 2.4% that no core size removes and a
+  tilt swing of about 6.5% between ss_cold and ff_hot, which comes from the locked pairing of ss with
+  the high resistor corner and of ff with the low one. Each attempt is in `doc/failures.rst`.
 - Rows marked "tool" fail on the kit's header only because ngspice drops the resistor's temperature
   coefficient. Their card versions stand in.
+- The start-up on the card's resistor settles in up to 18.4 µs at ss_cold and 125 C, and the core
+  alone in up to 19.1 µs, inside their 20 µs but with little to spare, because pcas rises slowly
+  through cascode_bias once the kick lets it go.
 
 Every part of the specification is built: the circuit, the two drawn blocks, the real-number model
-and its bench, the logic testbench, the flow and four planted faults (two in circuits, one in the
-layout and one in the logic).
+and its bench, the logic testbench, the flow and the planted faults (two in circuits, one in the
+layout and one in the logic, and one in the power-down mode).
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
 the design review with the runs that cover them.
 
 The schematics of output_array, steering, level_shifter, vccd_detect and cascode_bias were first typed
-out by short placement scripts that are not kept, and have been edited by hand since. core and startup
-were drawn by hand.
+out by short placement scripts that are not kept, and have been edited by hand since. core, startup
+and power_on were written by hand.
