@@ -228,7 +228,9 @@ output cascode's source node drains into the load as a tail that falls as 1/t, a
 ![Wake-up after enable rises](wake_up.png)
 
 The output at code 16 after enable rises at 4.5 V and -40 C, from the power_down bench, on the
-resistor with its body coefficient as on the kit's model card. The output rises without overshoot.
+resistor with its body coefficient as on the kit's model card. The core starts about 3 µs after the
+edge, and the output then rises to its final value without overshoot. The spike at the edge itself
+lasts a few nanoseconds and stays below the final value.
 
 ## Test access
 
@@ -275,8 +277,10 @@ on the extracted core and array at tt.
 | ss, resistors high | 18 to 26 | 4.05 to 4.77 µA | -1.03 to +1.03% | 0.55% | none of 1000 |
 | ff, resistors low | 7 to 13 | 5.30 to 6.25 µA | -1.36 to +1.33% | 0.72% | none of 1000 |
 
-The transistor runs agree: the trim bench over 100 mismatch samples at tt kept trimmed errors of
--1.13 to +1.10%, and at the three corners -0.76%, -0.33% and -0.59% (see the table above).
+That record was made before M4 got its cascode, with the model parameters of its day. The transistor
+runs of the present design agree with it: the trim bench over 100 mismatch samples at tt (`make
+trim-mismatch` at commit d45ee0c) kept trimmed errors of -1.14 to +1.07%, and at the three corners
++0.65%, -0.77% and +0.64% (see the table above).
 
 ## Real-number model
 
