@@ -188,8 +188,9 @@ time, so the code should change only while the load can tolerate its bias settli
 
 The core starts on its own when vdd rises. On a 10 µs ramp to 4.5 V the output stays within 1% of
 its final value from 11.9 to 18.4 µs after the ramp begins, latest at ss_cold and 125 C, and its
-highest value is at most 1.44 times the final one (rows startup_card_tc and startup_peak, resistor
-body coefficient as on the kit's model card). At 125 C the last percent takes longest, because pcas
+highest value is at most 1.44 times the final one (rows startup_card_tc and startup_peak in the CI
+run at commit c96c268, extracted core and array, resistor body coefficient as on the kit's model
+card). At 125 C the last percent takes longest, because pcas
 rises to its level through cascode_bias after the start-up circuit lets it go.
 
 On a 1 µs ramp to 4.5 V the output settles to 1% in 10.3 to 20.1 µs, latest at ss_cold and 125 C,
