@@ -179,7 +179,9 @@ machine that has these, two commands are the whole set-up.
 them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI
 runs. On 8 cores the whole of `.ci/run` took 23 min 59 s on a clean clone at commit c96c268. Of
 that, the rows of `signoff/indwidref.toml` took 653 s and its five planted faults 704 s, of which
-the top bench, rerun at tt for the layout fault, is the longest single run (about 6 minutes). `signoff` prints its verdict on its last line, and
+the top bench, rerun at tt for the layout fault, is the longest single run (about 6 minutes). A
+second clean-clone run at commit 02d46e4, which changed only documents and records, took 25 min 55 s
+with the same verdicts. `signoff` prints its verdict on its last line, and
 only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
 and this macro is not signed off.
 
