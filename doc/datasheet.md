@@ -214,7 +214,7 @@ went off stays off.
 | parameter | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
 | 5 V supply current with enable low, -40 / 125 C | 70 / 121 | 21 / 60 | 172 / 236 | nA |
-| iout with enable low, output at 1.2 V, worst of -40 and 125 C | 0.56 | 0.54 | 0.62 | nA |
+| iout with enable low, into a diode-connected NMOS load, worst of -40 and 125 C | 0.56 | 0.54 | 0.62 | nA |
 | pad with enable low, pad at 1.2 V, worst of -40 and 125 C | 0.009 | 0.010 | 0.009 | nA |
 | wake-up to within 1% of final at 4.5 V, -40 / 125 C | 7.1 / 14.1 | 7.9 / 14.6 | 5.5 / 13.4 | µs |
 | wake-up peak over final at 4.5 V | 1.00 | 1.00 | 1.00 | |
