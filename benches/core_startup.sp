@@ -10,7 +10,7 @@ rsupply supply vdd 10
 vmeas vdd core_vdd 0
 * power-down off: pd_hv at vss, pd_hv_b at vdd
 xcore core_vdd 0 pbias a b pcas 0 vdd core
-xstartup vdd 0 pbias a pcas 0 startup
+xstartup vdd 0 pbias a pcas 0 vdd startup
 xbias vdd 0 pbias pcas 0 cascode_bias
 
 * the cascode bias, and the output array at code 16 with its legs driven from the supplies
@@ -21,7 +21,10 @@ vdrain drain 0 1.2
 set num_threads=1
 option numdgt=8
 save i(vmeas) i(vdrain)
-* from zero, since a false operating point at t = 0 would persist through the ramp
+* from zero, since a false operating point at t = 0 would persist through the ramp.
+* Gear integration: with the trapezoidal rule the core's current crept by 0.13% over the last
+* 10 us at ss_cold and 125 C while no node moved by more than 25 uV, and never settled
+option method=gear
 tran 20n 60u 0 50n uic
 wrdata core_current.txt i(vmeas)
 let core_ua = 1e6*i(vmeas)[length(i(vmeas)) - 1]

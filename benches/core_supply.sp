@@ -12,7 +12,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd} 14u {vdd} 15u 4.5 25u 4.5
 vmeas vdd core_vdd 0
 * power-down off: pd_hv at vss, pd_hv_b at vdd
 xcore core_vdd 0 pbias a b pcas 0 vdd core
-xstartup vdd 0 pbias a pcas 0 startup
+xstartup vdd 0 pbias a pcas 0 vdd startup
 xbias vdd 0 pbias pcas 0 cascode_bias
 xarray vdd 0 pbias pcas vdd 0 0 0 0 0 vdd vdd vdd vdd drain output_array
 vdrain drain 0 pwl(0 0 10u 1.2)

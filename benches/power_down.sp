@@ -32,7 +32,7 @@ vpad pad 0 pwl(0 0 2u 0 12u 1.2)
 set num_threads=1
 option numdgt=8
 save i(vsupply) i(vout) i(vpad) v(pin_enable) v(xdut.pbias) v(xdut.pcas) v(xdut.a) v(xdut.pd_hv)
-+ v(xdut.xstartup.pull_top) v(xdut.xstartup.kick) v(xdut.xstartup.a_shifted)
++ v(xdut.xstartup.pull_top) v(xdut.xstartup.kick)
 * from zero (uic), since the poly resistor's false operating points would persist through the ramp
 * Gear integration: with the trapezoidal rule the output current rang by 0.2% from one time step
 * to the next for as long as the run lasted, and no wake-up ever settled
@@ -55,16 +55,13 @@ meas tran pbias_off avg v(xdut.pbias) from=52u to=60u
 meas tran pcas_off avg v(xdut.pcas) from=52u to=60u
 meas tran a_off avg v(xdut.a) from=52u to=60u
 meas tran pd_vccd_off min v(xdut.pd_hv) from=60u to=90u
-* the start-up's 10 Mohm resistors, 10 mV for 1 nA
+* the start-up's pull-up resistor, about 8 Mohm, 10 mV for about 1 nA
 meas tran top_settled avg v(xdut.xstartup.pull_top) from=52u to=60u
 meas tran top_vccd_off avg v(xdut.xstartup.pull_top) from=67u to=71u
 meas tran top_vccd_back avg v(xdut.xstartup.pull_top) from=82u to=90u
 meas tran kick_settled avg v(xdut.xstartup.kick) from=52u to=60u
 meas tran kick_vccd_off avg v(xdut.xstartup.kick) from=67u to=71u
 meas tran kick_vccd_back avg v(xdut.xstartup.kick) from=82u to=90u
-meas tran rshift_settled avg v(xdut.xstartup.a_shifted) from=52u to=60u
-meas tran rshift_vccd_off avg v(xdut.xstartup.a_shifted) from=67u to=71u
-meas tran rshift_vccd_back avg v(xdut.xstartup.a_shifted) from=82u to=90u
 * the pin's edge, through the lowest vccd's half
 meas tran enable_edge when v(pin_enable)=0.81 rise=1
 
@@ -83,11 +80,18 @@ let rpull_settled = top_settled - kick_settled
 let rpull_vccd_off = top_vccd_off - kick_vccd_off
 let rpull_vccd_back = top_vccd_back - kick_vccd_back
 let rpull_mv = 1e3*max(abs(rpull_settled), max(abs(rpull_vccd_off), abs(rpull_vccd_back)))
-let rshift_mv = 1e3*max(abs(rshift_settled), max(abs(rshift_vccd_off), abs(rshift_vccd_back)))
-let startup_resistor_mv = max(rpull_mv, rshift_mv)
+let startup_resistor_mv = rpull_mv
 print idd_off_na idd_settled_na idd_vccd_off_na idd_vccd_back_na iout_off_na pad_off_na
 print pbias_off_v pcas_off_v a_off_v pd_vccd_off_v enable_edge_us
-print startup_resistor_mv rpull_mv rshift_mv
+print startup_resistor_mv
+* the core's nodes beside the output through the wake-up: pcas, pbias and the start-up's kick gate
+meas tran kick_release when v(xdut.xstartup.kick)=0.5 fall=last
+let wake_kick_release_us = 1e6*kick_release - enable_edge_us
+let wake_pcas_v = v(xdut.pcas)[length(v(xdut.pcas)) - 1]
+let wake_pbias_v = v(xdut.pbias)[length(v(xdut.pbias)) - 1]
+let wake_kick_v = v(xdut.xstartup.kick)[length(v(xdut.xstartup.kick)) - 1]
+print wake_kick_release_us wake_pcas_v wake_pbias_v wake_kick_v
 wrdata wake_iout.txt i(vout)
+wrdata wake_nodes.txt v(xdut.pcas) v(xdut.pbias) v(xdut.xstartup.kick)
 .endc
 .end

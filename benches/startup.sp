@@ -32,9 +32,18 @@ set num_threads=1
 option numdgt=8
 * Start from every node at 0 V (uic). The operating point at 0 V of supply can otherwise land on
 * a false solution of the poly resistor model, with unit sources near -2535 V, and those units never conduct.
+* Gear integration, as in the core's start-up bench, where the trapezoidal rule let the current creep
+option method=gear
 tran 20n 60u 0 50n uic
 wrdata startup_iout.txt i(vmeas)
+* the core's nodes beside the output: pcas, pbias and the start-up's kick gate
+wrdata startup_nodes.txt v(xdut.pcas) v(xdut.pbias) v(xdut.xstartup.kick)
 let final_na = 1e9*i(vmeas)[length(i(vmeas))-1]
-print final_na
+meas tran kick_release when v(xdut.xstartup.kick)=0.5 fall=last
+let kick_release_us = 1e6*kick_release
+let pcas_v = v(xdut.pcas)[length(v(xdut.pcas))-1]
+let pbias_v = v(xdut.pbias)[length(v(xdut.pbias))-1]
+let kick_v = v(xdut.xstartup.kick)[length(v(xdut.xstartup.kick))-1]
+print final_na kick_release_us pcas_v pbias_v kick_v
 .endc
 .end

@@ -9,7 +9,9 @@ def wake_up(time_us, current_ua, edge_us, capture_ua=settle.CAPTURE_UA):
         raise ValueError(f"the enable edge at {edge_us:.6g} us lies outside the run")
     after = time_us >= edge_us
     wake_us, reason = settle.settle_time(time_us[after] - edge_us, current_ua[after], capture_ua)
-    final = current_ua[-1]
-    if final <= 0:
-        return wake_us, float("inf"), reason or f"final current {final:.4g} uA is not positive"
-    return wake_us, current_ua[after].max() / final, reason
+    try:
+        peak = settle.peak_ratio(current_ua[after])
+    except ValueError as error:
+        # no final current to compare with: the peak counts as infinite, so its row fails
+        return wake_us, float("inf"), reason or str(error)
+    return wake_us, peak, reason

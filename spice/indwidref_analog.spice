@@ -5,7 +5,7 @@
 
 * reference core, its start-up and the cascode bias
 xcore vdd vss pbias a b pcas pd_hv enable_hv core
-xstartup vdd vss pbias a pcas pd_hv startup
+xstartup vdd vss pbias a pcas pd_hv enable_hv startup
 xbias vdd vss pbias pcas pd_hv cascode_bias
 
 * output units and trim legs

@@ -7,10 +7,14 @@ E {}
 T {Cascode bias: a mirror of pbias folded into a stack of unit PMOS diodes from vdd} -420 -560 0 0 0.4 0.4 {}
 T {Mmirror: eight units as in the output array, eight times one M4 unit's current (0.9 to 1.5 uA
 over the corners), so pcas settles within a few us of a supply step; it exists only while the core runs} -420 -500 0 0 0.2 0.2 {}
-T {Mfold, Msink: W 8 L 20, the unit's density at eight times its current, long to keep Msink's
-length modulation and impact ionization small with pcas at 2.0 to 3.4 V} -420 -140 0 0 0.2 0.2 {}
-T {Mdrop1 to Mdrop8: eight W 8 L 20 PMOS in series, gates at pcas. Their V_SG tracks the cascodes'
-own over process and temperature, so vdd - V(pcas) - V_SG(cascode) stays 0.64 to 0.94 V} 180 -500 0 0 0.2 0.2 {}
+T {Mfold: W 8 L 20, the unit's density at eight times its current. Msink: W 16 L 20, twice Mfold, so the stack
+carries 1.8 to 3 uA and pcas follows its level within about 1.5 us; long to keep Msink's length modulation
+and impact ionization small with pcas at 2.0 to 3.4 V} -420 -140 0 0 0.2 0.2 {}
+T {Mdrop1 to Mdrop8: eight W 8 L 10 PMOS in series, gates at pcas, at the density of the former L 20 stack
+at twice its current. Their V_SG tracks the cascodes' own over process and temperature. L 10 halves the
+stack's gate capacitance on pcas against L 20 at twice the width; no hold capacitor: while the start-up's kick
+is on its limited sink holds pcas about 1 V under its level, and a hold capacitor slowed the rise after the
+kick lets go to 5 to 10 us at 125 C} 180 -660 0 0 0.2 0.2 {}
 T {A drop across res_xhigh_po would follow the core's V_GS1 and spread 2.4 to 1 over the corners} 180 -440 0 0 0.2 0.2 {}
 T {Headroom after a settled power-up (design/headroom.sp on the schematics, card's resistor, corner supply):
 ss_cold, output at 3.0 V: array cascode 0.70 to 0.72 V above its V_DSsat (codes 31 and 1), units 0.18 to 0.27 V
@@ -55,12 +59,12 @@ C {lab_pin.sym} -340 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -380 0 0 0 {name=l7 lab=fold}
 C {lab_pin.sym} -340 0 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -40 0 0 0 {name=Msink
-W=8
+W=16
 L=20
 nf=1
 mult=1
-ad=2.32 as=2.32 pd=16.58 ps=16.58
-nrd=0.0363 nrs=0.0363
+ad=4.64 as=4.64 pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -71,7 +75,7 @@ C {lab_pin.sym} -60 0 0 0 {name=l11 lab=fold}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -200 0 0 {name=Mdrop1
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -86,7 +90,7 @@ C {lab_pin.sym} 220 -200 0 0 {name=l15 lab=pcas}
 C {lab_pin.sym} 260 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -200 0 0 {name=Mdrop2
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -101,7 +105,7 @@ C {lab_pin.sym} 420 -200 0 0 {name=l19 lab=pcas}
 C {lab_pin.sym} 460 -200 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -200 0 0 {name=Mdrop3
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -116,7 +120,7 @@ C {lab_pin.sym} 620 -200 0 0 {name=l23 lab=pcas}
 C {lab_pin.sym} 660 -200 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -200 0 0 {name=Mdrop4
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -131,7 +135,7 @@ C {lab_pin.sym} 820 -200 0 0 {name=l27 lab=pcas}
 C {lab_pin.sym} 860 -200 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -60 0 0 {name=Mdrop5
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -146,7 +150,7 @@ C {lab_pin.sym} 220 -60 0 0 {name=l31 lab=pcas}
 C {lab_pin.sym} 260 -60 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -60 0 0 {name=Mdrop6
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -161,7 +165,7 @@ C {lab_pin.sym} 420 -60 0 0 {name=l35 lab=pcas}
 C {lab_pin.sym} 460 -60 0 0 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -60 0 0 {name=Mdrop7
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -176,7 +180,7 @@ C {lab_pin.sym} 620 -60 0 0 {name=l39 lab=pcas}
 C {lab_pin.sym} 660 -60 0 0 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -60 0 0 {name=Mdrop8
 W=8
-L=20
+L=10
 nf=1
 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -193,20 +197,15 @@ T {Wire estimate: pcas runs to the array cascode and the core's M3 cascode} 600 
 C {capa.sym} 640 140 0 0 {name=Cwire_pcas value=50f}
 C {lab_pin.sym} 640 110 0 0 {name=l45 lab=pcas}
 C {lab_pin.sym} 640 170 0 0 {name=l46 lab=vss}
-T {Chold: MIM 40 x 40 um, about 3 pF to vss. From power-up the stack would carry pcas up with vdd and the
-mirror bring it down slowly, which leaves both cascodes off; held low, pcas rises to its level once vdd is up} 180 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=Chold model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l90 lab=pcas}
-C {lab_pin.sym} 900 230 0 0 {name=l91 lab=vss}
-T {Power-down: Mstack_off cuts the stack from vdd, W 4 L 1 so that its drop in operation stays near
-3 mV at the stack's 1 uA; Mpcas_off, W 1 L 1, holds pcas at vss, so that a wake-up starts as a power-up does} 180 300 0 0 0.2 0.2 {}
+T {Power-down: Mstack_off cuts the stack from vdd, W 8 L 1 so that its drop in operation stays near
+3 mV at the stack's 2 uA; Mpcas_off, W 1 L 1, holds pcas at vss, so that a wake-up starts as a power-up does} 180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 420 0 0 {name=Mstack_off
-W=4
+W=8
 L=1
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X

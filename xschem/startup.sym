@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -10 -80 120 {}
-L 4 80 -10 80 120 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -10 -80 140 {}
+L 4 80 -10 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {pcas} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=pd_hv dir=inout}
 L 4 -100 100 -80 100 {}
 T {pd_hv} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=pd_hv_b dir=inout}
+L 4 -100 120 -80 120 {}
+T {pd_hv_b} -75 114 0 0 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
 T {@name} 60 -30 0 0 0.2 0.2 {}
