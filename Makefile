@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := top drift drift_card supply load trim startup startup_card preset shifter power_down model logic flow
+BENCHES := top drift drift_card supply load trim startup startup_card preset shifter power_down model logic flow loop line_step
 
 .PHONY: all requirements netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params trim-record datasheet clean
 
