@@ -68,13 +68,15 @@ plots: requirements netlists rtl layout
 trim-mismatch: netlists
 	$(PYTHON) design/record_samples.py trim --samples 100 --cores 6 --output doc/trim_mismatch.md
 
-# The model's parameter file, from the model bench at each corner; commit it after a design change
+# The model's parameter file, from the model bench at each of the five corners, JOBS at once (one
+# core each); commit the design first, then the file, after every change of the core or the array
+JOBS ?= 2
 model-params: netlists layout
-	$(PYTHON) design/model_params.py
+	$(PYTHON) design/model_params.py --jobs $(JOBS)
 
-# Outside CI: the production trim on the model, over the process corners and 1000 mismatch draws each
+# Outside CI: the production trim on the model, at the five corners and 1000 mismatch draws each
 trim-record:
-	$(PYTHON) design/trim_record.py --dies 1000 --output doc/trim_record.md
+	$(PYTHON) design/trim_record.py --dies 1000 --jobs $(JOBS) --output doc/trim_record.md
 
 # The datasheet's characteristics, from the tables of the last signoff run on each configuration
 datasheet:

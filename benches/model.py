@@ -23,7 +23,8 @@ CHECK_CODES = (0, 16, 31)
 DISABLED_TEMPERATURES = (-40, 27, 125)
 FIT_CODES = (0, 1, 2, 4, 8, 16)
 BASE_UNITS = 28
-PROCESSES = {"tt": "tt", "ss": "ss", "ff": "ff"}
+# The corners of the sign-off, each with its own parameter set in the model
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 
 # Printed with enough digits that a parameter file written from them reproduces the fit
 PARAMETERS = (
@@ -262,12 +263,17 @@ def fit(points, currents):
     }
 
 
+def prefix_of(corner):
+    """The prefix of a corner's parameter names in the parameter file."""
+    return corner.upper()
+
+
 def parameter_lines(parameters, prefix):
     """The localparam lines of one parameter set, named as the model reads them."""
     return [f"localparam real {prefix}_{name} = {parameters[name]:.7g};" for _, name, _ in PARAMETERS]
 
 
-def model_pairs(points, model_folder, process, folder):
+def model_pairs(points, model_folder, corner, folder):
     """The SystemVerilog model's output and pad current at each point, in amperes, through Icarus Verilog."""
     rows = [
         f"{p.temperature} {p.vdd} {1.2 if p.test_mode else p.v_node} {p.v_node if p.test_mode else 1.2} {p.code} {p.test_mode} {p.enable}"
@@ -276,7 +282,7 @@ def model_pairs(points, model_folder, process, folder):
     (folder / "points.txt").write_text("\n".join(rows) + "\n")
     image = folder / "model_harness.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(model_folder), f'-DMODEL_PROCESS="{process}"', "-o", str(image),
+        ["iverilog", "-g2012", "-I", str(model_folder), f'-DMODEL_CORNER="{corner}"', "-o", str(image),
          str(ROOT / "benches" / "model_harness.sv"), str(model_folder / "indwidref_model.sv")],
         capture_output=True, text=True,
     )
@@ -293,9 +299,9 @@ def model_pairs(points, model_folder, process, folder):
     return [(1e-6 * float(value[0]), 1e-6 * float(value[1])) for value in values]
 
 
-def model_currents(points, model_folder, process, folder):
+def model_currents(points, model_folder, corner, folder):
     """The model's current at each point where the point's mode sends it, in amperes."""
-    pairs = model_pairs(points, model_folder, process, folder)
+    pairs = model_pairs(points, model_folder, corner, folder)
     return [pair[1] if point.test_mode else pair[0] for point, pair in zip(points, pairs)]
 
 
@@ -315,13 +321,13 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
-        process = os.environ["SIGNOFF_PROCESS"]
+        corner = os.environ["SIGNOFF_CORNER"]
         vccd = float(os.environ["SIGNOFF_VCCD"])
     except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set; signoff runs this bench", file=sys.stderr)
         return 2
-    if process not in PROCESSES:
-        print(f"model: no parameter set for process {process}", file=sys.stderr)
+    if corner not in CORNERS:
+        print(f"model: no parameter set for corner {corner}", file=sys.stderr)
         return 1
 
     try:
@@ -332,13 +338,13 @@ def main():
         parameters = fit(points, currents)
         check_currents = currents[: len(checking)]
 
-        # The committed model with this run's parameters in all three sets
+        # The committed model with this run's parameters in every corner's set
         fitted_folder = folder / "fitted"
         fitted_folder.mkdir(exist_ok=True)
         shutil.copy(ROOT / "model" / "indwidref_model.sv", fitted_folder)
-        lines = [line for prefix in ("TT", "SS", "FF") for line in parameter_lines(parameters, prefix)]
+        lines = [line for name in CORNERS for line in parameter_lines(parameters, prefix_of(name))]
         (fitted_folder / "indwidref_params.svh").write_text("\n".join(lines) + "\n")
-        fitted_error, fitted_where = worst_error(checking, check_currents, model_currents(checking, fitted_folder, process, folder))
+        fitted_error, fitted_where = worst_error(checking, check_currents, model_currents(checking, fitted_folder, corner, folder))
     except (BenchError, card_header.SimulationError, card_resistor.CardError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -351,7 +357,7 @@ def main():
 
     # The committed parameter file must still describe the transistors
     try:
-        committed = model_currents(checking, ROOT / "model", PROCESSES[process], folder)
+        committed = model_currents(checking, ROOT / "model", corner, folder)
         committed_error, committed_where = worst_error(checking, check_currents, committed)
     except (BenchError, OSError) as error:
         print(f"model: the committed model: {error}", file=sys.stderr)
@@ -363,7 +369,7 @@ def main():
     try:
         disabled = disabled_points()
         simulated = simulate_disabled(disabled, restored, netlist, vccd, folder)
-        error_na = disabled_error(simulated, model_pairs(disabled, ROOT / "model", PROCESSES[process], folder))
+        error_na = disabled_error(simulated, model_pairs(disabled, ROOT / "model", corner, folder))
     except (BenchError, card_header.SimulationError, OSError) as error:
         print(f"model: enable low: {error}", file=sys.stderr)
         return 1

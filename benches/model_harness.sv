@@ -13,8 +13,8 @@ module model_harness;
     real        i_out;
     real        i_pad;
 
-    // The process comes in as a macro: Icarus passes no string localparam on to an instance
-    indwidref_model #(.PROCESS(`MODEL_PROCESS)) model (.*);
+    // The corner comes in as a macro: Icarus passes no string localparam on to an instance
+    indwidref_model #(.CORNER(`MODEL_CORNER)) model (.*);
 
     initial begin
         integer points;

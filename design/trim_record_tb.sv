@@ -34,9 +34,9 @@ module trim_record_tb;
             .test_mode(test_mode[die])
         );
 
-        // The process comes in as a macro: Icarus passes no string localparam on to an instance
+        // The corner comes in as a macro: Icarus passes no string localparam on to an instance
         indwidref_model #(
-            .PROCESS          (`MODEL_PROCESS),
+            .CORNER           (`MODEL_CORNER),
             .SEED             (FIRST + die),
             .CURRENT_SIGMA_PCT(`CURRENT_SIGMA_PCT),
             .STEP_SIGMA_PCT   (`STEP_SIGMA_PCT)

@@ -6,7 +6,8 @@
 `timescale 1ns / 1ps
 
 module indwidref_model #(
-    parameter string  PROCESS           = "tt",
+    // The corner's name, untyped: Icarus cannot compare string parameters of unequal length
+    parameter         CORNER            = "tt",
     parameter integer SEED              = 0,
     parameter real    CURRENT_SIGMA_PCT = 0.0,
     parameter real    STEP_SIGMA_PCT    = 0.0
@@ -29,17 +30,26 @@ module indwidref_model #(
     localparam real V_NOMINAL  = 5.0;
     localparam real V_OUTPUT   = 1.2;
 
-    localparam real CURRENT_UA = PROCESS == "ss" ? SS_CURRENT_UA : PROCESS == "ff" ? FF_CURRENT_UA : TT_CURRENT_UA;
-    localparam real TC1        = PROCESS == "ss" ? SS_TC1_PER_C  : PROCESS == "ff" ? FF_TC1_PER_C  : TT_TC1_PER_C;
-    localparam real TC2        = PROCESS == "ss" ? SS_TC2_PER_C2 : PROCESS == "ff" ? FF_TC2_PER_C2 : TT_TC2_PER_C2;
-    localparam real SUPPLY     = PROCESS == "ss" ? SS_SUPPLY_PER_V : PROCESS == "ff" ? FF_SUPPLY_PER_V : TT_SUPPLY_PER_V;
-    localparam real LOAD       = PROCESS == "ss" ? SS_LOAD_PER_V : PROCESS == "ff" ? FF_LOAD_PER_V : TT_LOAD_PER_V;
-    localparam real PAD_ERROR  = PROCESS == "ss" ? SS_PAD_ERROR  : PROCESS == "ff" ? FF_PAD_ERROR  : TT_PAD_ERROR;
-    localparam real WEIGHT_0   = PROCESS == "ss" ? SS_WEIGHT_0   : PROCESS == "ff" ? FF_WEIGHT_0   : TT_WEIGHT_0;
-    localparam real WEIGHT_1   = PROCESS == "ss" ? SS_WEIGHT_1   : PROCESS == "ff" ? FF_WEIGHT_1   : TT_WEIGHT_1;
-    localparam real WEIGHT_2   = PROCESS == "ss" ? SS_WEIGHT_2   : PROCESS == "ff" ? FF_WEIGHT_2   : TT_WEIGHT_2;
-    localparam real WEIGHT_3   = PROCESS == "ss" ? SS_WEIGHT_3   : PROCESS == "ff" ? FF_WEIGHT_3   : TT_WEIGHT_3;
-    localparam real WEIGHT_4   = PROCESS == "ss" ? SS_WEIGHT_4   : PROCESS == "ff" ? FF_WEIGHT_4   : TT_WEIGHT_4;
+    // One parameter set for each corner of the sign-off, chosen by the corner's name
+    localparam integer SET = CORNER == "tt" ? 0 : CORNER == "ss_cold" ? 1 : CORNER == "ff_hot" ? 2
+                           : CORNER == "sf_hot" ? 3 : CORNER == "fs_cold" ? 4 : -1;
+
+    function automatic real pick(input real tt, input real ss_cold, input real ff_hot, input real sf_hot,
+                                 input real fs_cold);
+        return SET == 1 ? ss_cold : SET == 2 ? ff_hot : SET == 3 ? sf_hot : SET == 4 ? fs_cold : tt;
+    endfunction
+
+    localparam real CURRENT_UA = pick(TT_CURRENT_UA, SS_COLD_CURRENT_UA, FF_HOT_CURRENT_UA, SF_HOT_CURRENT_UA, FS_COLD_CURRENT_UA);
+    localparam real TC1        = pick(TT_TC1_PER_C, SS_COLD_TC1_PER_C, FF_HOT_TC1_PER_C, SF_HOT_TC1_PER_C, FS_COLD_TC1_PER_C);
+    localparam real TC2        = pick(TT_TC2_PER_C2, SS_COLD_TC2_PER_C2, FF_HOT_TC2_PER_C2, SF_HOT_TC2_PER_C2, FS_COLD_TC2_PER_C2);
+    localparam real SUPPLY     = pick(TT_SUPPLY_PER_V, SS_COLD_SUPPLY_PER_V, FF_HOT_SUPPLY_PER_V, SF_HOT_SUPPLY_PER_V, FS_COLD_SUPPLY_PER_V);
+    localparam real LOAD       = pick(TT_LOAD_PER_V, SS_COLD_LOAD_PER_V, FF_HOT_LOAD_PER_V, SF_HOT_LOAD_PER_V, FS_COLD_LOAD_PER_V);
+    localparam real PAD_ERROR  = pick(TT_PAD_ERROR, SS_COLD_PAD_ERROR, FF_HOT_PAD_ERROR, SF_HOT_PAD_ERROR, FS_COLD_PAD_ERROR);
+    localparam real WEIGHT_0   = pick(TT_WEIGHT_0, SS_COLD_WEIGHT_0, FF_HOT_WEIGHT_0, SF_HOT_WEIGHT_0, FS_COLD_WEIGHT_0);
+    localparam real WEIGHT_1   = pick(TT_WEIGHT_1, SS_COLD_WEIGHT_1, FF_HOT_WEIGHT_1, SF_HOT_WEIGHT_1, FS_COLD_WEIGHT_1);
+    localparam real WEIGHT_2   = pick(TT_WEIGHT_2, SS_COLD_WEIGHT_2, FF_HOT_WEIGHT_2, SF_HOT_WEIGHT_2, FS_COLD_WEIGHT_2);
+    localparam real WEIGHT_3   = pick(TT_WEIGHT_3, SS_COLD_WEIGHT_3, FF_HOT_WEIGHT_3, SF_HOT_WEIGHT_3, FS_COLD_WEIGHT_3);
+    localparam real WEIGHT_4   = pick(TT_WEIGHT_4, SS_COLD_WEIGHT_4, FF_HOT_WEIGHT_4, SF_HOT_WEIGHT_4, FS_COLD_WEIGHT_4);
 
     localparam real NAN = 0.0 / 0.0;
 
@@ -49,6 +59,7 @@ module indwidref_model #(
 
     initial begin
         integer seed;
+        if (SET < 0) $fatal(1, "indwidref_model: no parameter set for corner %s", CORNER);
         seed = SEED;
         current_scale = 1.0 + CURRENT_SIGMA_PCT / 100.0 * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
         step_scale    = 1.0 + STEP_SIGMA_PCT / 100.0 * $dist_normal(seed, 0, 1_000_000) / 1.0e6;

@@ -1,4 +1,6 @@
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -120,3 +122,40 @@ def test_disabled_points_are_off_on_both_pins():
     assert {point.enable for point in points} == {0}
     assert {point.test_mode for point in points} == {0, 1}
     assert {point.temperature for point in points} == {-40, 27, 125}
+
+
+def locked_corners():
+    """The corner names of the locked limits file."""
+    with open(ROOT / "signoff" / "indwidref.limits.toml", "rb") as limits:
+        return [corner["name"] for corner in tomllib.load(limits)["corner"]]
+
+
+def committed_parameters():
+    """{name: value} of every localparam in the committed parameter file."""
+    text = (ROOT / "model" / "indwidref_params.svh").read_text()
+    return {match[1]: float(match[2]) for match in re.finditer(r"^localparam real (\w+) = (\S+);$", text, re.M)}
+
+
+def test_every_locked_corner_has_a_parameter_set():
+    corners = locked_corners()
+    assert corners, "the limits file holds no corner"
+    parameters = committed_parameters()
+    for corner in corners:
+        assert corner in model.CORNERS
+        names = [f"{model.prefix_of(corner)}_{name}" for _, name, _ in model.PARAMETERS]
+        assert [name for name in names if name not in parameters] == [], corner
+    assert set(model.CORNERS) == set(corners)
+
+
+@pytest.mark.parametrize("corner", locked_corners())
+def test_the_model_takes_the_set_of_its_corner(corner, tmp_path):
+    """At 27 C, 5.0 V, 1.2 V and code 16 the model gives its corner's CURRENT_UA exactly."""
+    point = model.Point(27, 5.0, 1.2, 16, 0)
+    (current, pad), = model.model_pairs([point], ROOT / "model", corner, tmp_path)
+    assert current == pytest.approx(1e-6 * committed_parameters()[f"{model.prefix_of(corner)}_CURRENT_UA"], rel=1e-9)
+    assert pad == 0.0
+
+
+def test_a_process_name_is_no_corner(tmp_path):
+    with pytest.raises(model.BenchError, match="no parameter set for corner ss"):
+        model.model_pairs([model.Point(27, 5.0, 1.2, 16, 0)], ROOT / "model", "ss", tmp_path)
