@@ -189,8 +189,8 @@ Other targets run outside CI, and each writes a record that is committed.
 
 | target | what it does | record |
 |---|---|---|
-| `make model-params` | the model bench at tt, ss_cold and ff_hot, fitted into the model's parameter file | `model/indwidref_params.svh` |
-| `make trim-record` | the production trim on the model over 1000 mismatch draws at each process corner | `doc/trim_record.md` |
+| `make model-params` | the model bench at the five corners, two at a time, fitted into the model's parameter file | `model/indwidref_params.svh` |
+| `make trim-record` | the production trim on the model over 1000 mismatch draws at each of the five corners | `doc/trim_record.md` |
 | `make trim-mismatch` | the trim bench over 100 mismatch samples at tt | `doc/trim_mismatch.md` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make plots` | the datasheet's curves and the layout plots | `doc/*.png` |
@@ -203,8 +203,12 @@ reference paper from ngspice sweeps.
 ## Real-number model
 
 `model/indwidref_model.sv` gives the output and pad currents against temperature, vdd, the node
-voltages, the trim code and test mode, with one parameter set for each process corner. Its equations
-and ports are in the datasheet, section "Real-number model".
+voltages, the trim code and test mode, with one parameter set for each of the five corners, chosen by
+the corner's name (tt, ss_cold, ff_hot, sf_hot, fs_cold); the model stops on any other name. Its
+equations and ports are in the datasheet, section "Real-number model". The model bench fits the set of
+the corner it runs at, and `make model-params` refits all five in one command after every change of
+the core or the output array. It runs only on a committed tree, since the file names its commit, and
+its output is committed in turn.
 
 The model bench (`benches/model.py`) runs at every corner. It solves 170 operating points of the
 analog macro, with the pins driven as the controller would drive them, on the signoff header with
