@@ -11,7 +11,8 @@ def clean_commit(*outputs):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if status.returncode != 0 or head.returncode != 0:
         raise ValueError(f"git cannot name the commit: {(status.stderr + head.stderr).strip()}")
-    own = {str(Path(output).resolve().relative_to(ROOT)) for output in outputs}
+    written = [Path(output).resolve() for output in outputs]
+    own = {str(path.relative_to(ROOT)) for path in written if path.is_relative_to(ROOT)}
     changed = [line[3:] for line in status.stdout.splitlines() if line[3:] not in own]
     if changed:
         raise ValueError(f"commit first, the record names its commit; changed: {', '.join(changed)}")
