@@ -823,3 +823,43 @@ Fix
    the row ``power_down_startup_resistors`` holds it at 10 mV, 1 nA in 10 Mohm, which is what
    the design asks of them. The fault names that row, which reads 5488 mV with the patch at the
    same corner. The design and the supply row are unchanged.
+
+The model bench at the skewed corners
+-------------------------------------
+
+What failed
+   With sf_hot and fs_cold in the lock, the model bench had no parameter set for either. It
+   knew the processes tt, ss and ff only and stopped at the others before it measured, so
+   ``model_agreement``, ``model_committed`` and ``model_disabled`` could not be judged there,
+   and the planted R3 fault, caught by ``model_committed``, proved nothing at those corners.
+
+Cause
+   The parameter sets were keyed by process, and the model chose among three of them.
+
+Fix
+   One parameter set for each corner, named after it (tt, ss_cold, ff_hot, sf_hot, fs_cold).
+   The model takes the set of its CORNER parameter and stops on any other name, the model bench
+   takes the set of the corner it runs at, ``make model-params`` refits all five, and a unit
+   test checks that every corner of the limits file has a set in the committed file and that
+   the model takes it. The skewed corners' figures are in the datasheet, section
+   "Real-number model".
+
+The start-up resistors' figure at fs_cold
+-----------------------------------------
+
+What failed
+   ``power_down_startup_resistors`` was not measured at fs_cold: the bench printed
+   ``startup_resistor_mv`` = 0.119 mV, the worse of -40 and 125 C, and the sign-off took a figure
+   that far below its 10 mV limit for one printed without its unit's prefix (``signoff sim
+   signoff/indwidref.toml power_down --corner fs_cold --samples 0`` at commit 8fefd44, extracted
+   core and array). At sf_hot the same figure read 1.00 mV and was judged.
+
+Cause
+   The deck prints the figure in mV (1e3 times the larger of the two resistors' voltages); at
+   fs_cold, with the resistors high and the leakage low, it is simply small. The circuit is
+   sound there.
+
+Fix
+   The figure is right as printed. The fix is ``as_printed = ["startup_resistor_mv"]`` on the
+   power_down bench of the sign-off configuration, the line that the sign-off asks for when a
+   figure lies far below its limit in its own unit. The design is unchanged.

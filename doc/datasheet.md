@@ -267,21 +267,25 @@ steps.
 One step is 3.55% of the code-0 current, so the trimmed error is at most about 1.8% plus the tester's
 own error.
 
-The procedure was run on the real-number model by `make trim-record` at commit e78c335 (record in
-doc/trim_record.md), over 1000 dies at each process corner. Each die drew its code-16 current with a
-sigma of 2.52% and its step with a sigma of 0.38%, the spread of the trim bench's 100 mismatch samples
-on the extracted core and array at tt.
+The procedure was run on the real-number model by `make trim-record` at commit 4c4df54 (record in
+doc/trim_record.md), over 1000 dies at each of the five corners, with the parameter set that the model
+bench fitted at that corner. Each die drew its code-16 current with a sigma of 2.21% and its step with
+a sigma of 0.42%, the spread of the trim bench's 100 mismatch samples on the extracted core and array
+at tt.
 
-| process | kept codes | untrimmed output | trimmed error, least to greatest | sigma | beyond ±2.5% |
+| corner | kept codes | untrimmed output | trimmed error, least to greatest | sigma | beyond ±2.5% |
 |---|---|---|---|---|---|
-| tt | 13 to 20 | 4.58 to 5.39 µA | -1.17 to +1.17% | 0.65% | none of 1000 |
-| ss, resistors high | 18 to 26 | 4.05 to 4.77 µA | -1.03 to +1.03% | 0.55% | none of 1000 |
-| ff, resistors low | 7 to 13 | 5.30 to 6.25 µA | -1.36 to +1.33% | 0.72% | none of 1000 |
+| tt | 13 to 19 | 4.69 to 5.42 µA | -1.18 to +1.16% | 0.68% | none of 1000 |
+| ss_cold, resistors high | 18 to 25 | 4.16 to 4.80 µA | -1.06 to +1.03% | 0.58% | none of 1000 |
+| ff_hot, resistors low | 7 to 13 | 5.43 to 6.27 µA | -1.38 to +1.37% | 0.76% | none of 1000 |
+| sf_hot, resistors low | 8 to 14 | 5.22 to 6.03 µA | -1.35 to +1.32% | 0.72% | none of 1000 |
+| fs_cold, resistors high | 16 to 23 | 4.31 to 4.98 µA | -1.07 to +1.08% | 0.67% | none of 1000 |
 
-That record was made before M4 got its cascode, with the model parameters of its day. The transistor
-runs of the present design agree with it: the trim bench over 100 mismatch samples at tt (`make
-trim-mismatch` at commit d45ee0c) kept trimmed errors of -1.14 to +1.07%, and at the three corners
-+0.65%, -0.77% and +0.64% (see the table above).
+The transistor runs agree with it: the trim bench over 100 mismatch samples at tt (`make
+trim-mismatch` at commit d45ee0c) kept trimmed errors of -1.14 to +1.07%, at tt, ss_cold and ff_hot
++0.65%, -0.77% and +0.64% (see the table above), and at sf_hot and fs_cold -0.73% at code 11 and
++0.81% at code 20 (`signoff sim signoff/indwidref.toml trim --corner CORNER --samples 0` at commit
+8fefd44, extracted core and array).
 
 ## Real-number model
 
@@ -327,8 +331,12 @@ CI run at commit c96c268 the model agrees with the transistors within 0.19 to 0.
 to 3.0 V at codes 0, 16 and 31, on the output and on the pad. Fourteen of those points also fed the
 fit. The pad's error is below 1e-9 at every corner, because the pad and the output node sit at the
 same voltage in the fit. With enable low the model gives no current, where the transistors give at
-most 0.23 to 0.24 nA (row model_disabled). The
-fit holds only inside the operating conditions above.
+most 0.23 to 0.24 nA (row model_disabled). With the five parameter sets, the model bench at each
+corner on the design and model of commit a201ed6 (`signoff sim signoff/indwidref.toml model --corner
+CORNER --samples 0`, extracted core and array, and the model) reads 0.204, 0.195, 0.208, 0.223 and
+0.180% at tt, ss_cold, ff_hot, sf_hot and fs_cold for both the fitted and the committed parameters,
+and 0.233, 0.230, 0.235, 0.228 and 0.238 nA with enable low. The fit holds only inside the operating
+conditions above.
 
 ## Layout
 
