@@ -842,7 +842,10 @@ Fix
    takes the set of the corner it runs at, ``make model-params`` refits all five, and a unit
    test checks that every corner of the limits file has a set in the committed file and that
    the model takes it. The skewed corners' figures are in the datasheet, section
-   "Real-number model".
+   "Real-number model". On a scratch copy of commit f8ef905 with
+   ``tests/faults/r3_digits_swapped.patch``, ``model_committed`` read 2.15% at sf_hot and at
+   fs_cold (``signoff sim signoff/indwidref.toml model --corner CORNER --samples 0``), so the
+   planted fault is caught at both.
 
 The start-up resistors' figure at fs_cold
 -----------------------------------------
