@@ -14,7 +14,8 @@ longer units trade drift tilt for bow and do not lower the corner swing. Body ov
 T {M1: 16 x 32.85 / 5 um, moderate inversion at I1, V_GS1 about 0.7 V with the TC of R1; the width
 gives ss_cold and ff_hot equal drift. A longer channel lowers the corner swing of the drift, but loads b
 with gate capacitance that Ccomp must outweigh: at 16 x 65 / 10 um with Ccomp 60 x 60 um the kick stayed on} -420 -40 0 0 0.2 0.2 {}
-T {M2: 4/4 um follower, size only sets node a} -20 -40 0 0 0.2 0.2 {}
+T {M2: W 16 L 4 follower. Its g_m with R1 sets the M1-M2 loop's second pole at b, M1's gates: at W 4 the
+loop bench read 32 to 35 deg of phase margin at -40 C, at W 16 with Ccomp doubled 53 to 54 deg} -20 -80 0 0 0.2 0.2 {}
 T {R1: res_xhigh_po 0.35 x 14.2 um, about 104 kohm, sets I2 = V_GS1/R1 for 5 uA out at code 16} 320 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
@@ -78,12 +79,12 @@ C {lab_pin.sym} -380 120 0 0 {name=l13 lab=b}
 C {lab_pin.sym} -340 150 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -340 120 0 0 {name=l15 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 120 0 0 {name=M2
-W=4
+W=16
 L=4
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=4.64 as=4.64 pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -132,10 +133,11 @@ C {lab_pin.sym} 60 -50 0 0 {name=l31 lab=pbias}
 C {lab_pin.sym} 20 -20 0 0 {name=l32 lab=pbias}
 C {lab_pin.sym} 60 10 0 0 {name=l33 lab=m2_drain}
 C {lab_pin.sym} 60 -20 0 0 {name=l34 lab=vss}
-T {Ccomp: MIM 30 x 30 um, about 1.8 pF, makes a the dominant pole of the M1-M2 loop;
+T {Ccomp[1:0]: two MIM 30 x 30 um, about 3.6 pF, make a the dominant pole of the M1-M2 loop;
 M1's gate on b puts that loop's second pole near its unity gain, and without Ccomp
-the core rang into the start-up's kick and oscillated at ss_cold} 840 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -200 0 0 {name=Ccomp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+the core rang into the start-up's kick and oscillated at ss_cold. One of them (1.8 pF) left
+32 to 35 deg of phase margin at -40 C, crossing at 1.3 to 2.0 MHz} 840 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -200 0 0 {name=Ccomp[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 840 -170 0 0 {name=l28 lab=vss}
 T {MDIODE2: 4/4 um, M2's size, holds M2's drain one threshold below pbias, because with 3 to 4 V

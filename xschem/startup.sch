@@ -28,16 +28,17 @@ C {lab_pin.sym} -380 -160 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 40 0 0 {name=Cfilter model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} -360 10 0 0 {name=l4 lab=kick}
 C {lab_pin.sym} -360 70 0 0 {name=l5 lab=pd_hv_b}
-T {Mkick: W 0.42 L 20, a follower from vdd that lifts node a, M2's gate, while the core is off.
+T {Mkick: W 1 L 20, a follower from vdd that lifts node a, M2's gate, while the core is off.
 M1 sinks what it brings, so the core's current rises only with M1's V_GS; a kick that pulled
-pbias down instead had no limit and gave 3 times the output. L 20 is the longest bin of the kit's model} -20 40 0 0 0.2 0.2 {}
+pbias down instead had no limit and gave 3 times the output. L 20 is the longest bin of the kit's model.
+W 1 against Ccomp's 3.6 pF on a: W 0.42 left the output settling in 13.2 us at fs_cold, -40 C} -20 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 160 0 0 {name=Mkick
-W=0.42
+W=1
 L=20
 nf=1
 mult=1
-ad=0.12 as=0.12 pd=1.42 ps=1.42
-nrd=0.69 nrs=0.69
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
