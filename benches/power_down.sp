@@ -85,8 +85,8 @@ print idd_off_na idd_settled_na idd_vccd_off_na idd_vccd_back_na iout_off_na pad
 print pbias_off_v pcas_off_v a_off_v pd_vccd_off_v enable_edge_us
 print startup_resistor_mv
 * the core's nodes beside the output through the wake-up: pcas, pbias and the start-up's kick gate
-meas tran kick_release when v(xdut.xstartup.kick)=0.5 fall=last
-let wake_kick_release_us = 1e6*kick_release - enable_edge_us
+* the last time the kick gate stood above 0.5 V, after the enable edge
+let wake_kick_release_us = 1e6*vecmax(time*(v(xdut.xstartup.kick) gt 0.5)) - enable_edge_us
 let wake_pcas_v = v(xdut.pcas)[length(v(xdut.pcas)) - 1]
 let wake_pbias_v = v(xdut.pbias)[length(v(xdut.pbias)) - 1]
 let wake_kick_v = v(xdut.xstartup.kick)[length(v(xdut.xstartup.kick)) - 1]

@@ -39,8 +39,8 @@ wrdata startup_iout.txt i(vmeas)
 * the core's nodes beside the output: pcas, pbias and the start-up's kick gate
 wrdata startup_nodes.txt v(xdut.pcas) v(xdut.pbias) v(xdut.xstartup.kick)
 let final_na = 1e9*i(vmeas)[length(i(vmeas))-1]
-meas tran kick_release when v(xdut.xstartup.kick)=0.5 fall=last
-let kick_release_us = 1e6*kick_release
+* the last time the kick gate stood above 0.5 V: the end of the run if it was never released
+let kick_release_us = 1e6*vecmax(time*(v(xdut.xstartup.kick) gt 0.5))
 let pcas_v = v(xdut.pcas)[length(v(xdut.pcas))-1]
 let pbias_v = v(xdut.pbias)[length(v(xdut.pbias))-1]
 let kick_v = v(xdut.xstartup.kick)[length(v(xdut.xstartup.kick))-1]

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, each working concrete cases through it by hand. The revision after the first cut
 was reviewed again in the same way (cases 11 to 14), and a second reading of the plan added
-cases 15 to 17. The revision after the drawn blocks was reviewed once more (cases 18 to 22). The tables keep each case, its severity, the fix, and the test or run that
+cases 15 to 17. The revision after the drawn blocks was reviewed once more (cases 18 to 22), and the five-corner revision (cases 23 to 27). The tables keep each case, its severity, the fix, and the test or run that
 covers it. "Present" means the test or run is in the project now. "To come" means it waits
 for a part that is not built yet, which is then listed in ``signoff/pending``. The crossing
 runs are those of the document "Crossing runs", made by ``make crossings`` outside CI.
@@ -260,3 +260,75 @@ the built netlists and their measured figures, and gave the cases below.
        anything was resized (see Design failures).
      - Present: the recorded run in Design failures, and ``supply`` and ``core_supply`` at
        every corner.
+
+Review of the five-corner revision
+----------------------------------
+
+Two skewed corners joined the lock (sf_hot and fs_cold), and the slope's floor was traced to M1's
+V_TN and the resistor's sheet corner. The plan's next step (a start-up that releases on the core's
+current, the core's loop margin, the slope's shares) was reviewed with the built netlists and
+their measured figures, and gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A loop-gain bench broken at one node passes an unstable core: broken at pbias it reports
+       the M4-cascode loop while the M1-M2 loop stays closed inside the open path, and broken at
+       a it misses the M4-cascode loop. The positive self-bias loop has no crossover, nor has an
+       AC run on the zero state or on a false operating point.
+     - high
+     - Two probes, in the wire into M2's gate and in the wire into M4's gates, each run twice
+       (Middlebrook's general method), on an operating point checked first as the DC fixture
+       checks it; a missing crossover fails; the self-bias loop's DC return ratio is printed
+       and held between 0 and 1. The bench found 32 to 35 degrees of phase margin on the M1-M2
+       loop at -40 C; M2 went to W 16 and Ccomp to two 30 x 30 um capacitors (see Design
+       failures).
+     - Present: ``benches/loop.py`` at every corner, -40 and 125 C, with rows
+       ``loop_phase_margin_m2``, ``loop_phase_margin_m4`` and ``loop_return_ratio``;
+       ``tests/test_loop.py``; ``benches/line_step.py`` at every corner with rows
+       ``line_step_excursion`` and ``line_step_settling``.
+   * - 24
+     - A release sensed from a bare pbias copy lets go before the cascodes conduct, and a
+       release set near half of the final current is re-armed by a code step, which lifts pbias
+       185 to 235 mV for about 0.5 us.
+     - high
+     - The sense is eight output units under their own cascode from pcas, mirrored sixteen
+       times onto the kick gate; Rpull alone turns the kick on, the sense only releases it, at
+       3 to 6% of its final current, and a re-arm takes about 2.5 us through Cfilter and Rpull.
+       pcas starts from vss and the kick holds it about 1 V under its level with a limited
+       sink; the cascode bias's stack carries twice its former current with no hold capacitor.
+     - Present: ``startup_card``, ``core_startup`` and ``power_down`` at every corner, -40 and
+       125 C, with rows ``startup_settle`` (13 us), ``startup_peak`` and ``wake_up_peak``
+       (1.5) and ``startup_kick_released``; the planted fault
+       ``tests/faults/sense_disconnected.patch``; the top bench's code steps.
+   * - 25
+     - The model bench cannot run at sf_hot or fs_cold: it held parameter sets for tt, ss and
+       ff only, so the model rows failed there with or without the planted R3 fault.
+     - high
+     - Five parameter sets keyed by corner, refitted by ``make model-params`` after every core
+       change.
+     - Present: the model bench at every corner; ``tests/test_model_bench.py`` checks that every
+       locked corner has a set; the planted R3 fault.
+   * - 26
+     - A search or centring of the core trades drift for margins that it never judges: R3's drop
+       comes out of M3's V_SD, a longer M1 loads node b, and nothing bounds the untrimmed
+       current's spread over the fifteen pairings.
+     - medium
+     - A centring candidate is judged at all fifteen pairings and rejected outside 4.0 to 7.4 uA
+       untrimmed, within 0.1 V of V_DSsat for M3 or a unit at 4.5 V, -40 C, slow PMOS, output
+       at 3.0 V, code 31, or above 1200 ppm/V of core supply term at ss_cold or fs_cold.
+     - Present: the centring record in the document "Drift search", the crossing runs at the
+       fifteen pairings, and the supply, load and capture rows at five corners.
+   * - 27
+     - Five corners with the new benches put CI at about 33 to 43 minutes.
+     - medium
+     - The loop bench stays AC only, faults aim at short benches, and every bench is timed in
+       the first five-corner run; no gate leaves CI for time.
+     - Present: the CI time and the bench times in the README.

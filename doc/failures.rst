@@ -466,8 +466,8 @@ Cause
    nears its level.
 
 Status
-   Met, with no change made. A faster pcas would need more current in cascode_bias or less
-   capacitance on pcas, and neither was tried.
+   Met then with no change made. Fixed since by the start-up that releases on the core's current
+   and the faster cascode bias (entry "Start-up released on node a, and pcas from vss").
 
 Start-up and capture on the kit's flat resistor
 -----------------------------------------------
@@ -863,6 +863,6 @@ Cause
    sound there.
 
 Fix
-   The figure is right as printed. The fix is ``as_printed = ["startup_resistor_mv"]`` on the
+   The figure is right as printed. ``as_printed = ["startup_resistor_mv"]`` now stands on the
    power_down bench of the sign-off configuration, the line that the sign-off asks for when a
    figure lies far below its limit in its own unit. The design is unchanged.
