@@ -866,3 +866,115 @@ Fix
    The figure is right as printed. ``as_printed = ["startup_resistor_mv"]`` now stands on the
    power_down bench of the sign-off configuration, the line that the sign-off asks for when a
    figure lies far below its limit in its own unit. The design is unchanged.
+
+Start-up released on node a, and pcas from vss
+----------------------------------------------
+
+What failed
+   At commit 8fefd44 ``startup_card`` settled in 19.87 us at fs_cold and 125 C, 1% of its 20 us
+   limit away, and the core alone (``core_startup``) in up to 19.1 us. The kick's release read
+   node a through a follower, which had left the kick half on for a longer M1 (Drift with the
+   model card's resistor coefficient, attempts 14 and 15), and the new aim is 13 us with a peak
+   of at most 1.5 times final at every corner, -40 and 125 C.
+
+Cause
+   The kick pulled pcas to vss while it was on. Once it let go, pcas rose about 2.4 V through
+   the stack of cascode_bias (about 1 uA into about 10 pF, with the 3 pF hold capacitor), for
+   5 to 10 us at 125 C. While pcas rises, the cascodes' sources must follow it, and the charge
+   for their gate-source capacitance is taken from M4's, M3's and the units' currents, so the
+   output dips and recovers with pcas.
+
+Attempts
+   Each on a scratch copy of the start-up deck on the card's resistor, extracted core and array
+   of commit 8fefd44 with candidate start-up and cascode-bias netlists, 4.5 V; corners named by
+   their MOS and resistor pairing.
+
+   1. A sense of four output units under their own pcas cascode, mirrored eight times (W 1 and
+      W 8, L 8) onto the kick gate, with a 1 pF filter to vdd and the old cascode bias: 13.8 and
+      13.5 us at fs and ss, -40 C, 16.6 and 20.2 us at sf and fs, 125 C. pcas was still slow.
+   2. The same with a stack of eight W 8 L 5 PMOS at four times the current and no hold
+      capacitor: 11.4 to 12.2 us, but peaks of 1.52 to 1.62 at -40 C. pcas rose so fast that the
+      core's current dipped, the sink's current with it, and pcas overshot to 3.0 V (final
+      2.5 V); its fall then pushed the cascode's charge into the output.
+   3. The disable device at W 32 L 8: its 0.6 pF gate, charged by a sense current of about
+      0.2 uA, released the kick about 2.5 us late, and the peaks read 1.71.
+   4. The sense mirror at L 2: the kick let go at 9.2 us, but pcas from vss rose 2.4 V in about
+      1 us, the core's current fell to 0.15 to 0.25 uA and the output then overshot to 2.4 to
+      3.0 times final.
+   5. The stack at eight W 8 L 10 PMOS with twice the current (the design now): peaks of 1.11 and
+      1.47 at ss and fs, -40 C, with pcas still pulled to vss.
+   6. The kick's pull on pcas as a limited sink (W 0.42 L 20), which holds pcas about 1 V under
+      its level while the core starts: 1.47 at both -40 C corners with four sense units; with
+      eight sense units mirrored eight times at L 1, 1.37 to 1.48, at sf and -40 C the worst.
+
+Fix
+   Eight sense units with a mirror of sixteen at L 1 onto the kick gate: the kick lets go at 3
+   to 6% of the sense's final current within about 0.3 us, and a re-arm takes about 2.5 us
+   through Cfilter (0.3 pF to pd_hv_b) and Rpull, longer than a code step's dip of about
+   0.5 us. The kick holds pcas about 1 V under its level with a W 0.42 L 20 sink, and the
+   cascode bias's stack (eight W 8 L 10 PMOS, Msink at twice the mirror) has no hold
+   capacitor. After the core change of the next entry the kick's follower went to W 1 L 20.
+   ``startup_card`` now settles in 10.1 to 12.0 us with peaks of 1.07 to 1.34 over the five
+   corners at -40 and 125 C, ``core_startup`` in 10.0 to 11.8 us, and a wake-up in 4.4 to
+   8.2 us with peaks of at most 1.19 (``signoff sim`` of each bench at every corner with
+   ``--at temp=-40,125``, and ``signoff run signoff/core.toml``, at commit 561e399, extracted
+   core and array). The kick gate reads 1 to 4 mV once settled (row startup_kick_released),
+   and the planted fault ``tests/faults/sense_disconnected.patch`` leaves it at 4.5 V.
+
+Phase margin of the M1-M2 loop
+------------------------------
+
+What failed
+   The loop bench (two probes, Middlebrook's general method, card's resistor, code 16) read
+   32.3 to 35.1 degrees of phase margin at the probe in the wire into M2's gate at -40 C at
+   every corner, against 45 (44.9 to 47.0 at 125 C), with one crossover at 1.3 to 2.0 MHz
+   (``signoff sim signoff/indwidref.toml loop --corner C --samples 0 --at temp=-40,125`` at
+   commit deffebe, extracted core and array). The M4-cascode loop read 54.2 to 57.3 degrees.
+
+Cause
+   M1's gates on b, about 2600 um2 of gate, make the loop's second pole at b with M2's g_m and
+   R1, near 1 MHz, while Ccomp (1.8 pF on a) put the crossover above it at -40 C, where M1's g_m
+   is highest; the phase read about -133 degrees at 1 MHz at every corner.
+
+Attempts
+   At ff_hot and -40 C (the worst) on the same bench: M2 at W 16 alone 35.4 degrees (crossover
+   2.8 MHz, since M2's g_m also enters the loop's gain); Ccomp doubled alone 43.6 degrees.
+
+Fix
+   M2 at W 16 L 4 and Ccomp as two MIM 30 x 30 um (3.6 pF): 53.4 to 56.7 degrees at -40 C and
+   62.1 to 64.3 at 125 C, gain margin 10 dB or more, M4-cascode loop 56.7 to 58.8 degrees,
+   return ratio 0.042 to 0.133, at every corner (commit 561e399). The larger Ccomp slowed the
+   start-up to 13.0 and 13.2 us at ss_cold and fs_cold, -40 C, and the kick's follower went from
+   W 0.42 to W 1 (L 20) to bring it back under 12.0 us. The drawn core grew from 60032 to
+   74040 um2.
+
+Line step with the hold capacitor on pcas
+-----------------------------------------
+
+What failed
+   The line-step bench (vdd 4.5 to 5.5 V and back in 1 us at code 16) read excursions of 10.6 to
+   26.9% of the settled output at commit deffebe, worst on the falling edge at ss_cold and
+   fs_cold (``signoff sim signoff/indwidref.toml line_step --corner C --samples 0``).
+
+Cause
+   The 3 pF hold capacitor tied pcas to vss, so vdd - pcas moved by 0.45 to 0.5 V with the edge
+   and squeezed the output units' V_SD until the stack caught up.
+
+Fix
+   The hold capacitor went with the start-up's change above, and pcas follows vdd through its
+   stack: 4.6 to 5.2% with settling to 1% in 1.2 to 1.4 us at every corner (commit 561e399).
+
+The core's current creeping under the trapezoidal rule
+------------------------------------------------------
+
+What failed
+   ``core_startup`` at ss_cold and 125 C read 60 us, never settled: the core's current rose by
+   0.13% over the last 10 us of the run (6.468 to 6.480 uA between 20 and 60 us) while no node
+   moved by more than 25 uV (the same deck rerun by hand with every node saved, commit ab71bf3).
+
+Cause
+   Integration error of the trapezoidal rule on the extracted core, not a node settling.
+
+Fix
+   ``option method=gear`` in the core's and the macro's start-up decks, as in the power-down
+   deck: the current is then flat to 0.0001% from 20 us.

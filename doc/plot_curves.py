@@ -1,4 +1,5 @@
-"""Plot the datasheet's typical curves from signoff runs of the drift_card, supply, load, trim, top and power_down benches."""
+"""Plot the datasheet's typical curves from signoff runs of the drift_card, supply, load, trim, top, startup_card
+and power_down benches."""
 import argparse
 import subprocess
 import sys
@@ -10,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 OUT = Path("build/plots")
 SOURCE = "extracted core and array, other blocks from their schematics"
 
@@ -94,6 +95,7 @@ def main():
             simulate(bench, CORNERS)
         simulate("top", ("tt",))
         simulate("power_down", CORNERS, ("temp=-40", "vdd=4.5"))
+        simulate("startup_card", CORNERS, ("temp=-40", "vdd=4.5"))
 
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     for corner in CORNERS:
@@ -146,6 +148,23 @@ def main():
     axes.legend(fontsize=8)
     save(figure, axes, "indwidref wake-up at 4.5 V and -40 C, resistor body TC as on the kit's model card "
          "(signoff sim power_down)", "wake_up.png")
+
+    figure, (current_axes, node_axes) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
+    for corner in CORNERS:
+        time, (output,) = read_waves(run_file("startup_card", corner, "startup_iout.txt"))
+        current_axes.plot([1e6 * moment for moment in time], [1e6 * value for value in output], label=corner)
+        time, (pcas, _, kick) = read_waves(run_file("startup_card", corner, "startup_nodes.txt"))
+        line, = node_axes.plot([1e6 * moment for moment in time], pcas, label=f"pcas {corner}")
+        node_axes.plot([1e6 * moment for moment in time], kick, color=line.get_color(), linestyle=":")
+    current_axes.set_xlim(0, 20)
+    current_axes.set_ylabel("output at code 16 (uA)")
+    current_axes.legend(fontsize=7)
+    current_axes.grid(True, alpha=0.3)
+    node_axes.grid(True, alpha=0.3)
+    node_axes.set_xlabel("time (us), supply ramped from 0 to 4.5 V in 10 us")
+    node_axes.set_ylabel("pcas (solid), kick gate (dotted) (V)")
+    save(figure, current_axes, "indwidref start-up at 4.5 V and -40 C, resistor body TC as on the kit's model card "
+         "(signoff sim startup_card)", "startup.png")
     return 0
 
 

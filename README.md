@@ -17,9 +17,10 @@ of the macro. Some rows are still open (see Status).
 ```
  vdd ─┬──────────────┬──────────────────────────────────┬──────────────┐
       │ core          │ pbias                            │ startup      │
-      │ M3, R3 ─casc  ┼──────────► output_array          │ limited kick │
-      │ M4 ─casc      │            28 base units,        │ on node a    │
-      │ M1   M2, R1   │            legs of 1 to 16,      └──────────────┘
+      │ M3, R3 ─casc  ┼──────────► output_array          │ kick on a,   │
+      │ M4 ─casc      │            28 base units,        │ released by  │
+      │ M1   M2, R1   │            legs of 1 to 16,      │ a unit copy  │
+      │               │                                  └──────────────┘
       │ off switches  │            one cascode ◄── pcas ── cascode_bias
       │               │                 │ drain
       │               │            steering ──► iout (load) or pad (tester)
@@ -62,10 +63,13 @@ its own V_SG, the copy ratio took a temperature coefficient of its own and added
 M3 has a cascode from pcas too. M2's drain sits one NMOS diode below pbias, because at the full pbias
 voltage its impact ionization carried the supply into I2.
 
-The start-up circuit lifts node a, M2's gate, through a long source follower and pulls pcas low until
-node a, seen one threshold lower, shows that the core runs. M1 sinks the kick's current, at most 18 uA,
-so I2 rises only with M1's V_GS and the output stays within twice its final value. An earlier kick that
-pulled pbias low had no current limit, and the output peaked at three times its final value.
+The start-up circuit's pull-up resistor turns the kick on. The kick lifts node a, M2's gate, through a
+long source follower, and holds pcas about 1 V under its level with a limited sink, so every cascode
+conducts while the core starts. M1 sinks the kick's current, so I2 rises only with M1's V_GS. A copy of
+the output path, eight output units under their own cascode from pcas, senses the core's current and
+releases the kick at 3 to 6% of its final value; a re-arm takes about 2.5 us, longer than the dip of a
+code step. pcas then rises about 1 V through the stack of cascode_bias, which carries twice its former
+current with no hold capacitor, and the output settles within about 2 us of the supply's ramp.
 
 With enable low the macro is off. Switches outside the current path pull pbias to vdd and nodes a, b
 and pcas to vss, cut the stack of cascode_bias and the start-up's pull-up, and hold the kick off, so a
