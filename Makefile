@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := top drift drift_card supply load trim startup startup_card preset shifter power_down model logic flow
 
-.PHONY: all requirements netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch model-params trim-record datasheet clean
+.PHONY: all requirements netlists rtl logic layout benches plots crossings flow test pytest signoff trim-mismatch drift-mismatch slope-shares model-params trim-record datasheet clean
 
 all: requirements netlists rtl layout benches
 
@@ -67,6 +67,15 @@ plots: requirements netlists rtl layout
 # Longer mismatch run than CI's, outside CI; its record is committed
 trim-mismatch: netlists
 	$(PYTHON) design/record_samples.py trim --samples 100 --cores 6 --output doc/trim_mismatch.md
+
+# Outside CI: drift_card over 20 fixed-seed mismatch samples at the worst locked corner (sf_hot), at
+# the row's 5.0 V, on two cores; its record is committed
+drift-mismatch: netlists layout
+	$(PYTHON) design/record_samples.py drift_card --corner sf_hot --at vdd=5.0 --samples 20 --cores 2 --output doc/drift_mismatch.md
+
+# Outside CI: the slope's shares by device group on copies of the schematics, into doc/drift_search.md
+slope-shares: netlists
+	$(PYTHON) design/slope_shares.py
 
 # The model's parameter file, from the model bench at each corner; commit it after a design change
 model-params: netlists layout

@@ -56,3 +56,34 @@ def test_sweep_benches_run_once_for_each_pairing():
     assert at["ss_res_low"] == (5.0, 27)
     assert at["ff_hot_low_supply"] == (4.5, 27)
     assert at["ss_res_low_cold"] is None and at["ff_res_high_hot"] is None
+
+
+def test_every_pairing_has_trim_and_drift_at_5_volts():
+    trim = next(bench for bench in crossings.BENCHES if bench.name == "trim")
+    drift = next(bench for bench in crossings.BENCHES if bench.name == "drift_card")
+    pairs = {(crossing.process, crossing.spread) for crossing in crossings.CROSSINGS
+             if crossings.conditions(crossing, drift) == (5.0, 27) and crossings.conditions(crossing, trim) == (5.0, 27)}
+    assert pairs == {(process, spread) for process in ("tt", "ss", "ff", "sf", "fs") for spread in ("nom", "high", "low")}
+    names = [crossing.name for crossing in crossings.CROSSINGS]
+    assert len(names) == len(set(names))
+
+
+def test_nominal_spread_writes_no_resistor_keys():
+    nominal = next(crossing for crossing in crossings.CROSSINGS if crossing.name == "sf_res_nom")
+    block = crossings.corner_block(nominal)
+    assert 'process = "sf"' in block and "res =" not in block and "cap =" not in block
+    high = next(crossing for crossing in crossings.CROSSINGS if crossing.name == "fs_res_high")
+    assert 'res = "high"' in crossings.corner_block(high)
+
+
+def test_locked_corners_are_not_written_again(tmp_path):
+    text = crossings.write_config(tmp_path).read_text()
+    assert 'name = "tt"' not in text
+    assert 'name = "sf_res_low"' in text
+
+
+def test_pairing_table_shows_a_missing_figure():
+    results = {("sf_res_low", "trim"): crossings.Result(figures={"untrimmed_ua": 6.1, "best": 11.0}),
+               ("sf_res_low", "drift_card"): crossings.Result(problem="the deck failed")}
+    rows = [line for line in crossings.pairing_table(results) if line.startswith("| sf, res low")]
+    assert rows == ["| sf, res low | 6.100 uA | 11 | no figure | no figure | no figure |"]

@@ -32,3 +32,13 @@ def test_other_bench_or_garbled_line_fails():
         record_samples.parse(GOOD, "drift")
     with pytest.raises(ValueError):
         record_samples.parse("trim tt temp=27 vdd=5.0 mismatch: nothing here\n", "trim")
+
+
+def test_a_named_corner_is_read_and_titled():
+    line = ("drift_card sf_hot vdd=5.0 mismatch: drift_pct=5.61..6.02(sigma 0.11), tilt_pct=-5.0..-4.6(sigma 0.1)\n")
+    spread, failures = record_samples.parse(line, "drift_card", "sf_hot")
+    assert spread["tilt_pct"] == (-5.0, -4.6, 0.1) and failures == []
+    with pytest.raises(ValueError):
+        record_samples.parse(line, "drift_card")
+    text = record_samples.table("drift_card", 20, "signoff sim", spread, failures, corner="sf_hot")
+    assert text.startswith("# drift_card over 20 mismatch samples at sf_hot")
