@@ -32,7 +32,7 @@ HEADROOM = ROOT / "design" / "headroom.sp"
 HEADROOM_CORNERS = (("ss", "high"), ("sf", "high"))
 MARGIN = 0.1
 M3_CASCODE_VDSAT = "@m.xdut.xcore.xmcascode3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
-M3_VDSAT = "@m.xdut.xcore.xm3[0].msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+M3_VDSAT = "@m.xdut.xcore.xm3_probe.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 CODES = (3, 28)
 
 
@@ -105,7 +105,13 @@ def headroom(candidate, cells, folder):
     """M3's and the code-31 unit's margins over V_DSsat after a power-up at 4.5 V and -40 C."""
     place = folder / candidate.name / "headroom"
     place.mkdir(parents=True, exist_ok=True)
-    edits.write_cells(edit_core(cells, candidate), place / "cells")
+    probed = edit_core(cells, candidate)
+    # ngspice cannot name a device whose instance holds brackets, so the probed M3 unit is renamed
+    units = [index for index, line in enumerate(probed["core"]) if line.startswith("XM3[0] ")]
+    if len(units) != 1:
+        raise edits.EditError("no M3 unit 0 in the core")
+    probed["core"][units[0]] = probed["core"][units[0]].replace("XM3[0] ", "XM3_probe ", 1)
+    edits.write_cells(probed, place / "cells")
     results = {}
     for process, spread in HEADROOM_CORNERS:
         name = f"{process}_{spread}"
@@ -153,20 +159,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, each on one core")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "centring")
-    parser.add_argument("--stage", choices=("first", "locked", "constraints"), default="first")
+    parser.add_argument("--stage", choices=("first", "locked", "constraints", "headroom"), default="first")
     parser.add_argument("--candidates", nargs="*", default=["16:1.0", "15:1.0", "17:1.0", "16:0.97", "16:1.03"],
                         help="M1 units and R1 scale, as COUNT:SCALE")
     arguments = parser.parse_args(argv)
     candidates = [Candidate(int(text.split(":")[0]), float(text.split(":")[1])) for text in arguments.candidates]
     try:
         cells = edits.read_cells()
-        corners = {"first": FIRST, "locked": LOCKED, "constraints": [pair.name for pair in pairings()]}[arguments.stage]
+        corners = {"first": FIRST, "locked": LOCKED, "constraints": [pair.name for pair in pairings()],
+                   "headroom": ()}[arguments.stage]
+        checks_headroom = arguments.stage in ("constraints", "headroom")
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            jobs = [(candidate, corner, pool.submit(drift, candidate, cells, arguments.folder, [corner]))
-                    for candidate in candidates for corner in corners]
-            if arguments.stage == "constraints":
-                jobs += [(candidate, "headroom", pool.submit(headroom, candidate, cells, arguments.folder))
-                         for candidate in candidates]
+            # the headroom runs first, so that a deck that fails stops the stage early
+            jobs = [(candidate, "headroom", pool.submit(headroom, candidate, cells, arguments.folder))
+                    for candidate in candidates if checks_headroom]
+            jobs += [(candidate, corner, pool.submit(drift, candidate, cells, arguments.folder, [corner]))
+                     for candidate in candidates for corner in corners]
             results = {candidate: {} for candidate in candidates}
             for candidate, corner, job in jobs:
                 results[candidate].update(job.result())
@@ -176,11 +184,14 @@ def main(argv=None):
             for corner in corners:
                 text += (f" {corner} {result[corner]['drift_pct']:.2f}% (tilt {result[corner]['tilt_pct']:+.2f}%,"
                          f" code {result[corner]['best']:.0f});")
-            name, value = worst(result, corners)
-            text += f" worst {value:.2f}% at {name}"
+            if corners:
+                name, value = worst(result, corners)
+                text += f" worst {value:.2f}% at {name}"
             if arguments.stage == "constraints":
                 codes = [result[corner]["best"] for corner in corners]
-                text += f"; codes {min(codes):.0f} to {max(codes):.0f}"
+                inside = all(CODES[0] <= code <= CODES[1] for code in codes)
+                text += f"; codes {min(codes):.0f} to {max(codes):.0f} ({'inside' if inside else 'outside'} {CODES[0]} to {CODES[1]})"
+            if checks_headroom:
                 text += "; " + "; ".join(f"{key}: unit margin {value['unit_margin']:.3f} V, M3 margin {value['m3_margin']:.3f} V (V_SD {value['m3_vsd']:.3f} V)"
                                          for key, value in result.items() if key.endswith("_high"))
             print(text, flush=True)

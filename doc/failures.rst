@@ -171,6 +171,40 @@ Status
    longer M1 (attempts 14 and 15) would give 0.1 to 0.2% once the start-up circuit starts such
    a core reliably.
 
+Drift at the skewed corners
+---------------------------
+
+What failed
+   With sf_hot and fs_cold locked, ``drift_card_tc`` reads 5.84% at sf_hot (sf, res low) and
+   5.56% at fs_cold (fs, res high) against its 4%, beside 4.10% at ss_cold and ff_hot (``signoff
+   sim signoff/indwidref.toml drift_card --corner C --samples 0`` on the extracted core and array at
+   commit 999a53c, and the same on the schematics at 8fefd44).
+
+Cause
+   The slope's shares, one device group at a time at tt on the schematics ("Drift search of the
+   core", sections "Slope shares" and "The slope's floor"): M1's V_TN moves the tilt by 0.073 to
+   0.088% per mV, as I2 = V_GS1/R1 with V_GS1 near 0.47 V predicts (0.087% per mV), and every other
+   NMOS adds nothing; a PMOS step common to every PMOS moves it by less than 0.01%; the sheet corner
+   moves it by +1.64 and -1.42% through R1's tc1, which the model card ties to the sheet; the CD
+   shifts of ss and ff by 0.12%. sf and fs move V_TN by 46 mV against 20.5 mV at ss and ff, and the
+   locked pairing adds the resistor's share with the same sign, so the tilt reaches -4.83 and +5.73%
+   where ss_cold and ff_hot read +3.88 and -2.64%. The trimmed code at 27 C sees the current, not
+   the slope.
+
+Attempts
+   1. M1 of 15 and 17 units (about -0.6% of tilt per unit): 6.07% at fs_cold and 6.38% at sf_hot,
+      each worse than today (``design/centring.py`` on copies of the schematics).
+   2. R1 1.5, 2 and 3% shorter and 3% longer: the best, 2% shorter, balances sf_hot and fs_cold at
+      5.67 and 5.71%, 0.13% better than today, and costs 0.12% at ss_cold (4.22%), 0.08% at tt and
+      one trim code at most corners. Not taken: the gain is below the 0.2% that would pay for a
+      layout change, and the worst case stays 1.7% above the row.
+
+Status
+   Out of reach for this core with a trim at 27 C: the floor is about 4% at ss_cold and ff_hot and
+   about 5.7% at sf_hot and fs_cold. Margin needs a slope that the trim can see, a second trim of
+   M1's unit count chosen from V_GS1 and I2 at 27 C in the same insertion, or a compensation whose
+   coefficient follows V_TN; that is a product option for later. Listed in ``signoff/pending``.
+
 False operating points of short R4 units in the transient benches
 -----------------------------------------------------------------
 

@@ -32,6 +32,8 @@ and the two checks after them used the deck before the cascodes (one bare unit, 
     python3 design/search_drift.py --count 300 --random 150 --seed 1 --folder FOLDER
     python3 design/search_drift.py --check SIZES.json --folder FOLDER
     python3 design/search_drift.py --check SIZES.json --centre --folder FOLDER
+    python3 design/slope_shares.py                      # make slope-shares
+    python3 design/centring.py --stage first|locked|constraints --candidates COUNT:SCALE ...
 
 The ranges in the script are those of run 4 below; the earlier runs used the narrower ranges
 their rows give. `--start` seeds the local search with listed sizes. `--check` evaluates listed sizes without a
@@ -118,6 +120,68 @@ code 10. M3 itself keeps 0.35 V across it at ss_cold and 0.52 V at ff_hot. The d
 the project's root with @HEADER@ a corner's kit header with the resistor file restored (as
 `design/card_resistor.py` writes it), `.param vdd` and `vccd` and `.temp` of the corner added,
 and the output node and code pins set as in the table.
+
+## Slope shares
+
+(written by `python3 design/slope_shares.py`)
+
+## The slope's floor
+
+The shares above (schematics, drift_card at tt) say where each corner enters the output's slope.
+
+- The NMOS share is M1's alone: every NMOS at a corner's steps moves the tilt as M1 alone does, within
+  0.01% (+1.57, -1.70, -4.03 and +3.37% of change at the ss, ff, sf and fs steps of +20.5, -20.5,
+  -46 and +46 mV on M1's 32.85/5 um units).
+- A PMOS step common to every PMOS leaves the tilt within 0.01% at all four steps, because pbias and
+  pcas follow it. The PMOS groups alone move it strongly (M4 -4.2% and the output units +6.0% for
+  +37 mV), but a corner moves them together, so they matter only as mismatch.
+- The resistor's share is R1's: R1 alone at the high and low sheet moves the tilt by +1.71 and
+  -1.50%, R3 and R4 by 0.15% or less, and every resistor together by +1.64 and -1.42%.
+- The CD shifts of ss and ff, with their threshold steps undone, move the tilt by +0.12 and -0.12%.
+
+The core's output is I2 = V_GS1/R1 with V_GS1 near 0.47 V, and the first-order condition makes V_GS1
+fall at R1's relative rate, tc1 = -2.47e-3/K, about -1.16 mV/K. A V_TN step moves V_GS1 and leaves
+its temperature slope, so it changes the relative slope of I2 by -tc1 times dV_TN/V_GS1: over the
+165 K of the range that is 165 x 2.47e-3 / 470 mV, about 0.087% of tilt per mV, against 0.073 to
+0.088% per mV measured on M1 (the rising steps read less). The model card ties tc1 to the sheet,
+tc1 = -1.47e-3 - 5e-7 R_sheet, so the high and low sheet (2300 and 1700 ohm/sq) move R1's slope by
+-/+1.5e-4/K, 2.5% of tilt over the range; V_GS1 at the shifted I2 takes back about a third of it,
+and the table reads +1.71 and -1.50% for R1.
+
+Added up, the pairing's tilt is tt's +0.49%, plus about 0.08% per mV of M1's V_TN step, plus about
++/-1.6% for the sheet corner, plus +/-0.12% of CD at ss and ff. At ss_cold that is +3.82% (measured
++3.88%, drift 4.10%), at ff_hot -2.75% (-2.64%, 4.10%), at sf_hot -4.96% (-4.83%, 5.84%) and at fs_cold
++5.50% (+5.73%, 5.56%). With bows of 1.4 to 2.7% at those corners (1.61, 2.44, 2.71 and 1.36%) a trim at 27 C leaves a floor of
+about 4% at ss_cold and ff_hot and about 5.5 to 5.8% at the sf and fs pairings; the centring below
+reaches 5.71% at best, so the second figure is nearer 5.7% than 5.5%. The trimmed code does not
+tell the shares apart: sf with the high resistor trims at code 27 with a tilt of -2.21%, and ss_cold
+at code 21 with +3.88% (kit pairings on the extracted core and array, "Crossing runs").
+
+## Centring over the five locked corners
+
+    python3 design/centring.py --stage first --candidates 16:1.0 15:1.0 17:1.0 16:0.97 16:0.985 16:1.03
+    python3 design/centring.py --stage locked --candidates 16:1.0 16:0.985 16:0.98 16:0.97
+
+drift_card (`--schematic --samples 0 --at vdd=5.0`) on copies of the schematic netlists in the build
+folder with M1's unit count or R1's length changed (COUNT:SCALE), at commit 8fefd44 with the scripts
+not yet committed; the committed core is unchanged. The schematics read the same 5.84% and 5.56% at
+sf_hot and fs_cold as the extracted core and array. Each cell gives drift, tilt and trimmed code.
+
+| candidate | tt | ss_cold | ff_hot | sf_hot | fs_cold | worst |
+|---|---|---|---|---|---|---|
+| M1 16, R1 14.2 um (the design) | 2.19%, +0.49%, 15 | 4.10%, +3.88%, 21 | 4.10%, -2.64%, 10 | 5.84%, -4.83%, 11 | 5.56%, +5.73%, 19 | 5.84% |
+| M1 15 | | | | 5.29%, -4.16%, 11 | 6.07%, +6.29%, 19 | 6.07% |
+| M1 17 | | | | 6.38%, -5.47%, 11 | 5.11%, +5.21%, 20 | 6.38% |
+| R1 +3% | | | | 6.09%, -5.13%, 12 | 5.35%, +5.49%, 21 | 6.09% |
+| R1 -1.5% | 2.25%, +0.62%, 15 | 4.19%, +4.01%, 20 | 3.99%, -2.51%, 9 | 5.72%, -4.69%, 10 | 5.67%, +5.86%, 19 | 5.72% |
+| R1 -2% | 2.27%, +0.67%, 15 | 4.22%, +4.05%, 20 | 3.96%, -2.46%, 9 | 5.67%, -4.64%, 10 | 5.71%, +5.90%, 18 | 5.71% |
+| R1 -3% | 2.32%, +0.76%, 14 | 4.29%, +4.15%, 19 | 3.89%, -2.36%, 8 | 5.59%, -4.53%, 10 | 5.79%, +5.98%, 18 | 5.79% |
+
+One M1 unit moves every tilt by about 0.6%, which oversteps the balance: 15 units trade sf_hot's
+5.84% for 6.07% at fs_cold. R1 moves the tilts by about 0.09% per percent of length, with the
+current, and balances sf_hot against fs_cold near 2% shorter, at 5.71%. No candidate lowers the
+worst case by more than 0.2%: the best gains 0.13%, and costs 0.12% at ss_cold (4.22%), 0.08% at tt
+and one trim code at most corners.
 
 ## What the runs show
 
