@@ -114,12 +114,13 @@ def headroom(candidate, cells, folder):
     edits.write_cells(probed, place / "cells")
     results = {}
     for process, spread in HEADROOM_CORNERS:
-        name = f"{process}_{spread}"
-        saved = place / f"{name}.json"
+        name = f"headroom_{process}_{spread}"
+        folder_name = f"{process}_{spread}"
+        saved = place / f"{folder_name}.json"
         if saved.is_file():
             results[name] = json.loads(saved.read_text())
             continue
-        kit = place / name / "header.spice"
+        kit = place / folder_name / "header.spice"
         kit.parent.mkdir(parents=True, exist_ok=True)
         kit.write_text(card_resistor.corner_header(process, spread, spread))
         header = card_resistor.restore_header(kit, kit.parent)
@@ -133,12 +134,12 @@ def headroom(candidate, cells, folder):
         deck = deck.replace("\n.endc", f"\nlet m3_margin = m3_vsd - abs({M3_VDSAT}[n])\nprint m3_margin\n.endc", 1)
         if M3_VDSAT not in deck:
             raise edits.EditError("the headroom deck has no save line for M3's cascode")
-        (place / name / "headroom.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", str(place / name / "headroom.sp")], cwd=ROOT,
+        (place / folder_name / "headroom.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", str(place / folder_name / "headroom.sp")], cwd=ROOT,
                               capture_output=True, text=True)
-        (place / name / "headroom.log").write_text(done.stdout + done.stderr)
+        (place / folder_name / "headroom.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
-            raise edits.EditError(f"the headroom deck failed at {name}; see {place / name / 'headroom.log'}")
+            raise edits.EditError(f"the headroom deck failed at {name}; see {place / folder_name / 'headroom.log'}")
         figures = crossings.read_figures(done.stdout)
         wanted = ("iout_ua", "unit_margin", "m3_vsd", "m3_margin", "m3_cascode_margin")
         if any(key not in figures for key in wanted):
@@ -193,7 +194,7 @@ def main(argv=None):
                 text += f"; codes {min(codes):.0f} to {max(codes):.0f} ({'inside' if inside else 'outside'} {CODES[0]} to {CODES[1]})"
             if checks_headroom:
                 text += "; " + "; ".join(f"{key}: unit margin {value['unit_margin']:.3f} V, M3 margin {value['m3_margin']:.3f} V (V_SD {value['m3_vsd']:.3f} V)"
-                                         for key, value in result.items() if key.endswith("_high"))
+                                         for key, value in result.items() if key.startswith("headroom_"))
             print(text, flush=True)
     except (edits.EditError, card_resistor.CardError, OSError, ValueError) as error:
         print(f"centring: {error}", file=sys.stderr)

@@ -270,9 +270,9 @@ def table(results, run_name):
             where = f"{vdd:g} V, {crossing.vccd:g} V, " + ("-40 to 125 C" if bench.name == "drift_card" else f"{temp:g} C")
             lines.append(f"| {crossing.name} | {crossing.process}, res {crossing.spread} | {where} | "
                          f"{bench.name} | {describe(bench, result)} | {verdict(bench, result)} |")
-    lines += ["", *pairing_table(results)]
     lines += ["", "| crossing | why it is run |", "|---|---|"]
     lines += [f"| {crossing.name} | {crossing.reason} |" for crossing in CROSSINGS]
+    lines += ["", *pairing_table(results)]
     return "\n".join(lines) + "\n"
 
 

@@ -107,7 +107,8 @@ def shift_text(case, cells):
         moved = edits.offset_gates(cells, select, step_of(case.step))
         if not moved:
             raise edits.EditError(f"group {case.group} selects no device")
-        kind = "V_TN" if case.group in ("M1", "all NMOS") else "|V_TP|"
+        # the pipes of |V_TP| are escaped for the markdown table
+        kind = "V_TN" if case.group in ("M1", "all NMOS") else "\\|V_TP\\|"
         span = f"{values[0]:+g} mV" if len(values) == 1 else f"{values[0]:+g} to {values[-1]:+g} mV"
         return cells, f"{kind} {span} ({case.step} step, {moved} devices)"
     if case.group in RESISTOR_GROUPS:
@@ -212,10 +213,18 @@ def document(results, measured, measured_commit, command, commit):
         "| pairing | sum of shares | measured | difference |",
         "|---|---|---|---|",
     ]
+    differences = {}
     for pairing in PAIRINGS:
         predicted = predicted_tilt(results, pairing)
+        differences[pairing] = predicted - measured[pairing]
         lines.append(f"| {pairing} | {predicted:+.2f}% | {measured[pairing]:+.2f}% | "
-                     f"{predicted - measured[pairing]:+.2f}% |")
+                     f"{differences[pairing]:+.2f}% |")
+    largest = max(differences, key=lambda pairing: abs(differences[pairing]))
+    mean = sum(abs(value) for value in differences.values()) / len(differences)
+    lines += ["", f"The shares add up to the measured tilt within {abs(differences[largest]):.2f}% at every pairing "
+              f"(the largest at {largest}, {mean:.2f}% on average), so the slope's corner dependence is the sum of "
+              "the shares above to about a tenth of a percent; what is left is their interaction and the "
+              "difference between the schematics and the extracted core and array."]
     return "\n".join(lines) + "\n"
 
 

@@ -183,7 +183,7 @@ What failed
 Cause
    The slope's shares, one device group at a time at tt on the schematics ("Drift search of the
    core", sections "Slope shares" and "The slope's floor"): M1's V_TN moves the tilt by 0.073 to
-   0.088% per mV, as I2 = V_GS1/R1 with V_GS1 near 0.47 V predicts (0.087% per mV), and every other
+   0.087% per mV, as I2 = V_GS1/R1 with V_GS1 near 0.47 V predicts (0.087% per mV), and every other
    NMOS adds nothing; a PMOS step common to every PMOS moves it by less than 0.01%; the sheet corner
    moves it by +1.64 and -1.42% through R1's tc1, which the model card ties to the sheet; the CD
    shifts of ss and ff by 0.12%. sf and fs move V_TN by 46 mV against 20.5 mV at ss and ff, and the
