@@ -163,8 +163,8 @@ def main():
     node_axes.grid(True, alpha=0.3)
     node_axes.set_xlabel("time (us), supply ramped from 0 to 4.5 V in 10 us")
     node_axes.set_ylabel("pcas (solid), kick gate (dotted) (V)")
-    save(figure, current_axes, "indwidref start-up at 4.5 V and -40 C, resistor body TC as on the kit's model card "
-         "(signoff sim startup_card)", "startup.png")
+    save(figure, current_axes, "indwidref start-up at 4.5 V and -40 C, card's resistor TC (signoff sim startup_card)",
+         "startup.png")
     return 0
 
 

@@ -196,7 +196,9 @@ Other targets run outside CI, and each writes a record that is committed.
 | `make model-params` | the model bench at the five corners, two at a time, fitted into the model's parameter file | `model/indwidref_params.svh` |
 | `make trim-record` | the production trim on the model over 1000 mismatch draws at each of the five corners | `doc/trim_record.md` |
 | `make trim-mismatch` | the trim bench over 100 mismatch samples at tt | `doc/trim_mismatch.md` |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the drift at the fifteen pairings of the kit's MOS and resistor corners | `doc/crossings.md` |
+| `make drift-mismatch` | drift_card over 20 fixed-seed mismatch samples at sf_hot, the worst locked corner | `doc/drift_mismatch.md` |
+| `make slope-shares` | the output slope's shares by device group, threshold and sheet steps on copies of the schematics | `doc/drift_search.md` |
 | `make plots` | the datasheet's curves and the layout plots | `doc/*.png` |
 | `make datasheet` | the datasheet's characteristics from the last `signoff run` | `doc/datasheet.md` |
 

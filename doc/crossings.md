@@ -2,81 +2,81 @@
 
 # Crossing runs
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, at commit 33ec1df, by `make crossings`. Every figure comes from `signoff sim` on the netlists that signoff/indwidref.toml names, the extracted core and output array and the schematics of the other blocks with junction areas and estimated wire loads, on the kit's models with no mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.
+Each block's shortest bench was run once at the crossings of the specification's ranges, at commit 37d14bf, by `make crossings`. Every figure comes from `signoff sim` on the netlists that signoff/indwidref.toml names, the extracted core and output array and the schematics of the other blocks with junction areas and estimated wire loads, on the kit's models with no mismatch samples. startup_card and drift_card use the resistor body coefficient of the kit's model card.
 
 The supply, load and shifter benches run at the crossing's own supply and temperature. startup_card ramps to 4.5 V at the crossing's temperature. The trim deck holds 27 C and drift_card sweeps -40 to 125 C itself, so these two run once for each pairing of process and resistors, and every one of the fifteen pairings of the kit's MOS and resistor corners has them at 5.0 V. The verdict column names every row of the specification, or of the project, that the run missed. The start-up deck starts from zero, so it solves no operating point at t = 0, where the poly resistor's model can land on a false one.
 
 | crossing | process, resistors | vdd, vccd, temp | bench | figures | verdict |
 |---|---|---|---|---|---|
-| ss_cold | ss, res high | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 4.457, trimmed_error_pct -0.7764, span_ratio 2.101, step_pct 3.552 | all met |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | supply | line_ppm_per_v 307.6 | all met |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | load | load_ppm_per_v 59.26 | all met |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | startup_card | settle_us 13.33, final_na 4350 | all met |
-| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 4.099, drift_0_100_pct 2.164, tilt_pct 3.88, best 21 | drift_card_tc missed |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 4.458, trimmed_error_pct -0.7598, span_ratio 2.101, step_pct 3.552 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | supply | line_ppm_per_v 212.4 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | load | load_ppm_per_v 84.72 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | startup_card | settle_us 11.67, final_na 4351 | all met |
+| ss_cold | ss, res high | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 4.114, drift_0_100_pct 2.176, tilt_pct 3.903, best 21 | drift_card_tc missed |
 | ss_cold | ss, res high | 4.5 V, 1.62 V, -40 C | shifter | rise_delay_ns 1.727, fall_delay_ns 1.35, high_drop_mv 4.667e-06, low_drop_mv 4.345e-06 | all met |
-| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 135.2 | all met |
-| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 101.5 | all met |
-| ss_res_low_cold | ss, res low | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 12.16, final_na 6114 | all met |
+| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 143.8 | all met |
+| ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 116 | all met |
+| ss_res_low_cold | ss, res low | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 10.55, final_na 6115 | all met |
 | ss_res_low_cold | ss, res low | 5 V, 1.8 V, -40 C | shifter | rise_delay_ns 1.522, fall_delay_ns 1.027, high_drop_mv 4.363e-06, low_drop_mv 4.283e-06 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.21, trimmed_error_pct -1.127, span_ratio 2.102, step_pct 3.554 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 114.7 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 55.01 | all met |
-| ss_res_low | ss, res low | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 13.54, final_na 6241 | all met |
-| ss_res_low | ss, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.277, drift_0_100_pct 0.8348, tilt_pct 0.6683, best 7 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.212, trimmed_error_pct -1.105, span_ratio 2.102, step_pct 3.554 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 125.9 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 91.96 | all met |
+| ss_res_low | ss, res low | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 10.66, final_na 6243 | all met |
+| ss_res_low | ss, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.287, drift_0_100_pct 0.8372, tilt_pct 0.6936, best 7 | all met |
 | ss_res_low | ss, res low | 5 V, 1.8 V, 27 C | shifter | rise_delay_ns 1.706, fall_delay_ns 1.009, high_drop_mv 5.435e-06, low_drop_mv 5.525e-06 | all met |
-| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 243.5 | all met |
-| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 153.1 | all met |
-| ss_res_low_hot | ss, res low | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 16.5, final_na 6136 | all met |
+| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 152.5 | all met |
+| ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 82.71 | all met |
+| ss_res_low_hot | ss, res low | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.95, final_na 6138 | all met |
 | ss_res_low_hot | ss, res low | 5 V, 1.8 V, 125 C | shifter | rise_delay_ns 1.943, fall_delay_ns 0.984, high_drop_mv 0.03, low_drop_mv 0.03 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 5.823, trimmed_error_pct 0.6371, span_ratio 2.102, step_pct 3.554 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | supply | line_ppm_per_v 663.7 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | load | load_ppm_per_v 233 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | startup_card | settle_us 16.81, final_na 5616 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 4.097, drift_0_100_pct 2.158, tilt_pct -2.645, best 10 | drift_card_tc missed |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 27 C | trim | untrimmed_ua 5.824, trimmed_error_pct 0.6553, span_ratio 2.102, step_pct 3.553 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | supply | line_ppm_per_v 187.4 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | load | load_ppm_per_v 54.8 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | startup_card | settle_us 10.39, final_na 5618 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, -40 to 125 C | drift_card | drift_pct 4.079, drift_0_100_pct 2.147, tilt_pct -2.621, best 10 | drift_card_tc missed |
 | ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | shifter | rise_delay_ns 1.762, fall_delay_ns 0.892, high_drop_mv 0.119, low_drop_mv 0.119 | all met |
-| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | top | iout_ua 4.283, code_step_dip_pct 176.1, code_step_settle_us 1.607, falling_vccd_error_pct 0.002008, falling_vccd_pad_na 0.009483, detect_falling_v 0.5384 | all met |
-| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 210.9 | all met |
-| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 117.5 | all met |
-| ff_res_high_cold | ff, res high | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 12.96, final_na 4116 | all met |
+| ff_hot_low_supply | ff, res low | 4.5 V, 1.62 V, 125 C | top | iout_ua 4.284, code_step_dip_pct 166.3, code_step_settle_us 1.807, falling_vccd_error_pct 7.002e-05, falling_vccd_pad_na 0.009483, detect_falling_v 0.5384 | all met |
+| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | supply | line_ppm_per_v 236.9 | all met |
+| ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | load | load_ppm_per_v 187.9 | all met |
+| ff_res_high_cold | ff, res high | 4.5 V, 1.8 V, -40 C | startup_card | settle_us 11.24, final_na 4116 | all met |
 | ff_res_high_cold | ff, res high | 5 V, 1.8 V, -40 C | shifter | rise_delay_ns 1.268, fall_delay_ns 0.796, high_drop_mv 3.971e-06, low_drop_mv 3.887e-06 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.171, trimmed_error_pct 0.399, span_ratio 2.101, step_pct 3.553 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 220.6 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 85.55 | all met |
-| ff_res_high | ff, res high | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 14.69, final_na 4195 | all met |
-| ff_res_high | ff, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.22, drift_0_100_pct 0.8914, tilt_pct 0.2139, best 24 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.171, trimmed_error_pct 0.4127, span_ratio 2.101, step_pct 3.553 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | supply | line_ppm_per_v 215.3 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | load | load_ppm_per_v 157.6 | all met |
+| ff_res_high | ff, res high | 4.5 V, 1.8 V, 27 C | startup_card | settle_us 10.68, final_na 4195 | all met |
+| ff_res_high | ff, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.202, drift_0_100_pct 0.8824, tilt_pct 0.2377, best 24 | all met |
 | ff_res_high | ff, res high | 5 V, 1.8 V, 27 C | shifter | rise_delay_ns 1.404, fall_delay_ns 0.785, high_drop_mv 0.001, low_drop_mv 0.001 | all met |
-| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 816.3 | all met |
-| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 513.4 | all met |
-| ff_res_high_hot | ff, res high | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 18.83, final_na 4109 | all met |
+| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | supply | line_ppm_per_v 296 | all met |
+| ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | load | load_ppm_per_v 153.5 | all met |
+| ff_res_high_hot | ff, res high | 4.5 V, 1.8 V, 125 C | startup_card | settle_us 10.75, final_na 4110 | all met |
 | ff_res_high_hot | ff, res high | 5 V, 1.8 V, 125 C | shifter | rise_delay_ns 1.577, fall_delay_ns 0.771, high_drop_mv 0.13, low_drop_mv 0.13 | all met |
 | shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | shifter | rise_delay_ns 1.618, fall_delay_ns 1.435, high_drop_mv 5.899e-06, low_drop_mv 5.821e-06 | all met |
-| shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | top | iout_ua 5.199, code_step_dip_pct 309.2, code_step_settle_us 1.211, falling_vccd_error_pct 0.0007886, falling_vccd_pad_na 0.003134, detect_falling_v 0.8846 | all met |
-| tt | tt, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.032, trimmed_error_pct 0.6492, span_ratio 2.102, step_pct 3.553 | all met |
-| tt | tt, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.188, drift_0_100_pct 0.8017, tilt_pct 0.4875, best 15 | all met |
-| tt_res_high | tt, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.314, trimmed_error_pct -0.05411, span_ratio 2.101, step_pct 3.553 | all met |
-| tt_res_high | tt, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.996, drift_0_100_pct 1.346, tilt_pct 2.122, best 23 | all met |
-| tt_res_low | tt, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.017, trimmed_error_pct 1.255, span_ratio 2.102, step_pct 3.554 | all met |
-| tt_res_low | tt, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.894, drift_0_100_pct 1.348, tilt_pct -0.9232, best 8 | all met |
-| ss_res_nom | ss, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.197, trimmed_error_pct -0.7699, span_ratio 2.102, step_pct 3.553 | all met |
-| ss_res_nom | ss, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.037, drift_0_100_pct 1.36, tilt_pct 2.167, best 14 | all met |
-| ss_res_high | ss, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.457, trimmed_error_pct -0.7699, span_ratio 2.101, step_pct 3.553 | all met |
-| ss_res_high | ss, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.097, drift_0_100_pct 2.163, tilt_pct 3.879, best 21 | drift_card_tc missed |
-| ff_res_nom | ff, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.868, trimmed_error_pct -0.4392, span_ratio 2.102, step_pct 3.553 | all met |
-| ff_res_nom | ff, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.196, drift_0_100_pct 1.526, tilt_pct -1.333, best 17 | all met |
-| ff_res_low | ff, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.824, trimmed_error_pct 0.6411, span_ratio 2.102, step_pct 3.554 | all met |
-| ff_res_low | ff, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.098, drift_0_100_pct 2.16, tilt_pct -2.645, best 10 | drift_card_tc missed |
-| sf_res_nom | sf, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.676, trimmed_error_pct -0.1292, span_ratio 2.101, step_pct 3.553 | all met |
-| sf_res_nom | sf, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.912, drift_0_100_pct 2.693, tilt_pct -3.641, best 19 | drift_card_tc missed |
-| sf_res_high | sf, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.004, trimmed_error_pct 0.00369, span_ratio 2.101, step_pct 3.553 | all met |
-| sf_res_high | sf, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.85, drift_0_100_pct 1.936, tilt_pct -2.206, best 27 | all met |
-| sf_res_low | sf, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.598, trimmed_error_pct -0.7254, span_ratio 2.102, step_pct 3.554 | all met |
-| sf_res_low | sf, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 5.84, drift_0_100_pct 3.386, tilt_pct -4.833, best 11 | drift_card_tc missed |
-| fs_res_nom | fs, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.387, trimmed_error_pct 0.4163, span_ratio 2.102, step_pct 3.553 | all met |
-| fs_res_nom | fs, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.161, drift_0_100_pct 2.192, tilt_pct 3.948, best 13 | drift_card_tc missed |
-| fs_res_high | fs, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.622, trimmed_error_pct 0.8121, span_ratio 2.101, step_pct 3.553 | all met |
-| fs_res_high | fs, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 5.563, drift_0_100_pct 3.284, tilt_pct 5.733, best 19 | drift_card_tc missed |
-| fs_res_low | fs, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.434, trimmed_error_pct -0.482, span_ratio 2.102, step_pct 3.554 | all met |
-| fs_res_low | fs, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.157, drift_0_100_pct 1.432, tilt_pct 2.372, best 6 | all met |
+| shifter_cold | ss, res high | 5.5 V, 1.62 V, -40 C | top | iout_ua 5.2, code_step_dip_pct 292.5, code_step_settle_us 1.275, falling_vccd_error_pct 1.923e-05, falling_vccd_pad_na 0.003134, detect_falling_v 0.8846 | all met |
+| tt | tt, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.033, trimmed_error_pct 0.6662, span_ratio 2.102, step_pct 3.553 | all met |
+| tt | tt, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.198, drift_0_100_pct 0.7936, tilt_pct 0.5092, best 15 | all met |
+| tt_res_high | tt, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.315, trimmed_error_pct -0.03815, span_ratio 2.101, step_pct 3.553 | all met |
+| tt_res_high | tt, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.008, drift_0_100_pct 1.354, tilt_pct 2.145, best 23 | all met |
+| tt_res_low | tt, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.018, trimmed_error_pct 1.273, span_ratio 2.102, step_pct 3.554 | all met |
+| tt_res_low | tt, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 2.876, drift_0_100_pct 1.33, tilt_pct -0.8989, best 8 | all met |
+| ss_res_nom | ss, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.198, trimmed_error_pct -0.7531, span_ratio 2.102, step_pct 3.553 | all met |
+| ss_res_nom | ss, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.055, drift_0_100_pct 1.367, tilt_pct 2.191, best 14 | all met |
+| ss_res_high | ss, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.458, trimmed_error_pct -0.7534, span_ratio 2.101, step_pct 3.553 | all met |
+| ss_res_high | ss, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.115, drift_0_100_pct 2.178, tilt_pct 3.902, best 21 | drift_card_tc missed |
+| ff_res_nom | ff, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.869, trimmed_error_pct -0.4224, span_ratio 2.101, step_pct 3.553 | all met |
+| ff_res_nom | ff, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.165, drift_0_100_pct 1.513, tilt_pct -1.305, best 17 | all met |
+| ff_res_low | ff, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.825, trimmed_error_pct 0.6593, span_ratio 2.102, step_pct 3.554 | all met |
+| ff_res_low | ff, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.074, drift_0_100_pct 2.146, tilt_pct -2.622, best 10 | drift_card_tc missed |
+| sf_res_nom | sf, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.677, trimmed_error_pct -0.112, span_ratio 2.101, step_pct 3.553 | all met |
+| sf_res_nom | sf, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.888, drift_0_100_pct 2.67, tilt_pct -3.613, best 19 | drift_card_tc missed |
+| sf_res_high | sf, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.005, trimmed_error_pct 0.01877, span_ratio 2.101, step_pct 3.552 | all met |
+| sf_res_high | sf, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.828, drift_0_100_pct 1.923, tilt_pct -2.178, best 27 | all met |
+| sf_res_low | sf, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.599, trimmed_error_pct -0.7068, span_ratio 2.102, step_pct 3.553 | all met |
+| sf_res_low | sf, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 5.816, drift_0_100_pct 3.371, tilt_pct -4.805, best 11 | drift_card_tc missed |
+| fs_res_nom | fs, res nom | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 5.388, trimmed_error_pct 0.4331, span_ratio 2.102, step_pct 3.554 | all met |
+| fs_res_nom | fs, res nom | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 4.185, drift_0_100_pct 2.207, tilt_pct 3.972, best 13 | drift_card_tc missed |
+| fs_res_high | fs, res high | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 4.623, trimmed_error_pct 0.8281, span_ratio 2.101, step_pct 3.553 | all met |
+| fs_res_high | fs, res high | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 5.584, drift_0_100_pct 3.297, tilt_pct 5.757, best 19 | drift_card_tc missed |
+| fs_res_low | fs, res low | 5 V, 1.8 V, 27 C | trim | untrimmed_ua 6.435, trimmed_error_pct -0.4652, span_ratio 2.102, step_pct 3.554 | all met |
+| fs_res_low | fs, res low | 5 V, 1.8 V, -40 to 125 C | drift_card | drift_pct 3.168, drift_0_100_pct 1.44, tilt_pct 2.393, best 6 | all met |
 
 | crossing | why it is run |
 |---|---|
@@ -109,18 +109,18 @@ The trim and drift_card runs of each pairing of the kit's MOS and resistor corne
 
 | pairing | untrimmed at 27 C | trimmed code | drift | tilt | bow |
 |---|---|---|---|---|---|
-| ss, res low | 6.210 uA | 7 | 2.28% | +0.67% | 2.04% |
-| ff, res high | 4.171 uA | 25 | 2.22% | +0.21% | 2.09% |
-| tt, res nom | 5.032 uA | 16 | 2.19% | +0.49% | 2.06% |
-| tt, res high | 4.314 uA | 23 | 3.00% | +2.12% | 1.84% |
-| tt, res low | 6.017 uA | 9 | 2.89% | -0.92% | 2.23% |
-| ss, res nom | 5.197 uA | 14 | 3.04% | +2.17% | 1.85% |
-| ss, res high | 4.457 uA | 21 | 4.10% | +3.88% | 1.61% |
-| ff, res nom | 4.868 uA | 17 | 3.20% | -1.33% | 2.29% |
-| ff, res low | 5.824 uA | 10 | 4.10% | -2.64% | 2.44% |
-| sf, res nom | 4.676 uA | 19 | 4.91% | -3.64% | 2.60% |
-| sf, res high | 4.004 uA | 27 | 3.85% | -2.21% | 2.43% |
-| sf, res low | 5.598 uA | 11 | 5.84% | -4.83% | 2.71% |
-| fs, res nom | 5.387 uA | 13 | 4.16% | +3.95% | 1.62% |
-| fs, res high | 4.622 uA | 20 | 5.56% | +5.73% | 1.36% |
-| fs, res low | 6.434 uA | 6 | 3.16% | +2.37% | 1.83% |
+| ss, res low | 6.212 uA | 7 | 2.29% | +0.69% | 2.03% |
+| ff, res high | 4.171 uA | 25 | 2.20% | +0.24% | 2.09% |
+| tt, res nom | 5.033 uA | 16 | 2.20% | +0.51% | 2.05% |
+| tt, res high | 4.315 uA | 23 | 3.01% | +2.15% | 1.83% |
+| tt, res low | 6.018 uA | 9 | 2.88% | -0.90% | 2.22% |
+| ss, res nom | 5.198 uA | 14 | 3.05% | +2.19% | 1.85% |
+| ss, res high | 4.458 uA | 21 | 4.11% | +3.90% | 1.60% |
+| ff, res nom | 4.869 uA | 17 | 3.17% | -1.31% | 2.28% |
+| ff, res low | 5.825 uA | 10 | 4.07% | -2.62% | 2.43% |
+| sf, res nom | 4.677 uA | 19 | 4.89% | -3.61% | 2.59% |
+| sf, res high | 4.005 uA | 27 | 3.83% | -2.18% | 2.43% |
+| sf, res low | 5.599 uA | 11 | 5.82% | -4.80% | 2.71% |
+| fs, res nom | 5.388 uA | 13 | 4.18% | +3.97% | 1.62% |
+| fs, res high | 4.623 uA | 20 | 5.58% | +5.76% | 1.36% |
+| fs, res low | 6.435 uA | 6 | 3.17% | +2.39% | 1.82% |

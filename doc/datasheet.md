@@ -27,7 +27,9 @@ code 16 whatever state the logic is in. The presets return as vccd falls through
 let go as it rises through 0.99 to 1.26 V (the detector and six shifters at ff, 125 C, 4.5 and 5.5 V
 and at ss, -40 C, 5.5 V, vccd falling in 5 µs and rising in 2 µs, schematic). Between that threshold and the logic's own range the shifters hold the last
 state that the logic set. A start-up circuit feeds a limited current into the core's lower mirror at power-up and lets go
-once the core conducts. The core's own feedback takes that current, so the output does not jump.
+once a copy of the output path, eight output units under their own cascode, conducts 3 to 6% of its
+final current. The core's own feedback takes the kick's current, so the output does not jump, and a
+code step cannot turn the kick on again.
 
 ## Pins
 
