@@ -146,8 +146,8 @@ def main():
     axes.set_xlabel("time after enable rises (us)")
     axes.set_ylabel("output at code 16 (uA)")
     axes.legend(fontsize=8)
-    save(figure, axes, "indwidref wake-up at 4.5 V and -40 C, resistor body TC as on the kit's model card "
-         "(signoff sim power_down)", "wake_up.png")
+    save(figure, axes, "indwidref wake-up at 4.5 V and -40 C, card's resistor TC (signoff sim power_down)",
+         "wake_up.png")
 
     figure, (current_axes, node_axes) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
     for corner in CORNERS:

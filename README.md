@@ -53,7 +53,7 @@ I2 is made flat to first order in the core: M1 runs in moderate inversion, where
 falls at the same relative rate as R1, so I2 = V_GS1/R1 holds. The output units are copies of M4 with a
 short R4 unit each, so the output branch adds almost no slope of its own. A V_GS/R current that is flat
 to first order keeps a bow of about 2% over -40 to 125 C, and the NMOS, PMOS and resistor corners each
-tilt it, so the drift reads about 2 to 4% over the corners (see Status).
+tilt it, so the drift reads 2.2 to 5.8% over the five corners (see Status).
 
 One cascode on the summed drain of the units sets their V_SD from pcas, a fixed drop below vdd made by
 cascode_bias, so neither vdd nor the output voltage reaches the units. M4 has a cascode of the same
@@ -80,79 +80,88 @@ chip that sets enable low and then turns vccd off stays off.
 
 ## Results
 
-All figures come from the CI run of `.ci/run` on a clean clone at commit c96c268, which runs
+All figures come from the CI run of `.ci/run` on a clean clone at commit ddc3b84, which runs
 `signoff run` on the three configurations. Rows of the whole macro (`signoff/indwidref.toml`)
 simulate the extracted core and output array with the other blocks as schematics with junction areas
 and estimated wire loads. The rows of `signoff/core.toml` and `signoff/output_array.toml` simulate the
 extracted block alone with its neighbours as schematics. The corners are tt (5.0 V, 27 C), ss_cold
-(ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V) and ff_hot (ff, 5.5 V, 125 C, low,
-vccd 1.98 V). Rows marked "card" run the same deck with the res_xhigh_po body temperature coefficient
-of the kit's model card restored, because ngspice drops it.
+(ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V), ff_hot (ff, 5.5 V, 125 C, low, vccd
+1.98 V), sf_hot (sf, 5.5 V, 125 C, low, vccd 1.62 V) and fs_cold (fs, 4.5 V, -40 C, high, vccd
+1.98 V). Rows marked "card" run the same deck with the res_xhigh_po body temperature coefficient of
+the kit's model card restored, because ngspice drops it. Where a row runs at -40 and 125 C, a cell
+gives both ends of its range.
 
-| row | limit | tt | ss_cold | ff_hot | netlists | status |
-|---|---|---|---|---|---|---|
-| output at code 16 | 4.75 to 5.25 µA, tt | 5.03 µA | | | extracted core and array | met |
-| untrimmed output at code 16 | 3.8 to 7.8 µA | 5.03 µA | 5.20 µA | 4.28 µA | extracted core and array | met |
-| pad against iout in test mode | ±1% | 0.0002% | 0.0004% | 0.0001% | extracted core and array | met |
-| 5 V supply current | ≤ 50 µA, tt | 17.3 µA | | | extracted core and array | met |
-| drift -40 to 125 C, card | ≤ 4% | 2.19% | 4.10% | 4.10% | extracted core and array | open |
-| drift 0 to 100 C, card | ≤ 1.5%, stretch | 0.80% | 2.16% | 2.16% | extracted core and array | missed |
-| drift -40 to 125 C, card, 20 mismatch samples at tt | ≤ 4% | 2.11 to 2.38% | | | extracted core and array | met |
-| drift -40 to 125 C, kit's flat resistor | ≤ 4% | 45.0% | 44.6% | 45.2% | extracted core and array | open (tool) |
-| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 151 | 308 | 163 | extracted core and array | met |
-| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 64 | 59 | 151 | extracted core and array | met |
-| error after trim, 27 C | ±2.5% | +0.65% | -0.77% | +0.64% | extracted core and array | met |
-| error after trim, 20 mismatch samples at tt | ±2.5% | -1.01 to +1.07% | | | extracted core and array | met |
-| untrimmed output, 20 mismatch samples at tt | reported | 4.84 to 5.25 µA | | | extracted core and array | |
-| untrimmed output at 27 C | reported | 5.03 µA | 4.46 µA | 5.82 µA | extracted core and array | |
-| trim span, code 31 over code 0 | ≥ 2 | 2.102 | 2.101 | 2.102 | extracted core and array | met |
-| trim step | 3 to 4% | 3.553% | 3.553% | 3.554% | extracted core and array | met |
-| uneven trim steps after settling (project row) | 0 | 0 | 0 | 0 | extracted core and array | met |
-| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs | 17.65 µs | 18.41 µs | 16.81 µs | extracted core and array | met |
-| start-up peak over final, card (project row) | ≤ 2 | 1.35 | 1.44 | 1.22 | extracted core and array | met |
-| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 17.45 µs | extracted core and array | open (tool) |
-| pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | extracted core and array | met |
-| output with vccd off against code 16 | ±1% | -0.012% | -0.009% | -0.037% | extracted core and array | met |
-| the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.012% | | | extracted core and array | met |
-| settled code steps against their share | ≤ 5% | 0.14% | 0.15% | 0.13% | extracted core and array | met |
-| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.0011%, 0.003 nA | 0.0008%, 0.002 nA | 0.0023%, 0.008 nA | extracted core and array | met |
-| 5 V supply current with enable low, -40 and 125 C (project row) | ≤ 1000 nA, stretch 100 nA at tt | 121 nA (85 nA at 27 C) | 60 nA | 236 nA | extracted core and array | met |
-| iout, pad with enable low (project rows) | ≤ 1 nA | 0.56, 0.009 nA | 0.54, 0.010 nA | 0.62, 0.009 nA | extracted core and array | met |
-| start-up resistors with enable low (project row) | ≤ 10 mV | 0.35 mV | 0.22 mV | 0.54 mV | extracted core and array | met |
-| wake-up to 1%, -40 and 125 C, 4.5 V, card (project row) | ≤ 20 µs | 14.07 µs | 14.64 µs | 13.43 µs | extracted core and array | met |
-| wake-up peak over final (project row) | ≤ 2 | 1.00 | 1.00 | 1.00 | extracted core and array | met |
-| enable low with vccd off and back: supply, iout (project rows) | ≤ 1 µA, ≤ 1 nA | 0.43 µA, 0.58 nA | 0.30 µA, 0.44 nA | 0.69 µA, 0.78 nA | extracted core and array | met |
-| enable low in test mode: iout and pad (project row) | ≤ 1 nA | 0.58 nA | 0.44 nA | 0.78 nA | extracted core and array | met |
-| current after enable returns, against before (project row) | ±1% | 0.014% | 0.007% | 0.068% | extracted core and array | met |
-| level shifter delay, rising and falling | ≤ 50 ns | 1.55, 0.89 ns | 1.73, 1.35 ns | 1.44, 0.68 ns | schematic | met |
-| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 18.19 µs | 19.08 µs | 17.76 µs | extracted core | met |
-| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 131 | 397 | 198 | extracted core | met |
-| array span (array configuration) | ≥ 2 | 2.1015 | 2.1015 | 2.1016 | extracted array | met |
-| DRC, LVS of the core and the array | none, match | pass | | | layout | met |
-| model against the transistors, fitted in the run | ≤ 1% | 0.20% | 0.19% | 0.21% | extracted core and array, and the model | met |
-| model against the transistors, committed parameters (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | extracted core and array, and the model | met |
-| model against the transistors with enable low (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.24 nA | extracted core and array, and the model | met |
-| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and the model | met |
-| flow: setup and hold slack at slow and fast Liberty, 5% derate | ≥ 0 ns | 22.93, 0.117 ns | | | routed layout | met |
-| flow: detailed router's violations | 0 | 0 | | | routed layout | met |
-| planted faults caught (two circuit, one layout, one logic, one power-down) | 5 of 5 | 5 | | | as the fault needs | met |
+| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
+|---|---|---|---|---|---|---|---|
+| output at code 16 | 4.75 to 5.25 µA, tt | 5.03 µA | | | | | met |
+| untrimmed output at code 16 | 3.8 to 7.8 µA | 5.03 µA | 5.20 µA | 4.29 µA | 4.04 µA | 5.36 µA | met |
+| pad against iout in test mode | ±1% | 0.0000% | 0.0000% | 0.0002% | 0.0002% | 0.0000% | met |
+| 5 V supply current | ≤ 50 µA, tt | 19.1 µA | | | | | met |
+| drift -40 to 125 C, card | ≤ 4% | 2.20% | 4.11% | 4.07% | 5.82% | 5.58% | open (out of reach) |
+| drift 0 to 100 C, card | ≤ 1.5%, stretch | 0.79% | 2.18% | 2.15% | 3.37% | 3.30% | missed |
+| drift -40 to 125 C, card, 20 mismatch samples at tt | ≤ 4% | 2.11 to 2.45% | | | | | met |
+| drift -40 to 125 C, kit's flat resistor | ≤ 4% | 45.0% | 44.6% | 45.1% | 47.5% | 42.5% | open (tool) |
+| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 168 | 212 | 187 | 204 | 211 | met |
+| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 123 | 85 | 286 | 296 | 84 | met |
+| error after trim, 27 C | ±2.5% | +0.67% | -0.75% | +0.66% | -0.71% | +0.83% | met |
+| error after trim, 20 mismatch samples at tt | ±2.5% | -1.03 to +1.15% | | | | | met |
+| untrimmed output, 20 mismatch samples at tt | reported | 4.79 to 5.21 µA | | | | | |
+| untrimmed output at 27 C | reported | 5.03 µA | 4.46 µA | 5.83 µA | 5.60 µA | 4.62 µA | |
+| trim span, code 31 over code 0 | ≥ 2 | 2.102 | 2.101 | 2.102 | 2.102 | 2.101 | met |
+| trim step | 3 to 4% | 3.553% | 3.553% | 3.554% | 3.553% | 3.553% | met |
+| uneven trim steps after settling (project row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs; ≤ 13 µs (project row) | 10.90 to 10.92 µs | 11.61 to 11.67 µs | 10.10 to 10.39 µs | 10.10 to 10.47 µs | 11.59 to 11.99 µs | met |
+| start-up peak over final, card (project row) | ≤ 1.5 | 1.09 to 1.29 | 1.07 to 1.27 | 1.11 to 1.29 | 1.12 to 1.25 | 1.09 to 1.34 | met |
+| start-up's kick gate once settled, card (project row) | ≤ 0.1 V | 1.4 to 3.4 mV | 1.2 to 2.9 mV | 1.7 to 3.9 mV | 1.9 to 4.2 mV | 1.1 to 2.7 mV | met |
+| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 9.94 to 10.57 µs | 10.00 to 10.70 µs | 60 µs at 125 C | open (tool) |
+| loop phase margin at M2's gate, -40 and 125 C, card (project row) | ≥ 45° | 55.2 to 63.3° | 56.7 to 64.3° | 53.4 to 62.1° | 53.9 to 63.2° | 56.0 to 63.7° | met |
+| loop phase margin at M4's gates, the same (project row) | ≥ 45° | 57.3 to 58.3° | 57.8 to 58.6° | 58.0 to 58.3° | 56.7 to 58.8° | 58.1 to 58.3° | met |
+| self-bias loop's DC return ratio, the same (project row) | 0 to 1 | 0.044 to 0.122 | 0.043 to 0.119 | 0.045 to 0.125 | 0.047 to 0.133 | 0.042 to 0.112 | met |
+| vdd step 4.5 to 5.5 to 4.5 V in 1 µs: excursion, settling to 1% (project rows) | ≤ 10%, ≤ 5 µs | 4.63%, 1.26 µs | 5.20%, 1.24 µs | 4.58%, 1.32 µs | 4.78%, 1.34 µs | 4.99%, 1.22 µs | met |
+| pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | 0.008 nA | 0.002 nA | met |
+| output with vccd off against code 16 | ±1% | 0% | 0% | 0% | 0% | 0% | met |
+| the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.00002% | | | | | met |
+| settled code steps against their share | ≤ 5% | 0.14% | 0.15% | 0.13% | 0.13% | 0.15% | met |
+| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.00002%, 0.003 nA | 0.00002%, 0.002 nA | 0.00007%, 0.008 nA | 0%, 0.008 nA | 0.00002%, 0.002 nA | met |
+| 5 V supply current with enable low, -40 and 125 C (project row) | ≤ 1000 nA, stretch 100 nA at tt | 70 to 121 nA (85 nA at 27 C) | 21 to 60 nA | 172 to 236 nA | 173 to 274 nA | 12 to 52 nA | met |
+| iout, pad with enable low (project rows) | ≤ 1 nA | 0.56, 0.009 nA | 0.54, 0.010 nA | 0.62, 0.009 nA | 0.65, 0.009 nA | 0.53, 0.010 nA | met |
+| start-up resistor with enable low (project row) | ≤ 10 mV | 0.08 mV | 0.07 mV | 0.09 mV | 0.10 mV | 0.08 mV | met |
+| wake-up to 1%, -40 and 125 C, 4.5 V, card (project row) | ≤ 20 µs | 5.64 to 5.66 µs | 6.34 to 7.29 µs | 4.73 to 5.01 µs | 4.44 to 5.07 µs | 6.33 to 8.24 µs | met |
+| wake-up peak over final (project row) | ≤ 1.5 | 1.02 to 1.08 | 1.03 to 1.14 | 1.02 to 1.03 | 1.02 to 1.03 | 1.02 to 1.19 | met |
+| enable low with vccd off and back: supply, iout (project rows) | ≤ 1 µA, ≤ 1 nA | 0.43 µA, 0.58 nA | 0.30 µA, 0.44 nA | 0.69 µA, 0.78 nA | 0.68 µA, 0.78 nA | 0.32 µA, 0.43 nA | met |
+| enable low in test mode: iout and pad (project row) | ≤ 1 nA | 0.58 nA | 0.44 nA | 0.78 nA | 0.78 nA | 0.43 nA | met |
+| current after enable returns, against before (project row) | ±1% | 0.002% | 0.001% | 0.007% | 0.008% | 0.001% | met |
+| level shifter delay, rising and falling | ≤ 50 ns | 1.55, 0.89 ns | 1.73, 1.35 ns | 1.44, 0.68 ns | 1.71, 1.14 ns | 1.40, 0.69 ns | met |
+| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 10.56 to 11.05 µs | 11.23 to 11.78 µs | 10.00 to 10.42 µs | 10.00 to 10.55 µs | 11.48 to 11.80 µs | met |
+| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 158 | 137 | 232 | 267 | 129 | met |
+| array span (array configuration) | ≥ 2 | 2.101 | 2.101 | 2.101 | 2.101 | 2.102 | met |
+| DRC, LVS of the core and the array | none, match | pass | | | | | met |
+| model against the transistors, fitted in the run | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
+| model against the transistors, committed parameters (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
+| model against the transistors with enable low (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.24 nA | 0.23 nA | 0.24 nA | met |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | met |
+| flow: setup and hold slack at slow and fast Liberty, 5% derate | ≥ 0 ns | 22.93, 0.117 ns | | | | | met |
+| flow: detailed router's violations | 0 | 0 | | | | | met |
+| planted faults caught (two circuit, one layout, one logic, two start-up) | 6 of 6 | 6 | | | | | met |
 
-![Output against temperature at the three corners](doc/drift_corners.png)
+![Output against temperature at the five corners](doc/drift_corners.png)
 
-The plot comes from `make plots` (doc/plot_curves.py), which runs the drift_card bench at the three
-corners on the extracted core and array, at the same commit as the table. The ss_cold curve rises by
-about 5% over the range, the tilt that the corners add to the bow of about 2% that every corner shares.
+The plot comes from `make plots` (doc/plot_curves.py), which runs the drift_card bench at the five
+corners on the extracted core and array, at commit fc850a7, whose circuits are those of the table.
+Every corner keeps a bow of 1.4 to 2.7%. ss_cold and fs_cold add a rising tilt (+3.9 and +5.8% over
+the range) and ff_hot and sf_hot a falling one (-2.6 and -4.8%), which come from M1's threshold and
+the resistor's sheet corner, so the drift reads 4.1% at ss_cold and ff_hot and 5.6 to 5.8% at the
+skewed corners (see Status).
 
 The start-up figure is the worse of -40 and 125 C. A start-up run that ends outside its capture range,
 or still moves by 0.1% in its last 10 µs, reads as the whole 60 µs run. On the kit's flat resistor the
 core, compensated against the card's coefficient, ends below the capture range at 125 C, which is why
 those runs read 60 µs.
 
-After a code step the output settles to 1% within 1.21 to 1.61 µs over the three corners. Its worst
-excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads 212 to 269% of the
-settled output, and pbias rises by 185 to 235 mV when a leg's gates join it (top bench, same run, no
-row judges these). The settled currents after every step are within 0.15% of their share (row
-code_steps).
+After a code step the output settles to 1% within 1.21 to 2.03 µs over the five corners, longest at
+sf_hot. Its worst excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads
+199 to 254% of the settled output (top bench, same run, no row judges these). The settled currents
+after every step are within 0.15% of their share (row code_steps).
 
 ## Layout
 
@@ -166,7 +175,9 @@ units share one row in common-centroid order, each M3 unit under its own R3 unit
 stand in one row over p-substrate with dummies at both ends. The output units lie in one row in which
 every leg is spread about the centre, each under its own R4 unit over an n-well tied to vdd. Every net
 runs on a metal2 track of its own in the channel that its terminals reach, and the tracks of a net join
-on metal3 past the right-hand end. The plots come from `make plots` (doc/plot_layout.py) on the GDS of
+on metal3 past the right-hand end. The drawn core takes 74040 µm² and the output array 57689 µm²
+(area figures of the CI run at commit ddc3b84); the core grew from 60032 µm² when Ccomp was doubled
+and M2 widened for the loop's phase margin. The plots come from `make plots` (doc/plot_layout.py) on the GDS of
 the same commit.
 
 ## Building and testing
@@ -181,13 +192,44 @@ machine that has these, two commands are the whole set-up.
 
 `make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
 them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI
-runs. On 8 cores the whole of `.ci/run` took 23 min 59 s on a clean clone at commit c96c268. Of
-that, the rows of `signoff/indwidref.toml` took 653 s and its five planted faults 704 s, of which
-the top bench, rerun at tt for the layout fault, is the longest single run (about 6 minutes). A
-second clean-clone run at commit 02d46e4, which changed only documents and records, took 25 min 55 s
-with the same verdicts. `signoff` prints its verdict on its last line, and
-only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN,
-and this macro is not signed off.
+runs. On 8 cores the whole of `.ci/run` took 2703 s (45 min 3 s) on a clean clone at commit ddc3b84
+with an empty HOME, the first run at the five corners, against an aim of 40 minutes. Of that, the
+rows of `signoff/indwidref.toml` took 1136 s and its six planted faults 1479 s; the core's
+configuration took about 150 s and the array's about 25 s. `signoff` prints its verdict on its last
+line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is
+SIGNOFF OPEN, and this macro is not signed off.
+
+The time of each bench in that run, from `python3 doc/bench_times.py` on its run folders: the summed
+time of its runs (corners, temperatures and mismatch samples), and the span from the first run's
+start to the last run's end, shorter where runs overlapped. The planted faults rerun the benches of
+their rows (top at tt for the layout fault, the model at five corners for the R3 fault, power_down and
+startup_card at five corners and two temperatures, trim at five corners) and are not in the table.
+
+| configuration | bench | runs | summed time (s) | span (s) |
+|---|---|---|---|---|
+| indwidref | top | 5 | 2157 | 470 |
+| indwidref | power_down | 21 | 1637 | 254 |
+| indwidref | model | 5 | 1539 | 383 |
+| indwidref | drift_card | 25 | 1334 | 813 |
+| indwidref | preset | 20 | 477 | 141 |
+| indwidref | startup_card | 10 | 399 | 170 |
+| indwidref | line_step | 5 | 351 | 81 |
+| indwidref | trim | 25 | 320 | 107 |
+| indwidref | startup | 10 | 288 | 63 |
+| indwidref | drift | 5 | 242 | 139 |
+| indwidref | loop | 10 | 160 | 70 |
+| indwidref | supply | 5 | 104 | 60 |
+| indwidref | load | 5 | 99 | 47 |
+| indwidref | flow | 1 | 80 | 80 |
+| indwidref | shifter | 5 | 3 | 3 |
+| indwidref | logic | 1 | under 1 | under 1 |
+| core | core_startup | 10 | 123 | 21 |
+| core | core_supply | 5 | 34 | 12 |
+| output_array | array | 5 | 23 | 5 |
+
+The longest span is drift_card's, whose 20 mismatch samples at tt follow the corners, and the faults
+take longer than the rows: the R3 fault alone reruns the model bench at five corners, whose own runs
+sum to 1539 s. No gate leaves CI for time; the faults' choice of rows is the place to gain.
 
 Other targets run outside CI, and each writes a record that is committed.
 
@@ -233,7 +275,7 @@ a row of the project) the worst error of the committed parameter file, so a desi
 `make model-params` fails. The planted fault `tests/faults/r3_digits_swapped.patch` draws the R3
 units at 39.5 um instead of 93.5 um, which moved the fitted first-order term from 182 to 233 ppm/C
 at tt on the design of commit c2b7c38 (a scratch run of the model bench). In the CI run at commit
-c96c268 the fault check found the committed model 2.12 to 2.17% off at the three corners and caught it by model_committed.
+ddc3b84 the fault check found the committed model 2.12 to 2.17% off at the five corners and caught it by model_committed.
 
 ## Test access and production trim
 
@@ -326,20 +368,20 @@ mode. In the last row trim_code bit 4 and both currents were unknown at both sam
 `signoff/pending` lists every open row and every part not built yet, and CI prints it. The main open
 points are these.
 
-- The drift on the card's resistor misses 4% by 0.10% at ss_cold and ff_hot. With M4 and the units
-  at one V_SD the output cascode no longer adds its own tilt, and the core is centred so that the two
-  corners carry equal drift. What remains is a bow of 1.6 to 2.4% that no core size removes and a
-  tilt swing of about 6.5% between ss_cold and ff_hot, which comes from the locked pairing of ss with
-  the high resistor corner and of ff with the low one. Each attempt is in `doc/failures.rst`.
+- The drift on the card's resistor misses 4% at four of the five locked corners: 4.11% at ss_cold,
+  4.07% at ff_hot, 5.82% at sf_hot and 5.58% at fs_cold (2.20% at tt). The slope follows M1's
+  threshold, about 0.08% of tilt per mV, and the resistor's sheet corner, about ±1.6%, and a trim at
+  27 C sees neither, so the row is out of reach for this core (doc/drift_search.md, sections "Slope
+  shares", "The slope's floor" and "Centring over the five locked corners"; the drift at all fifteen
+  pairings is in the datasheet). A second trim of the slope would be needed.
 - Rows marked "tool" fail on the kit's header only because ngspice drops the resistor's temperature
   coefficient. Their card versions stand in.
-- The start-up on the card's resistor settles in up to 18.4 µs at ss_cold and 125 C, and the core
-  alone in up to 19.1 µs, inside their 20 µs but with little to spare, because pcas rises slowly
-  through cascode_bias once the kick lets it go.
+- signoff reports an error on drift_card_tc as well as its miss: it reads the lock's out_of_reach
+  records, which cite documents by title, as file names.
 
 Every part of the specification is built: the circuit, the two drawn blocks, the real-number model
 and its bench, the logic testbench, the flow and the planted faults (two in circuits, one in the
-layout and one in the logic, and one in the power-down mode).
+layout, one in the logic, one in the power-down mode and one in the start-up's sense).
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
 the design review with the runs that cover them.
