@@ -204,6 +204,8 @@ Status
    about 5.7% at sf_hot and fs_cold. Margin needs a slope that the trim can see, a second trim of
    M1's unit count chosen from V_GS1 and I2 at 27 C in the same insertion, or a compensation whose
    coefficient follows V_TN; that is a product option for later. Listed in ``signoff/pending``.
+   After the loop-margin change of the core (M2 at W 16, Ccomp doubled) the CI run at commit
+   ddc3b84 reads 2.20, 4.11, 4.07, 5.82 and 5.58% at tt, ss_cold, ff_hot, sf_hot and fs_cold.
 
 False operating points of short R4 units in the transient benches
 -----------------------------------------------------------------

@@ -190,7 +190,7 @@ high resistor (ss_cold), ff with the low (ff_hot), sf with the low (sf_hot) and 
 | fs, low | 6.435 µA | 6 | 3.17% | +2.39% | 1.82% |
 
 The specification's 4% holds at nine of the fifteen pairings. Over 20 mismatch samples at sf_hot the
-drift reads 5.50 to 6.16% (`make drift-mismatch`, record "drift_card over 20 mismatch samples at
+drift reads 5.46 to 6.13% (`make drift-mismatch`, record "drift_card over 20 mismatch samples at
 sf_hot").
 A user who needs 4% at every corner needs a second trim of the slope, which this macro does not have.
 

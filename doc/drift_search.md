@@ -261,9 +261,9 @@ bench of "Crossing runs" (sf with the high resistor at 4.00 uA untrimmed, code 2
 nearest the edge, and a longer R1 would push it out). Its drift over the fifteen pairings is worst at
 fs with the high resistor, 5.71%. The core's supply term at ss_cold and fs_cold was not run for it.
 
-Over 20 fixed-seed mismatch samples at sf_hot the drift reads 5.50 to 6.16% on the extracted core and
+Over 20 fixed-seed mismatch samples at sf_hot the drift reads 5.46 to 6.13% on the extracted core and
 array (`make drift-mismatch`, the record "drift_card over 20 mismatch samples at sf_hot"), about
-+/-0.3% about the nominal 5.84%, so centring within 0.13% changes nothing that a die would show.
++/-0.3% about the nominal 5.82% (record at commit 4a08ff1, after the loop-margin change of the core), so centring within 0.13% changes nothing that a die would show.
 
 ## What the runs show
 
