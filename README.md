@@ -195,7 +195,9 @@ them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `mak
 runs. On 8 cores the whole of `.ci/run` took 2703 s (45 min 3 s) on a clean clone at commit ddc3b84
 with an empty HOME, the first run at the five corners, against an aim of 40 minutes. Of that, the
 rows of `signoff/indwidref.toml` took 1136 s and its six planted faults 1479 s; the core's
-configuration took about 150 s and the array's about 25 s. `signoff` prints its verdict on its last
+configuration took about 150 s and the array's about 25 s. A second clean-clone run at commit 5022491, which
+changed only documents and records, took 2455 s (40 min 55 s) with the same verdicts (rows 997 s,
+faults 1357 s). `signoff` prints its verdict on its last
 line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is
 SIGNOFF OPEN, and this macro is not signed off.
 
