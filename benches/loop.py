@@ -36,6 +36,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import card_deck  # noqa: E402
 import card_header  # noqa: E402
 import settle  # noqa: E402
+from netlist_edits import logical_lines  # noqa: E402
 
 DECK = ROOT / "benches" / "loop.sp"
 # M4[57:0] in the core's schematic
@@ -67,17 +68,6 @@ class Mos:
 
     def diffusions(self):
         return {self.drain, self.source}
-
-
-def logical_lines(text):
-    """The netlist's lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subckt_span(lines, name):

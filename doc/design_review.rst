@@ -301,7 +301,7 @@ their measured figures, and gave the cases below.
      - high
      - The sense is eight output units under their own cascode from pcas, mirrored sixteen
        times onto the kick gate; Rpull alone turns the kick on, the sense only releases it, at
-       3 to 6% of its final current, and a re-arm takes about 2.5 us through Cfilter and Rpull.
+       3 to 6% of its final current, and a re-arm takes about 2.5 us, the time constant of Cfilter and Rpull (estimated, not simulated).
        pcas starts from vss and the kick holds it about 1 V under its level with a limited
        sink; the cascode bias's stack carries twice its former current with no hold capacitor.
      - Present: ``startup_card``, ``core_startup`` and ``power_down`` at every corner, -40 and

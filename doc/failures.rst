@@ -945,7 +945,7 @@ Attempts
 
 Fix
    Eight sense units with a mirror of sixteen at L 1 onto the kick gate: the kick lets go at 3
-   to 6% of the sense's final current within about 0.3 us, and a re-arm takes about 2.5 us
+   to 6% of the sense's final current within about 0.3 us, and a re-arm takes about 2.5 us (the time constant of Rpull and Cfilter)
    through Cfilter (0.3 pF to pd_hv_b) and Rpull, longer than a code step's dip of about
    0.5 us. The kick holds pcas about 1 V under its level with a W 0.42 L 20 sink, and the
    cascode bias's stack (eight W 8 L 10 PMOS, Msink at twice the mirror) has no hold

@@ -22,7 +22,9 @@ ff_hot, output at 0.5 V: units 0.30 to 0.44 V above their V_DSsat (codes 31 and 
 the lowest code that the trim and drift benches pick at any corner
 vdd - V(pcas) - V_SG(cascode): 0.44 to 0.53 V at ss_cold, 0.71 to 0.84 V at ff_hot, 0.61 V at tt,
 below the planned 0.6 V at ss_cold, where the units still keep 0.18 V
-M3 keeps 0.34 V across it at ss_cold and 0.52 V at ff_hot} 180 -380 0 0 0.2 0.2 {}
+M3 keeps 0.34 V across it at ss_cold and 0.52 V at ff_hot
+With the L 10 stack, at 4.5 V, -40 C, output at 3.0 V, code 31 (design/centring.py --stage headroom):
+units 0.184 V and M3 0.141 V above V_DSsat with ss, 0.175 and 0.133 V with sf, both with the high resistor} 180 -380 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -500 0 0 {name=p3 lab=pbias}

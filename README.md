@@ -67,7 +67,7 @@ The start-up circuit's pull-up resistor turns the kick on. The kick lifts node a
 long source follower, and holds pcas about 1 V under its level with a limited sink, so every cascode
 conducts while the core starts. M1 sinks the kick's current, so I2 rises only with M1's V_GS. A copy of
 the output path, eight output units under their own cascode from pcas, senses the core's current and
-releases the kick at 3 to 6% of its final value; a re-arm takes about 2.5 us, longer than the dip of a
+releases the kick at 3 to 6% of its final value; a re-arm takes about 2.5 us (the time constant of the pull-up and the filter capacitor, not simulated), longer than the dip of a
 code step. pcas then rises about 1 V through the stack of cascode_bias, which carries twice its former
 current with no hold capacitor, and the output settles within about 2 us of the supply's ramp.
 

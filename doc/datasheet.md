@@ -233,7 +233,7 @@ plot), and pbias rises while a leg's gates join it. The settled current after ev
 the CI run at commit ddc3b84, extracted core and array. No row judges the spike or the settling
 time, so the code should change only while the load can tolerate its bias settling for about 2 µs.
 By design a code step does not turn the start-up's kick on again: the sense falls for about 0.5 µs,
-and a re-arm takes about 2.5 µs. No bench yet reads the kick gate during the code steps.
+and a re-arm takes about 2.5 µs, the time constant of the pull-up and the filter capacitor (estimated, not simulated). No bench yet reads the kick gate during the code steps.
 
 ## Start-up
 
