@@ -195,10 +195,6 @@ C {lab_pin.sym} 860 -90 0 0 {name=l41 lab=drop7}
 C {lab_pin.sym} 860 -30 0 0 {name=l42 lab=pcas}
 C {lab_pin.sym} 820 -60 0 0 {name=l43 lab=pcas}
 C {lab_pin.sym} 860 -60 0 0 {name=l44 lab=vdd}
-T {Wire estimate: pcas runs to the array cascode and the core's M3 cascode} 600 40 0 0 0.2 0.2 {}
-C {capa.sym} 640 140 0 0 {name=Cwire_pcas value=50f}
-C {lab_pin.sym} 640 110 0 0 {name=l45 lab=pcas}
-C {lab_pin.sym} 640 170 0 0 {name=l46 lab=vss}
 T {Power-down: Mstack_off cuts the stack from vdd, W 8 L 1 so that its drop in operation stays near
 3 mV at the stack's 2 uA; Mpcas_off, W 1 L 1, holds pcas at vss, so that a wake-up starts as a power-up does} 180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 420 0 0 {name=Mstack_off
