@@ -1,0 +1,10 @@
+* Hand-written: the reference with its internal nets renamed and its devices in another order, which matches
+.subckt mirror vdd vss bias out
+*.PININFO vdd:B vss:B bias:I out:O
+XRtail net1 vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1 m=1
+XMtail net2 bias net1 vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 sa=0 sb=0 sd=0 mult=1 m=1
+XMmirror_b out net2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' sa=0 sb=0 sd=0
++ mult=1 m=1
+XMmirror_a net2 net2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ sa=0 sb=0 sd=0 mult=1 m=1
+.ends
