@@ -4,16 +4,112 @@ K {}
 V {}
 S {}
 E {}
-T {1.8 V to 5 V level shifter with power-up presets} -400 -420 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=vccd}
-C {devices/iopin.sym} -400 -280 0 0 {name=p3 lab=vss}
-C {devices/ipin.sym} -400 -250 0 0 {name=p4 lab=in}
-C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=preset_low}
-C {devices/ipin.sym} -400 -190 0 0 {name=p6 lab=preset_high}
-C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=out}
-C {devices/opin.sym} -400 -130 0 0 {name=p8 lab=out_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=Mp_in
+T {1.8 V to 5 V level shifter with power-up presets} -400 -520 0 0 0.4 0.4 {}
+T {input inverter on vccd, drives only Mn_right} 120 -165 0 0 0.2 0.2 {}
+T {input inverter} 120 135 0 0 0.2 0.2 {}
+T {weak long load so that (W/L)n/(W/L)p is 19 (flips at ss -40 C with vccd 1.62 V and vdd 5.5 V)} 1020 -165 0 0 0.2 0.2 {}
+T {gate swings only to vccd, so it is wide and short} 1020 135 0 0 0.2 0.2 {}
+T {matches Mp_left} 1770 -165 0 0 0.2 0.2 {}
+T {matches Mn_left} 1770 135 0 0 0.2 0.2 {}
+T {With vccd off the input inverter floats, and out's rise couples in_b up through Mn_right by 0.5 V, so Mn_right fights the preset. The clamps hold in_b at vss while either preset is high.} 190 640 0 0 0.2 0.2 {}
+T {same as Mn_clamp_low} 620 435 0 0 0.2 0.2 {}
+T {same as Mn_preset_low} 1470 435 0 0 0.2 0.2 {}
+T {5 V gate with 4.8 times the load W/L, wins with vccd at 0} 2220 435 0 0 0.2 0.2 {}
+N -400 -400 2600 -400 {lab=vdd}
+N -400 600 2600 600 {lab=vss}
+N -400 -300 20 -300 {lab=vccd}
+N 20 -300 40 -300 {lab=vccd}
+N 20 -180 20 -300 {lab=vccd}
+N 20 -150 40 -150 {lab=vccd}
+N 40 -150 40 -300 {lab=vccd}
+N 20 180 20 600 {lab=vss}
+N 20 150 40 150 {lab=vss}
+N 40 150 40 600 {lab=vss}
+N -400 0 -60 0 {lab=in}
+N -20 -150 -60 -150 {lab=in}
+N -60 -150 -60 0 {lab=in}
+N -60 0 -60 150 {lab=in}
+N -60 150 -20 150 {lab=in}
+N -60 150 -60 260 {lab=in}
+N -60 260 840 260 {lab=in}
+N 840 260 840 150 {lab=in}
+N 840 150 880 150 {lab=in}
+N 20 -120 20 0 {lab=in_b}
+N 20 0 20 120 {lab=in_b}
+N 20 0 100 0 {lab=in_b}
+N 100 0 100 220 {lab=in_b}
+N 100 220 270 220 {lab=in_b}
+N 270 220 520 220 {lab=in_b}
+N 520 220 1590 220 {lab=in_b}
+N 1590 220 1590 150 {lab=in_b}
+N 1590 150 1630 150 {lab=in_b}
+N 920 -180 920 -400 {lab=vdd}
+N 920 -150 940 -150 {lab=vdd}
+N 940 -150 940 -400 {lab=vdd}
+N 920 180 920 600 {lab=vss}
+N 920 150 940 150 {lab=vss}
+N 940 150 940 600 {lab=vss}
+N 1670 -180 1670 -400 {lab=vdd}
+N 1670 -150 1690 -150 {lab=vdd}
+N 1690 -150 1690 -400 {lab=vdd}
+N 1670 180 1670 600 {lab=vss}
+N 1670 150 1690 150 {lab=vss}
+N 1690 150 1690 600 {lab=vss}
+N 920 -120 920 0 {lab=out_b}
+N 920 0 920 120 {lab=out_b}
+N 920 0 980 0 {lab=out_b}
+N 980 0 1370 0 {lab=out_b}
+N 1370 0 1590 0 {lab=out_b}
+N 1590 0 1590 -150 {lab=out_b}
+N 1590 -150 1630 -150 {lab=out_b}
+N 980 0 980 -330 {lab=out_b}
+N 980 -330 2600 -330 {lab=out_b}
+N 1670 -120 1670 0 {lab=out}
+N 1670 0 1670 120 {lab=out}
+N 1670 0 1730 0 {lab=out}
+N 1730 0 2120 0 {lab=out}
+N 2120 0 2600 0 {lab=out}
+N 1730 0 1730 -260 {lab=out}
+N 1730 -260 840 -260 {lab=out}
+N 840 -260 840 -150 {lab=out}
+N 840 -150 880 -150 {lab=out}
+N 270 480 270 600 {lab=vss}
+N 270 450 290 450 {lab=vss}
+N 290 450 290 600 {lab=vss}
+N 190 380 190 450 {lab=preset_low}
+N 190 450 230 450 {lab=preset_low}
+N 270 420 270 220 {lab=in_b}
+N 520 480 520 600 {lab=vss}
+N 520 450 540 450 {lab=vss}
+N 540 450 540 600 {lab=vss}
+N 440 520 440 450 {lab=preset_high}
+N 440 450 480 450 {lab=preset_high}
+N 520 420 520 220 {lab=in_b}
+N 1370 480 1370 600 {lab=vss}
+N 1370 450 1390 450 {lab=vss}
+N 1390 450 1390 600 {lab=vss}
+N 1290 520 1290 450 {lab=preset_high}
+N 1290 450 1330 450 {lab=preset_high}
+N 1370 420 1370 0 {lab=out_b}
+N 2120 480 2120 600 {lab=vss}
+N 2120 450 2140 450 {lab=vss}
+N 2140 450 2140 600 {lab=vss}
+N 2040 380 2040 450 {lab=preset_low}
+N 2040 450 2080 450 {lab=preset_low}
+N 2120 420 2120 0 {lab=out}
+N -400 380 190 380 {lab=preset_low}
+N 190 380 2040 380 {lab=preset_low}
+N -400 520 440 520 {lab=preset_high}
+N 440 520 1290 520 {lab=preset_high}
+C {devices/iopin.sym} -400 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -300 0 1 {name=p2 lab=vccd}
+C {devices/iopin.sym} -400 600 0 1 {name=p3 lab=vss}
+C {devices/ipin.sym} -400 0 0 0 {name=p4 lab=in}
+C {devices/ipin.sym} -400 380 0 0 {name=p5 lab=preset_low}
+C {devices/ipin.sym} -400 520 0 0 {name=p6 lab=preset_high}
+C {devices/opin.sym} 2600 0 0 0 {name=p7 lab=out}
+C {devices/opin.sym} 2600 -330 0 0 {name=p8 lab=out_b}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=Mp_in
 W=1
 L=0.5
 nf=1
@@ -27,12 +123,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l_Mp_in_0 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l_Mp_in_1 sig_type=std_logic lab=vccd}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l_Mp_in_2 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l_Mp_in_3 sig_type=std_logic lab=vccd}
-T {input inverter on vccd, drives only Mn_right} 70 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -180 0 0 {name=Mn_in
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=Mn_in
 W=0.5
 L=0.5
 nf=1
@@ -46,12 +137,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -180 0 0 {name=l_Mn_in_0 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 -210 0 1 {name=l_Mn_in_1 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l_Mn_in_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l_Mn_in_3 sig_type=std_logic lab=vss}
-T {input inverter} 70 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=Mp_left
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -150 0 0 {name=Mp_left
 W=0.42
 L=1
 nf=1
@@ -65,12 +151,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_Mp_left_0 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_Mp_left_1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_Mp_left_2 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_Mp_left_3 sig_type=std_logic lab=vdd}
-T {weak long load so that (W/L)n/(W/L)p is 19 (flips at ss -40 C with vccd 1.62 V and vdd 5.5 V)} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 0 0 0 {name=Mp_right
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1650 -150 0 0 {name=Mp_right
 W=0.42
 L=1
 nf=1
@@ -84,12 +165,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 0 0 0 {name=l_Mp_right_0 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l_Mp_right_1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l_Mp_right_2 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l_Mp_right_3 sig_type=std_logic lab=vdd}
-T {matches Mp_left} 570 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=Mn_left
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 150 0 0 {name=Mn_left
 W=4
 L=0.5
 nf=1
@@ -103,12 +179,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 150 0 0 {name=l_Mn_left_0 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 120 0 1 {name=l_Mn_left_1 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l_Mn_left_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l_Mn_left_3 sig_type=std_logic lab=vss}
-T {gate swings only to vccd, so it is wide and short} 70 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 150 0 0 {name=Mn_right
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1650 150 0 0 {name=Mn_right
 W=4
 L=0.5
 nf=1
@@ -122,12 +193,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 150 0 0 {name=l_Mn_right_0 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 520 120 0 1 {name=l_Mn_right_1 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 520 180 0 1 {name=l_Mn_right_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 150 0 1 {name=l_Mn_right_3 sig_type=std_logic lab=vss}
-T {matches Mn_left} 570 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 330 0 0 {name=Mn_preset_low
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 450 0 0 {name=Mn_preset_low
 W=1
 L=0.5
 nf=1
@@ -141,12 +207,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 330 0 0 {name=l_Mn_preset_low_0 sig_type=std_logic lab=preset_low}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l_Mn_preset_low_1 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 20 360 0 1 {name=l_Mn_preset_low_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l_Mn_preset_low_3 sig_type=std_logic lab=vss}
-T {5 V gate with 4.8 times the load W/L, wins with vccd at 0} 70 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 330 0 0 {name=Mn_preset_high
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1350 450 0 0 {name=Mn_preset_high
 W=1
 L=0.5
 nf=1
@@ -160,12 +221,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 330 0 0 {name=l_Mn_preset_high_0 sig_type=std_logic lab=preset_high}
-C {devices/lab_pin.sym} 520 300 0 1 {name=l_Mn_preset_high_1 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 520 360 0 1 {name=l_Mn_preset_high_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 330 0 1 {name=l_Mn_preset_high_3 sig_type=std_logic lab=vss}
-T {same as Mn_preset_low} 570 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=Mn_clamp_low
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 450 0 0 {name=Mn_clamp_low
 W=0.42
 L=1
 nf=1
@@ -179,12 +235,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 480 0 0 {name=l_Mn_clamp_low_0 sig_type=std_logic lab=preset_low}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l_Mn_clamp_low_1 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l_Mn_clamp_low_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l_Mn_clamp_low_3 sig_type=std_logic lab=vss}
-T {With vccd off the input inverter floats, and out's rise couples in_b up through Mn_right by 0.5 V, so Mn_right fights the preset. The clamps hold in_b at vss while either preset is high.} 70 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 480 0 0 {name=Mn_clamp_high
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 450 0 0 {name=Mn_clamp_high
 W=0.42
 L=1
 nf=1
@@ -198,8 +249,4 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 480 0 0 {name=l_Mn_clamp_high_0 sig_type=std_logic lab=preset_high}
-C {devices/lab_pin.sym} 520 450 0 1 {name=l_Mn_clamp_high_1 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 520 510 0 1 {name=l_Mn_clamp_high_2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 480 0 1 {name=l_Mn_clamp_high_3 sig_type=std_logic lab=vss}
-T {same as Mn_clamp_low} 570 470 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 700 220 0 0 {name=l1 lab=in_b}
