@@ -27,8 +27,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Drawn blocks: each script reads its block's netlist and writes GDS under build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := core output_array
+DRAWN := core output_array steering level_shifter vccd_detect power_on
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# The small blocks stand in two rows drawn by the same helpers
+ROWS := steering level_shifter vccd_detect power_on
+$(ROWS:%=build/layout/%.gds): layout/rows.tcl
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl build/xschem/%.spice
 	@mkdir -p $(@D)
