@@ -1,4 +1,4 @@
-indwidref core supply term: vdd stepped from 4.5 to 5.5 V, the core's own current
+indwidref core supply term: vdd stepped from 4.5 to 5.5 V, the core's own current and the output at code 16
 .include $ROOT/build/xschem/startup.spice
 .include $ROOT/build/xschem/cascode_bias.spice
 .include $ROOT/build/xschem/output_array.spice
@@ -20,7 +20,7 @@ vdrain drain 0 pwl(0 0 10u 1.2)
 .control
 set num_threads=1
 option numdgt=8
-save i(vmeas)
+save i(vmeas) i(vdrain)
 * from zero, since a false operating point at t = 0 would persist through the ramp
 tran 20n 105u 0 200n uic
 set measured = "i(vmeas)"
@@ -28,6 +28,9 @@ set measured = "i(vmeas)"
 let core_ppm_per_v = 1e6*(vecmax(output) - vecmin(output))/mean(output)/1.0
 let core_low_ua = 1e6*output[0]
 let core_high_ua = 1e6*output[10]
-print core_ppm_per_v core_low_ua core_high_ua
+* the output at code 16 and 5.0 V, the level from 63 to 65 us
+meas tran output_5v avg i(vdrain) from=63u to=65u
+let iout_ua = 1e6*abs(output_5v)
+print core_ppm_per_v core_low_ua core_high_ua iout_ua
 .endc
 .end
