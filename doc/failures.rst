@@ -1014,3 +1014,29 @@ Cause
 Fix
    ``option method=gear`` in the core's and the macro's start-up decks, as in the power-down
    deck: the current is then flat to 0.0001% from 20 us.
+
+First layouts of the steering, the level shifter, the vccd detector and the power-on latch
+-----------------------------------------------------------------------------------------
+
+What failed
+   The first scripts of the four small blocks (layout/rows.tcl and each block's script) failed
+   the kit's rules in ``signoff run signoff/BLOCK.toml``, and two of the new benches read wrong
+   figures:
+
+   - steering, nwell.2a, nwell.8 and hvi.5: PMOS guard rings 0.45 um apart left two high-voltage
+     n-wells at one potential closer than the 2.0 um they need;
+   - steering, met1.2: with the PMOS rings abutted and the NMOS rings 0.75 um apart, the two rows'
+     gate columns drifted 0.45 um apart and two gate pads of one net stood 0.11 um apart;
+   - vccd_detect, via.2: overlapping gate pads of one net put two via1 cuts 0.04 um apart;
+   - power_on, capm.8 and via2.4: Cdown's bottom-plate via2 landed beside the MIM's top plate,
+     because the vss level lay within the plate's height;
+   - the steering bench read ``{vout}`` inside ``.control``, where it is not substituted;
+   - the detector bench took its falling-vccd crossing at t = 0, from preset's own rise under
+     ``uic``.
+
+Cause and fix
+   The PMOS rings of one well now abut, so they share one n-well; the NMOS row is shifted by
+   half the columns' difference so that pads of one net overlap; a pin next to a via already on
+   its jog joins it by a metal1 bridge; Cdown sits 2 um above the vss level; the steering bench
+   measures ``v(drain) - v(iout)``; the detector's falling measure starts at 140 us. All four then
+   passed DRC, LVS and their own row at the five corners.
