@@ -27,13 +27,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Drawn blocks: each script reads its block's netlist and writes GDS under build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := core output_array
+DRAWN := core output_array cascode_bias startup
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl build/xschem/%.spice
 	@mkdir -p $(@D)
 	NETLIST=build/xschem/$*.spice GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# The cascode bias and the start-up draw their rows with the helpers of rows.tcl
+build/layout/cascode_bias.gds build/layout/startup.gds: layout/rows.tcl
 
 rtl: build/rtl/test_access_cosim.vvp
 

@@ -1,4 +1,4 @@
-"""Plots of the drawn blocks for the README, from the GDS that `make layout` writes."""
+"""Plots of the drawn blocks for the README, from the GDS that `make layout` writes (every block, or those named)."""
 import os
 import sys
 from pathlib import Path
@@ -25,7 +25,8 @@ def plot(block):
 
 
 def main():
-    for block in sys.argv[1:] or ["core", "output_array"]:
+    drawn = sorted(path.stem for path in (ROOT / "build/layout").glob("*.gds"))
+    for block in sys.argv[1:] or drawn:
         print(plot(block))
 
 
