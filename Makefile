@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Drawn blocks: each script reads its block's netlist and writes GDS under build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := core output_array steering level_shifter vccd_detect power_on
+DRAWN := core output_array cascode_bias startup steering level_shifter vccd_detect power_on
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # The small blocks stand in two rows drawn by the same helpers
@@ -38,6 +38,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl build/xschem/%.spice
 	@mkdir -p $(@D)
 	NETLIST=build/xschem/$*.spice GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# The cascode bias and the start-up draw their rows on straps with the helpers of strap_rows.tcl
+build/layout/cascode_bias.gds build/layout/startup.gds: layout/strap_rows.tcl
 
 rtl: build/rtl/test_access_cosim.vvp
 
@@ -67,6 +70,7 @@ benches: netlists rtl layout
 plots: requirements netlists rtl layout
 	$(PYTHON) doc/plot_curves.py
 	$${PYTHON_EXE:-python3} doc/plot_layout.py
+	$(PYTHON) doc/plot_schematics.py
 
 # Longer mismatch run than CI's, outside CI; its record is committed
 trim-mismatch: netlists

@@ -1,4 +1,4 @@
-"""Plots of the drawn blocks for the README, from the GDS that `make layout` writes."""
+"""Plots of the drawn blocks for the README, from the GDS that `make layout` writes (every block, or those named)."""
 import os
 import sys
 from pathlib import Path
@@ -19,13 +19,17 @@ def plot(block):
     view.load_layer_props(str(LAYERS))
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().layout().top_cell().dbbox()
+    width = 800
+    height = max(200, min(800, round(width * box.height() / box.width())))
     output = ROOT / "doc" / f"layout_{block}.png"
-    view.save_image(str(output), 640, 640)
+    view.save_image(str(output), width, height)
     return output
 
 
 def main():
-    for block in sys.argv[1:] or ["core", "output_array"]:
+    drawn = sorted(path.stem for path in (ROOT / "build/layout").glob("*.gds"))
+    for block in sys.argv[1:] or drawn:
         print(plot(block))
 
 
