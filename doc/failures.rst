@@ -1040,3 +1040,44 @@ Cause and fix
    its jog joins it by a metal1 bridge; Cdown sits 2 um above the vss level; the steering bench
    measures ``v(drain) - v(iout)``; the detector's falling measure starts at 140 us. All four then
    passed DRC, LVS and their own row at the five corners.
+
+The start-up slower on the drawn start-up and cascode bias
+----------------------------------------------------------
+
+What failed
+   With the start-up and the cascode bias drawn and extracted, ``startup_card`` at -40 C settled
+   to 1% in 12.30 us at tt (10.90 us with both as schematics) and in 13.9 us at fs_cold, over the
+   project's 13 us row on the start-up's settling.
+
+Cause
+   The extracted capacitance of the two drawn blocks; it was not traced to a single node.
+
+Fix
+   The drawing was reworked before it was committed (the first drawing was not kept, so its
+   changes are not listed here); the same bench then read 11.34 to 11.38 us at tt and 12.15 to
+   12.69 us at fs_cold. With every block drawn, the five corners read 10.69 to 12.68 us
+   (``signoff sim`` of startup_card at each corner), so the margin under 13 us is 0.33 us at
+   fs_cold, the least of any row of the start-up.
+
+The vccd detector's presets late on the drawn layout
+----------------------------------------------------
+
+What failed
+   With every block drawn, ``startup_peak`` read 1.78 at ss_cold and 2.88 at fs_cold, both at
+   -40 C, over its 1.5. The peak was not the core's: a pulse of 13 uA for about 5 ns at 3.11 us,
+   with vdd at 1.40 V.
+
+Cause
+   The shifter of test_mode resolved only when preset, the detector's output, rose, and the drawn
+   detector let preset rise at 1.40 V of vdd instead of 1.13 V: its wiring put 6 fF from sense to
+   vss and 7 fF from sense_b to vdd against gate capacitors of W 4 and W 2, which hold the two nodes
+   to vdd and vss on the ramp. Until the steering decides, the array's drain has no path and charges
+   to about half of vdd; when the output switch closed, the drain's charge, about 50 fC, went into
+   the load. Rerunning the deck with each small block as its schematic in turn showed the detector
+   as the cause (1.13 V and 2.6 uA with only the detector a schematic).
+
+Fix
+   Mp_cap W 16 and Mn_cap W 8, four times wider: preset rises at 1.22 V of vdd, the pulse is
+   5.5 uA at fs_cold and the peak row reads 1.27 to 1.36 at every corner, now set by the core's
+   own overshoot. The detector grew from 1562 to 3110 um2. The pulse itself remains at every
+   power-up, a few nanoseconds at about 1.2 V of vdd; the datasheet says so.

@@ -27,6 +27,14 @@ BLOCKS = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
 # Present instance name: reference instance name. None so far: every redraw kept its names.
 RENAMED = {}
 
+# Sizes changed by design after the redraw, as {block: {device: {parameter: (reference, present)}}}.
+# The vccd detector's two gate capacitors were made four times wider once its drawn layout showed
+# that its wiring let the presets rise only at 1.4 V of vdd (Design failures, "The vccd detector's
+# presets late on the drawn layout").
+RESIZED = {
+    "vccd_detect": {"XMp_cap": {"W": ("4", "16")}, "XMn_cap": {"W": ("2", "8")}},
+}
+
 
 class NetlistError(Exception):
     pass
@@ -134,9 +142,19 @@ def test_every_block_has_a_reference():
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_schematic_netlist_matches_its_reference(block, tmp_path):
-    reference = read_netlist((REFERENCES / f"{block}.spice").read_text())
+    reference = resize(read_netlist((REFERENCES / f"{block}.spice").read_text()), RESIZED.get(block, {}))
     present = read_netlist(netlist_schematic(block, tmp_path))
     assert compare(reference, present) == []
+
+
+def resize(netlist, changes):
+    """The reference with the sizes changed after the redraw; each change must start from the reference's value."""
+    for name, parameters in changes.items():
+        device = netlist.devices[name]
+        for parameter, (old, new) in parameters.items():
+            assert device.params[parameter] == old, f"{name} {parameter}={device.params[parameter]}, listed as {old}"
+            device.params[parameter] = new
+    return netlist
 
 
 def case(name):
