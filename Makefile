@@ -36,6 +36,7 @@ $(ROWS:%=build/layout/%.gds): layout/rows.tcl
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl build/xschem/%.spice
 	@mkdir -p $(@D)
+	@rm -f $@
 	NETLIST=build/xschem/$*.spice GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 

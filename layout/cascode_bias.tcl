@@ -4,9 +4,6 @@
 # pbias and fold under them, pd_hv, vss and pcas between the NMOS and the stack, vdd under the
 # stack. Sizes and connections come from the block's netlist. Units are Magic's internal 5 nm grid.
 
-set netlist $env(NETLIST)
-set gds $env(GDS)
-
 source [file join [file dirname [info script]] strap_rows.tcl]
 
 set mirror {}

@@ -4,9 +4,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #     layout/core.tcl  (with NETLIST and GDS in the environment)
 
-set netlist $env(NETLIST)
-set gds $env(GDS)
-
 source [file join [file dirname [info script]] draw.tcl]
 
 # devices of the netlist: the unit PMOS of M3 and M4, R3 units and R1, and the rest
@@ -171,18 +168,7 @@ foreach name $capacitors {
   if {$half_l + 40 > [tallest $n_row] + 200} {error "$name is taller than the NMOS row"}
   set x [expr {$x + $half_w + 600}]
   place $name sky130_fd_pr__cap_mim_m3_1 $x $n_y 0 w [width_of $name] l [length_of $name] nx 1 ny 1
-  set plate_bottom [expr {$n_y - $half_l - 40}]
-  set left [expr {$x - $half_w - 186}]
-  set level [dict get $track_of n_pads $bottom]
-  rect metal3 $left $level [expr {$left + 80}] $plate_bottom
-  via2 [expr {$left + 40}] $level
-  set via [expr {$plate_bottom - 400}]
-  rect metal4 [expr {$x - 46}] [expr {$via - 46}] [expr {$x + 46}] [expr {$n_y - $half_l + 39}]
-  rect metal3 [expr {$x - 46}] [expr {$via - 38}] [expr {$x + 46}] [expr {$via + 38}]
-  rect via3 [expr {$x - 32}] [expr {$via - 32}] [expr {$x + 32}] [expr {$via + 32}]
-  set level [dict get $track_of n_pads $top]
-  rect metal3 [expr {$x - 38}] $level [expr {$x + 38}] $via
-  via2 $x $level
+  mim_plates $x $n_y $half_w $half_l [dict get $track_of n_pads $bottom] [dict get $track_of n_pads $top]
   set x [expr {$x + $half_w + 600}]
   set n_end $x
 }

@@ -1,5 +1,9 @@
 # Painting helpers and the netlist reader shared by the layout scripts
 
+# the block's netlist and the GDS to write, from the Makefile's environment
+set netlist $env(NETLIST)
+set gds $env(GDS)
+
 # Every X line of a netlist as device(NAME) = {nodes model L W}, continuation lines joined
 proc read_netlist {path} {
   global device
@@ -201,4 +205,39 @@ proc label_ports {netlist left} {
     label_port $port $index metal2 $left [expr {$level - 28}] [expr {$left + 200}] [expr {$level + 28}]
     incr index
   }
+}
+
+# A unit resistor over the n-well of a unit above it, as in the output array and the start-up's
+# sense: centred at x, its lower head 645 above well_bottom, its upper head and guard up to the vdd
+# strap at vdd_y; a dummy has both heads shorted to its guard. Returns the resistor's centre.
+proc unit_resistor {name length x well_bottom vdd_y dummy} {
+  set half [expr {$length * 100}]
+  set y [expr {$well_bottom + $half + 645}]
+  place $name sky130_fd_pr__res_xhigh_po_0p35 $x $y 0 \
+    w 0.35 l $length m 1 nx 1 guard 1 n_guard 1 hv_guard 1 viagr 100
+  rect metal1 [expr {$x - 25}] [expr {$y + $half + 200}] [expr {$x + 25}] $vdd_y
+  via1 $x $vdd_y
+  rect metal1 [expr {$x + 198}] [expr {$y + $half + 500}] [expr {$x + 244}] $vdd_y
+  via1 [expr {$x + 221}] $vdd_y
+  if {$dummy} {
+    set head_bottom [expr {$well_bottom + 445}]
+    rect metal1 [expr {$x - 25}] [expr {$head_bottom - 40}] [expr {$x + 244}] [expr {$head_bottom + 40}]
+  }
+  return $y
+}
+
+# A MIM capacitor's plates joined down to two metal2 levels: the bottom plate on metal3 from its
+# left edge to bottom_level, the top plate through metal4 and via3 below the plate, then on metal3
+# at x to top_level
+proc mim_plates {x y half_w half_l bottom_level top_level} {
+  set plate_bottom [expr {$y - $half_l - 40}]
+  set left [expr {$x - $half_w - 186}]
+  rect metal3 $left $bottom_level [expr {$left + 80}] $plate_bottom
+  via2 [expr {$left + 40}] $bottom_level
+  set via [expr {$plate_bottom - 400}]
+  rect metal4 [expr {$x - 46}] [expr {$via - 46}] [expr {$x + 46}] [expr {$y - $half_l + 39}]
+  rect metal3 [expr {$x - 46}] [expr {$via - 38}] [expr {$x + 46}] [expr {$via + 38}]
+  rect via3 [expr {$x - 32}] [expr {$via - 32}] [expr {$x + 32}] [expr {$via + 32}]
+  rect metal3 [expr {$x - 38}] $top_level [expr {$x + 38}] $via
+  via2 $x $top_level
 }

@@ -7,9 +7,6 @@
 # and a short metal3 bus in the gap between the rows for the drive's own nets.
 # Sizes and connections come from the array's netlist. Units are Magic's internal 5 nm grid.
 
-set netlist $env(NETLIST)
-set gds $env(GDS)
-
 source [file join [file dirname [info script]] draw.tcl]
 
 set units {}
@@ -95,17 +92,9 @@ for {set k 0} {$k <= $last} {incr k} {
     box [expr {$x - 40}] 2200 [expr {$x + 40}] 2280
     label $source FreeSans 0.1 0 0 0 c metal1
   }
-  set half [expr {$length * 100}]
-  set resistor_y [expr {$well_bottom + $half + 645}]
-  place $resistor sky130_fd_pr__res_xhigh_po_0p35 $x $resistor_y 0 \
-    w 0.35 l $length m 1 nx 1 guard 1 n_guard 1 hv_guard 1 viagr 100
-  # upper head and guard to the vdd strap
-  rect metal1 [expr {$x - 25}] [expr {$resistor_y + $half + 200}] [expr {$x + 25}] $vdd_y
-  via1 $x $vdd_y
-  rect metal1 [expr {$x + 198}] [expr {$resistor_y + $half + 500}] [expr {$x + 244}] $vdd_y
-  via1 [expr {$x + 221}] $vdd_y
+  # the R4 unit, its upper head and guard to the vdd strap
+  unit_resistor $resistor $length $x $well_bottom $vdd_y $dummy
   if {$dummy} {
-    rect metal1 [expr {$x - 25}] [expr {$head_bottom - 40}] [expr {$x + 244}] [expr {$head_bottom + 40}]
     rect metal1 [expr {$x - 40}] 2006 [expr {$x + 40}] $head_bottom
   }
 }

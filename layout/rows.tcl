@@ -10,9 +10,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # the block's netlist read and its cell opened, from NETLIST and GDS in the environment
 proc start {block} {
-  global env netlist gds
-  set netlist $env(NETLIST)
-  set gds $env(GDS)
+  global netlist
   read_netlist $netlist
   load $block -force
   snap internal

@@ -4,9 +4,6 @@
 # nets run on metal2 straps between the rows; kick and pull_top are labelled for the benches'
 # probes. Sizes and connections come from the block's netlist. Units are Magic's internal 5 nm grid.
 
-set netlist $env(NETLIST)
-set gds $env(GDS)
-
 source [file join [file dirname [info script]] strap_rows.tcl]
 
 set sense {}
@@ -64,17 +61,8 @@ for {set k -1} {$k <= $count} {incr k} {
     set name [dict get $resistor_on [lindex [nodes $unit] 2]]
     if {[length_of $name] != $r_length} {error "$name differs from the other Rsense units"}
   }
-  set half [expr {$r_length * 100}]
-  set resistor_y [expr {$well_bottom + $half + 645}]
-  place $name sky130_fd_pr__res_xhigh_po_0p35 $x $resistor_y 0 \
-    w 0.35 l $r_length m 1 nx 1 guard 1 n_guard 1 hv_guard 1 viagr 100
-  rect metal1 [expr {$x - 25}] [expr {$resistor_y + $half + 200}] [expr {$x + 25}] $vdd_top
-  via1 $x $vdd_top
-  rect metal1 [expr {$x + 198}] [expr {$resistor_y + $half + 500}] [expr {$x + 244}] $vdd_top
-  via1 [expr {$x + 221}] $vdd_top
-  if {[string match dummy* $name]} {
-    rect metal1 [expr {$x - 25}] [expr {$head_bottom - 40}] [expr {$x + 244}] [expr {$head_bottom + 40}]
-  } else {
+  unit_resistor $name $r_length $x $well_bottom $vdd_top [string match dummy* $name]
+  if {![string match dummy* $name]} {
     # the unit's source node inside its tile, named as in the schematic
     rect metal1 [expr {$x - 40}] 2006 [expr {$x + 40}] $head_bottom
     box [expr {$x - 40}] 2200 [expr {$x + 40}] 2280
@@ -155,16 +143,8 @@ set half_c [expr {[width_of Cfilter] * 100}]
 set c_x [expr {$r_left + 2 * $r_wide + 600 + $half_c + 186}]
 set c_y [expr {$kick_level + 600 + $half_c + 40 + 400}]
 place Cfilter sky130_fd_pr__cap_mim_m3_1 $c_x $c_y 0 w [width_of Cfilter] l [length_of Cfilter] nx 1 ny 1
-set plate_bottom [expr {$c_y - $half_c - 40}]
+mim_plates $c_x $c_y $half_c $half_c $pdb_level $kick_level
 set c_left [expr {$c_x - $half_c - 186}]
-rect metal3 $c_left $pdb_level [expr {$c_left + 80}] $plate_bottom
-via2 [expr {$c_left + 40}] $pdb_level
-set via [expr {$plate_bottom - 400}]
-rect metal4 [expr {$c_x - 46}] [expr {$via - 46}] [expr {$c_x + 46}] [expr {$c_y - $half_c + 39}]
-rect metal3 [expr {$c_x - 46}] [expr {$via - 38}] [expr {$c_x + 46}] [expr {$via + 38}]
-rect via3 [expr {$c_x - 32}] [expr {$via - 32}] [expr {$c_x + 32}] [expr {$via + 32}]
-rect metal3 [expr {$c_x - 38}] $kick_level [expr {$c_x + 38}] $via
-via2 $c_x $kick_level
 
 # Rpull: series segments of equal length side by side in one guard ring over p-substrate (vss),
 # joined end to end in metal1, alternately at the top and the bottom; kick and pull_top leave
