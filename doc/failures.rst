@@ -1077,7 +1077,16 @@ Cause
    as the cause (1.13 V and 2.6 uA with only the detector a schematic).
 
 Fix
-   Mp_cap W 16 and Mn_cap W 8, four times wider: preset rises at 1.22 V of vdd, the pulse is
-   5.5 uA at fs_cold and the peak row reads 1.27 to 1.36 at every corner, now set by the core's
-   own overshoot. The detector grew from 1562 to 3110 um2. The pulse itself remains at every
-   power-up, a few nanoseconds at about 1.2 V of vdd; the datasheet says so.
+   A first fix made both gate capacitors four times wider, Mp_cap W 16 and Mn_cap W 8. Reruns of
+   the same deck with one of them widened at a time showed that only Mp_cap mattered (preset at
+   1.19 V of vdd with Mp_cap alone, 1.34 V with Mn_cap alone), so Mn_cap went back to W 2. With
+   Mp_cap W 16 the peak row read 1.27 to 1.36, but ``sleep_supply`` at ff_hot rose from 0.80 to
+   0.999 uA, 0.1% under its 1 uA: Mp_cap is in inversion while sense rises as vccd falls, so its
+   capacitance there is about three times the one that helps on the vdd ramp, and sense crossed
+   the inverters' thresholds more slowly. Mp_cap became Csense, a MIM capacitor of 5 x 5 um with
+   sense on its top plate, whose capacitance does not depend on the voltage. Drawn and extracted,
+   it gives a pulse of at most 3.71 uA (fs_cold, -40 C) against a final 4.49 uA, startup_peak
+   1.27 to 1.35 at the five corners, set by the core's own overshoot, and ``sleep_supply`` 0.87 uA
+   at ff_hot and 0.85 uA at sf_hot (``signoff sim`` of startup_card and top at each corner). The
+   drawn detector shrank from 1562 to 1387 um2. The pulse itself remains at every power-up, a few
+   nanoseconds at 1.7 to 2.7 us of the 10 us ramp; the datasheet says so.

@@ -27,12 +27,15 @@ BLOCKS = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
 # Present instance name: reference instance name. None so far: every redraw kept its names.
 RENAMED = {}
 
-# Sizes changed by design after the redraw, as {block: {device: {parameter: (reference, present)}}}.
-# The vccd detector's two gate capacitors were made four times wider once its drawn layout showed
-# that its wiring let the presets rise only at 1.4 V of vdd (Design failures, "The vccd detector's
-# presets late on the drawn layout").
-RESIZED = {
-    "vccd_detect": {"XMp_cap": {"W": ("4", "16")}, "XMn_cap": {"W": ("2", "8")}},
+# Devices replaced by design after the redraw, as {block: {reference device: (present device, model,
+# parameters, the reference device's pins that the present one joins, in order)}}. The vccd
+# detector's PMOS gate capacitor became a MIM capacitor once its drawn layout showed that its wiring
+# let the presets rise only at 1.4 V of vdd (Design failures, "The vccd detector's presets late on
+# the drawn layout"): the top plate on the gate's net, sense, the bottom plate on the drain's, vdd.
+REPLACED = {
+    "vccd_detect": {
+        "XMp_cap": ("XCsense", "sky130_fd_pr__cap_mim_m3_1", {"W": "5", "L": "5", "MF": "1", "m": "1"}, (1, 0)),
+    },
 }
 
 
@@ -142,18 +145,16 @@ def test_every_block_has_a_reference():
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_schematic_netlist_matches_its_reference(block, tmp_path):
-    reference = resize(read_netlist((REFERENCES / f"{block}.spice").read_text()), RESIZED.get(block, {}))
+    reference = replace(read_netlist((REFERENCES / f"{block}.spice").read_text()), REPLACED.get(block, {}))
     present = read_netlist(netlist_schematic(block, tmp_path))
     assert compare(reference, present) == []
 
 
-def resize(netlist, changes):
-    """The reference with the sizes changed after the redraw; each change must start from the reference's value."""
-    for name, parameters in changes.items():
-        device = netlist.devices[name]
-        for parameter, (old, new) in parameters.items():
-            assert device.params[parameter] == old, f"{name} {parameter}={device.params[parameter]}, listed as {old}"
-            device.params[parameter] = new
+def replace(netlist, changes):
+    """The reference with the devices replaced after the redraw; each replaced device must be in it."""
+    for name, (new_name, model, params, pins) in changes.items():
+        old = netlist.devices.pop(name)
+        netlist.devices[new_name] = edits.Device(new_name, [old.nodes[pin] for pin in pins], model, params)
     return netlist
 
 

@@ -9,15 +9,16 @@ T {one diode drop, so Mp_leak takes over below about 0.6 to 1.0 V of vccd whatev
 T {pulls sense up when vccd falls; L 20 limits the current while vccd is up to 255 nA at ff 125 C} 120 -215 0 0 0.2 0.2 {}
 T {long keeper that sets the rising threshold} 800 -215 0 0 0.2 0.2 {}
 T {trips at 0.9 to 1.2 V of vccd against Mp_hold, and at 0.6 to 1.0 V against Mp_leak} 800 185 0 0 0.2 0.2 {}
-T {gate capacitor so that sense follows the vdd ramp; W 16, four times the first size, outweighs the
-drawn block's 6 fF from sense to vss, so the presets follow vdd from about 1.2 V at fs_cold} 1400 -215 0 0 0.2 0.2 {}
+T {MIM 5 x 5 um, about 55 fF, so that sense follows the vdd ramp against the drawn block's 6 fF
+from sense to vss; sense on the top plate, away from the substrate. A PMOS gate of W 4 let the
+presets rise only at 1.4 V of vdd once drawn, and one of W 16, in inversion while sense rises
+as vccd falls, drew more current from vdd on each edge of vccd} 1400 -215 0 0 0.2 0.2 {}
 T {L 8: sense moves slowly, so each inverter conducts from vdd to vss for microseconds as vccd
 passes the threshold. Only the device that is idle during the vdd ramp is long, Mp_inv here and
 Mn_out below, so the presets still follow vdd from about 1 V. Both edges of vccd drew 9.2 pC at
 ff 125 C 5.5 V with every device short, 3.0 pC now} 1850 -215 0 0 0.2 0.2 {}
 T {short, since it holds sense_b low while vdd ramps} 1850 185 0 0 0.2 0.2 {}
-T {gate capacitor so that sense_b stays low on the ramp; W 8 against the drawn block's
-7 fF from sense_b to vdd, as Mp_cap} 2500 185 0 0 0.2 0.2 {}
+T {gate capacitor so that sense_b stays low on the ramp} 2500 185 0 0 0.2 0.2 {}
 T {drives the presets of six shifters, short so that the presets follow the vdd ramp} 3000 -215 0 0 0.2 0.2 {}
 T {output inverter, L 4 to limit the crowbar current, as Mp_inv} 3000 185 0 0 0.2 0.2 {}
 N -400 -500 3480 -500 {lab=vdd}
@@ -46,15 +47,10 @@ N 700 200 720 200 {lab=vss}
 N 720 200 720 400 {lab=vss}
 N 700 -170 700 0 {lab=sense}
 N 700 0 700 170 {lab=sense}
+N 700 0 1300 0 {lab=sense}
+N 1300 0 1670 0 {lab=sense}
+N 1300 -170 1300 0 {lab=sense}
 N 1300 -230 1300 -500 {lab=vdd}
-N 1300 -200 1320 -200 {lab=vdd}
-N 1320 -200 1320 -500 {lab=vdd}
-N 1300 -170 1320 -170 {lab=vdd}
-N 1320 -170 1320 -200 {lab=vdd}
-N 1260 -200 1220 -200 {lab=sense}
-N 1220 -200 1220 0 {lab=sense}
-N 700 0 1220 0 {lab=sense}
-N 1220 0 1670 0 {lab=sense}
 N 1750 -230 1750 -500 {lab=vdd}
 N 1750 -200 1770 -200 {lab=vdd}
 N 1770 -200 1770 -500 {lab=vdd}
@@ -154,20 +150,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -200 0 0 {name=Mp_cap
-W=16
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 2 0 {name=Csense model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1730 -200 0 0 {name=Mp_inv
 W=0.42
 L=8
@@ -197,7 +180,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 200 0 0 {name=Mn_cap
-W=8
+W=2
 L=2
 nf=1
 mult=1
