@@ -8,8 +8,9 @@ bits add or remove units. A test-access controller in the 1.8 V domain lets a pr
 the output to a pad and override the trim code. Every transistor of the analog part is a g5v0d10v5 device
 and every resistor is res_xhigh_po. The controller is made of sky130_fd_sc_hd standard cells.
 
-The core and the output array are drawn, checked and extracted, and every row of the whole macro is
-simulated on their extracted netlists. A real-number SystemVerilog model, fitted to the transistors at
+Every analog block is drawn, checked and extracted, and every row of the whole macro is simulated on
+their extracted netlists; the macro itself is not yet drawn as a whole, so the wires between the
+blocks are estimates. A real-number SystemVerilog model, fitted to the transistors at
 each corner, carries the macro into system simulation and into the controller's testbench, and the
 controller goes through the stock OpenROAD flow. The datasheet (doc/datasheet.md) is written for users
 of the macro. Some rows are still open (see Status).
@@ -77,6 +78,13 @@ wake-up starts from the same state as a power-up. Enable has a level shifter of 
 power_on cell presets to on while vdd ramps up, so a die whose logic is not yet up still biases its
 blocks. vccd_detect does not preset it, so enable keeps its state when vccd falls and returns, and a
 chip that sets enable low and then turns vccd off stays off.
+
+The core's and the start-up's schematics, as xschem draws them (`make plots`, doc/plot_schematics.py,
+which prints xschem's SVG through ImageMagick; each picture names its schematic's commit):
+
+![Schematic of the core](doc/schematic_core.png)
+
+![Schematic of the start-up](doc/schematic_startup.png)
 
 ## Results
 
@@ -168,22 +176,50 @@ after every step are within 0.15% of their share (row code_steps).
 | core | output array |
 |---|---|
 | ![core](doc/layout_core.png) | ![output array](doc/layout_output_array.png) |
+| cascode bias | start-up |
+| ![cascode bias](doc/layout_cascode_bias.png) | ![start-up](doc/layout_startup.png) |
+| steering | level shifter |
+| ![steering](doc/layout_steering.png) | ![level shifter](doc/layout_level_shifter.png) |
+| vccd detector | power-on latch |
+| ![vccd detector](doc/layout_vccd_detect.png) | ![power-on latch](doc/layout_power_on.png) |
 
-`layout/core.tcl` and `layout/output_array.tcl` read their block's netlist and place the kit's own
-device generators in Magic (`make layout`, GDS under `build/layout`, no GDS is committed). M3 and M4
-units share one row in common-centroid order, each M3 unit under its own R3 unit; R1 and the R3 units
-stand in one row over p-substrate with dummies at both ends. The output units lie in one row in which
-every leg is spread about the centre, each under its own R4 unit over an n-well tied to vdd. Every net
-runs on a metal2 track of its own in the channel that its terminals reach, and the tracks of a net join
-on metal3 past the right-hand end. The drawn core takes 74040 µm² and the output array 57689 µm²
-(area figures of the CI run at commit ddc3b84); the core grew from 60032 µm² when Ccomp was doubled
-and M2 widened for the loop's phase margin. The plots come from `make plots` (doc/plot_layout.py) on the GDS of
-the same commit.
+Every analog block is drawn by a short Magic script in `layout/` that reads the block's netlist and
+places the kit's own device generators (`make layout`, GDS under `build/layout`, no GDS is
+committed). The scripts share the painting helpers and the netlist reader of `layout/draw.tcl`.
+
+- core (`layout/core.tcl`): M3 and M4 units share one row in common-centroid order, each M3 unit
+  under its own R3 unit; R1 and the R3 units stand in one row over p-substrate with dummies at both
+  ends; M1, M2, the cascodes, the off switches and Ccomp stand in the rows below. Each net runs on a
+  metal2 track in the channel that its terminals reach, joined on metal3 past the right-hand end.
+  The 21 tracks at a 0.8 µm pitch across the block's 308 µm width take about 5200 µm², 7% of its
+  area, so the core keeps its channels.
+- output array (`layout/output_array.tcl`): abutted unit tiles, each holding a unit PMOS on end, its
+  R4 unit over the shared n-well at vdd and the source node between them. The legs are spread about
+  the centre of the row, with a dummy tile at each end. Straps cross every tile: vdd over the
+  resistors, pbias and one gate strap per leg over the units, the summed drain under them; the
+  cascode stands at the right-hand end. The five leg drives below are one tile each, drawn alike.
+- cascode bias (`layout/cascode_bias.tcl`): the mirror units in a matched row on end with a shorted
+  dummy at each end, the NMOS fold mirror under them and the PMOS stack in one row at the bottom;
+  vdd, pbias, the fold, pd_hv, vss and pcas on metal2 straps between the rows.
+- start-up (`layout/startup.tcl`): the eight sense units on end under their Rsense units, tiled as
+  in the output array with a dummy at each end; the sense cascode and the NMOS mirror, disable and
+  kick devices in rows below; Rpull folded into 30 series segments of 49 µm in one guard ring over
+  p-substrate, joined end to end in metal1; Cfilter beside them.
+- steering, level shifter, vccd detector and power-on latch (`layout/rows.tcl` and one script each):
+  a PMOS row over an NMOS row, each NMOS under the PMOS that shares its gate, so gates meet in the
+  middle channel; each net takes a short metal2 jog per channel and a metal3 riser. The shifter's
+  input inverter has an n-well of its own at vccd, 3 µm from the vdd well of the cross-coupled pair,
+  and its 1.8 V-driven gates stay out of the vdd well; the cross-coupled pair and the input pair
+  stand side by side, and the one cell serves all seven copies.
+
+AREA_TABLE
+
+The plots come from `make plots` (doc/plot_layout.py) on the GDS of the same commit.
 
 ## Building and testing
 
 The project needs ngspice with its XSPICE code models (d_cosim with Icarus), xschem, Magic, KLayout
-and its Python module, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under
+and its Python module, Icarus Verilog, ImageMagick (for the schematic pictures of `make plots` only), OpenROAD with Yosys and the OpenROAD flow scripts under
 `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off tool. On a
 machine that has these, two commands are the whole set-up.
 
