@@ -5,6 +5,12 @@ indwidref drift: trim search at 27 C, then the trimmed code from -40 to 125 C
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vout iout 0 1.2
 
+* A conductance of 1e-15 S from every node to ground, 5 fA at 5 V, far under any current read
+* here. Without it, direct Newton iteration at -40 C overflowed the body equation of a segment of
+* the drawn start-up's pull-up, 30 series segments of the kit's poly resistor, in two mismatch
+* samples; with it the same deck reads the same drift to 1e-6 and stops on no error.
+.option rshunt=1e15
+
 .control
 set num_threads=1
 option numdgt=8

@@ -12,6 +12,11 @@ vout iout 0 dc 1.2
 .control
 set num_threads=1
 option numdgt=9
+* No gmin stepping: the drawn start-up's pull-up, 30 series segments of the kit's poly resistor,
+* adds false operating points that gmin stepping landed on (the kick gate at -0.64 V at ss_cold,
+* -40 C). A point that direct Newton iteration does not solve goes to source stepping, which ramps
+* the supplies as a slow power-up does and which the start-up carries to the running core.
+option gminsteps=0
 op
 * the operating point, which benches/loop.py checks before it reads the AC runs
 let op_b_v = v(xdut.b)

@@ -89,6 +89,10 @@ def deck_lines(points, header, netlist, vccd, settle):
     fixture = card_header.inline(ROOT / "benches" / "dc_fixture.inc")
     lines = ["* model bench points", f".include {header}", f".include {netlist}", *fixture]
     lines += ["vsupply vdd 0 dc 5.0 pwl(0 0 10u 5.0)", "vout iout 0 1.2", ".control", "set num_threads=1", "option numdgt=9"]
+    # The settling transients integrate by Gear's method, as the start-up decks do, since the
+    # trapezoidal rule let the extracted core's current creep.
+    if settle:
+        lines += ["option method=gear"]
     for index, point in enumerate(points):
         levels, test = pin_levels(point, vccd)
         lines += [f"option temp={point.temperature}", f"alter vsupply dc = {point.vdd}"]
@@ -124,6 +128,8 @@ def deck_lines(points, header, netlist, vccd, settle):
     return lines + [".endc", ".end"]
 
 
+# rounds of settling doubtful points by transient before the bench gives up
+SETTLE_ROUNDS = 4
 READING = re.compile(r"^\s*(out|pad|core|bias|still)_(\d+)\s*=\s*(\S+)\s*$")
 
 
@@ -166,9 +172,11 @@ def bends(currents):
     return deviation
 
 
-def doubtful_points(points, currents):
+def doubtful_points(points, currents, trusted=frozenset()):
     """Points that bend their temperature curve by more than 1%, more than their neighbours do, or
-    whose share of the units strays by 10% from the median of the codes at the same conditions."""
+    whose share of the units strays by 10% from the median of the codes at the same conditions.
+    A trusted point, one already settled by a transient, is never doubted and is left out of its
+    neighbours' comparison, so that a false point beside it is found."""
     doubtful = set()
 
     curves = {}
@@ -180,7 +188,9 @@ def doubtful_points(points, currents):
         indices = [curve[temperature] for temperature in TEMPERATURES]
         deviation = bends([currents[index] for index in indices])
         for position, index in enumerate(indices):
-            beside = deviation[max(position - 1, 0) : position + 2]
+            if index in trusted:
+                continue
+            beside = [deviation[near] for near in range(max(position - 1, 0), min(position + 2, len(indices))) if indices[near] not in trusted]
             if deviation[position] > 0.01 and deviation[position] == max(beside):
                 doubtful.add(index)
 
@@ -190,33 +200,40 @@ def doubtful_points(points, currents):
     for group in groups.values():
         shares = {index: currents[index] / (BASE_UNITS + points[index].code) for index in group}
         middle = numpy.median(list(shares.values()))
-        doubtful.update(index for index, share in shares.items() if len(group) > 2 and abs(share / middle - 1) > 0.1)
+        doubtful.update(index for index, share in shares.items()
+                        if len(group) > 2 and index not in trusted and abs(share / middle - 1) > 0.1)
     return sorted(doubtful)
 
 
 def simulate(points, header, netlist, vccd, folder):
     """Each point's current. An op point with implausible nodes is settled again by a power-up
     transient first, and only then are the curves judged, so that one false point does not cast
-    doubt on its neighbours."""
+    doubt on its neighbours. The curves are judged again after each round of settling, since a
+    false point beside another may stand out only once its neighbour is right; a point settled
+    once stands."""
     readings = parse_readings(card_header.run_ngspice(folder, deck_lines(points, header, netlist, vccd, False), "model_op"), len(points))
     currents = [current_of(point, reading) for point, reading in zip(points, readings)]
 
-    settled = 0
-    for attempt in (1, 2):
+    settled = set()
+    for attempt in range(1, SETTLE_ROUNDS + 2):
         if attempt == 1:
             doubtful = [index for index, reading in enumerate(readings) if implausible(reading, currents[index])]
         else:
-            doubtful = doubtful_points(points, currents)
+            doubtful = doubtful_points(points, currents, settled)
         if not doubtful:
+            if attempt > 1:
+                return currents, len(settled)
             continue
+        if attempt > SETTLE_ROUNDS:
+            raise BenchError(f"{len(doubtful)} points still doubtful after {SETTLE_ROUNDS} rounds of settling, first {points[doubtful[0]].describe()}")
         chosen = [points[index] for index in doubtful]
         lines = deck_lines(chosen, header, netlist, vccd, True)
         for index, reading in zip(doubtful, parse_readings(card_header.run_ngspice(folder, lines, f"model_settle_{attempt}"), len(chosen))):
             if reading["still"] > 5e-4:
                 raise BenchError(f"the settling transient at {points[index].describe()} still moves")
             currents[index] = current_of(points[index], reading)
-        settled += len(doubtful)
-    return currents, settled
+        settled.update(doubtful)
+    return currents, len(settled)
 
 
 def simulate_disabled(points, header, netlist, vccd, folder):

@@ -1090,3 +1090,47 @@ Fix
    at ff_hot and 0.85 uA at sf_hot (``signoff sim`` of startup_card and top at each corner). The
    drawn detector shrank from 1562 to 1387 um2. The pulse itself remains at every power-up, a few
    nanoseconds at 1.7 to 2.7 us of the 10 us ramp; the datasheet says so.
+
+False operating points with the start-up drawn
+----------------------------------------------
+
+What failed
+   The first clean-clone CI run with every block drawn (commit 1f2960c) gave no value for seven
+   rows: the loop bench at ss_cold, -40 C found the kick gate at -0.64 V and refused its AC runs;
+   the model bench's operating point at ss_cold was implausible and its settling transient still
+   moved at 60 us; and two of the 20 mismatch samples of drift_card stopped on an overflow in the
+   body equation of a resistor segment of the start-up. The same decks had solved with the
+   start-up as its schematic.
+
+Cause
+   The drawn Rpull is 30 series segments of res_xhigh_po, each with the kit's voltage- and
+   body-dependent resistance, so the operating point has more false solutions, and gmin stepping
+   landed on them. Starting guesses for kick and pull_top fixed ss_cold at -40 C but put the kick
+   gate at 4.49 V at 125 C; guesses along the whole chain left the core at 2.87 uA there.
+
+Fix
+   Each bench solves its operating points in the way its own decks showed to hold. The loop
+   bench turns gmin stepping off (``option gminsteps=0``), so a point that direct Newton
+   iteration does not solve goes to source stepping, which ramps the supplies as a slow power-up
+   does; it then found the running core at all ten corners and temperatures. The drift bench
+   adds ``.option rshunt=1e15``, 5 fA per node at 5 V: the failing sample then read the same drift
+   to 1e-6 and stopped on no error. Source stepping alone there (``option noopiter``) left several
+   samples on false points that read drifts of -800 to -6500%, and gmin stepping off in the shared
+   DC fixture broke the trim bench's transients, so each setting stays in the bench it was tried
+   on. The model bench's settling transients integrate by Gear's method,
+   as the start-up decks do, and its curves are judged again after each round of settling, up to
+   four rounds: at ss_cold two false points at -40 and -20 C stood side by side, the first round
+   settled only the one at the curve's end, and the other read 57% off.
+
+The start-up's faults invisible once it was drawn
+-------------------------------------------------
+
+What failed
+   In the same run the planted faults sense_disconnected and pull_up_in_power_down were not
+   caught: each patched the start-up's schematic, whose netlist no longer reaches any row now
+   that every row simulates the extracted start-up.
+
+Fix
+   Both faults now patch the start-up's layout script, which the fault's build redraws: the
+   sense strap stops short of Mdisable's gate, and a metal1 bar shorts Mpull_off. Run on their
+   own, each fails LVS and keeps DRC clean, and the sense fault fails the start-up's own row.

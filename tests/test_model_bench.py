@@ -159,3 +159,48 @@ def test_the_model_takes_the_set_of_its_corner(corner, tmp_path):
 def test_a_process_name_is_no_corner(tmp_path):
     with pytest.raises(model.BenchError, match="no parameter set for corner ss"):
         model.model_pairs([model.Point(27, 5.0, 1.2, 16, 0)], ROOT / "model", "ss", tmp_path)
+
+
+def fake_simulator(monkeypatch, points, op_currents):
+    """simulate() with ngspice replaced: op points read op_currents, settling transients the exact
+    current; returns the list of point batches that were settled."""
+    settled_batches = []
+
+    def deck_lines(chosen, header, netlist, vccd, settle):
+        return (chosen, settle)
+
+    def run_ngspice(folder, lines, name):
+        chosen, settle = lines
+        if settle:
+            settled_batches.append([points.index(point) for point in chosen])
+        values = [transistor_like(point) if settle else op_currents[points.index(point)] for point in chosen]
+        text = ""
+        for index, value in enumerate(values):
+            text += f"out_{index} = {value}\npad_{index} = 0\ncore_{index} = 0.7\nbias_{index} = 3.6\n"
+            text += f"still_{index} = 0\n" if settle else ""
+        return text
+
+    monkeypatch.setattr(model, "deck_lines", deck_lines)
+    monkeypatch.setattr(model.card_header, "run_ngspice", run_ngspice)
+    return settled_batches
+
+
+def test_two_false_neighbours_are_settled_in_turn(monkeypatch):
+    points = [model.Point(t, 5.0, 3.0, 16, 0) for t in model.TEMPERATURES]
+    op_currents = [transistor_like(point) for point in points]
+    op_currents[0] *= 0.64
+    op_currents[1] *= 0.64
+    batches = fake_simulator(monkeypatch, points, op_currents)
+    currents, settled = model.simulate(points, None, None, 1.8, None)
+    assert currents == [transistor_like(point) for point in points]
+    assert 0 in batches[0] and any(1 in batch for batch in batches[1:])
+
+
+def test_points_still_doubtful_after_every_round_fail(monkeypatch):
+    points = [model.Point(t, 5.0, 1.2, 16, 0) for t in model.TEMPERATURES]
+    op_currents = [transistor_like(point) for point in points]
+    op_currents[4] *= 0.9
+    fake_simulator(monkeypatch, points, op_currents)
+    monkeypatch.setattr(model, "doubtful_points", lambda points, currents, trusted=frozenset(): [0])
+    with pytest.raises(model.BenchError):
+        model.simulate(points, None, None, 1.8, None)
