@@ -17,8 +17,8 @@ xarray vdd vss pbias pcas
 * load or tester pad
 xsteering vdd vss drain iout pad test_hv test_hv_b steering
 
-* Wire estimates between the blocks. The drawn core and array bring their own from extraction,
-* and these stand for the routing that joins them at this level.
+* Wire estimates between the blocks. Every drawn block brings its own wiring from extraction;
+* these stand for the routing that will join the blocks once the macro is drawn as a whole.
 cwire_pbias pbias vss 50f
 cwire_pcas pcas vss 30f
 cwire_a a vss 20f

@@ -417,13 +417,16 @@ points are these.
 - signoff reports an error on drift_card_tc as well as its miss: it reads the lock's out_of_reach
   records, which cite documents by title, as file names.
 
-Every part of the specification is built: the circuit, the two drawn blocks, the real-number model
-and its bench, the logic testbench, the flow and the planted faults (two in circuits, one in the
-layout, one in the logic, one in the power-down mode and one in the start-up's sense).
+Every part of the specification is built: the circuit, every analog block drawn, the real-number
+model and its bench, the logic testbench, the flow and the planted faults (two in circuits, two in
+layouts, one in the logic, one in the power-down mode and one in the start-up's sense). The macro is
+not yet drawn as a whole and has no LEF.
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
 the design review with the runs that cover them.
 
-The schematics of output_array, steering, level_shifter, vccd_detect and cascode_bias were first typed
-out by short placement scripts that are not kept, and have been edited by hand since. core, startup
-and power_on were written by hand.
+The eight leaf schematics are drawn with wires. Their devices, wires and labels were placed by a
+short script that is not kept, and the files have been edited since; `tests/test_schematic_netlists.py`
+compares each block's netlist with its netlist from before the redraw (devices, sizes and nets,
+allowing for renamed internal nets), listing the one device changed by design since, the vccd
+detector's sense capacitor.

@@ -31,6 +31,13 @@ once a copy of the output path, eight output units under their own cascode, cond
 final current. The core's own feedback takes the kick's current, so the output does not jump, and a
 re-arm of the kick takes longer than a code step's dip.
 
+The core's and the start-up's schematics, as xschem draws them (`make plots`, doc/plot_schematics.py;
+each picture names its schematic's commit):
+
+![Schematic of the core](schematic_core.png)
+
+![Schematic of the start-up](schematic_startup.png)
+
 ## Pins
 
 | pin | direction | domain | function |
