@@ -88,10 +88,11 @@ which prints xschem's SVG through ImageMagick; each picture names its schematic'
 
 ## Results
 
-All figures come from the CI run of `.ci/run` on a clean clone at commit ddc3b84, which runs
-`signoff run` on the three configurations. Rows of the whole macro (`signoff/indwidref.toml`)
-simulate the extracted core and output array with the other blocks as schematics with junction areas
-and estimated wire loads. The rows of `signoff/core.toml` and `signoff/output_array.toml` simulate the
+All figures come from the CI run of `.ci/run` on a clean clone at commit d9fe2ef, which runs
+`signoff run` on the nine configurations. Rows of the whole macro (`signoff/indwidref.toml`)
+simulate every analog block from its extracted layout; only the wires between the blocks
+(`cwire_*` in `spice/indwidref_analog.spice`, 20 to 50 fF each) are estimates, since the macro is not
+yet drawn as a whole. The rows of each block's own configuration (`signoff/BLOCK.toml`) simulate the
 extracted block alone with its neighbours as schematics. The corners are tt (5.0 V, 27 C), ss_cold
 (ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V), ff_hot (ff, 5.5 V, 125 C, low, vccd
 1.98 V), sf_hot (sf, 5.5 V, 125 C, low, vccd 1.62 V) and fs_cold (fs, 4.5 V, -40 C, high, vccd
@@ -103,73 +104,95 @@ gives both ends of its range.
 |---|---|---|---|---|---|---|---|
 | output at code 16 | 4.75 to 5.25 µA, tt | 5.03 µA | | | | | met |
 | untrimmed output at code 16 | 3.8 to 7.8 µA | 5.03 µA | 5.20 µA | 4.29 µA | 4.04 µA | 5.36 µA | met |
-| pad against iout in test mode | ±1% | 0.0000% | 0.0000% | 0.0002% | 0.0002% | 0.0000% | met |
+| pad against iout in test mode | ±1% | 0.0000% | 0.0000% | 0.0000% | 0.0001% | 0.0000% | met |
 | 5 V supply current | ≤ 50 µA, tt | 19.1 µA | | | | | met |
 | drift -40 to 125 C, card | ≤ 4% | 2.20% | 4.11% | 4.07% | 5.82% | 5.58% | open (out of reach) |
 | drift 0 to 100 C, card | ≤ 1.5%, stretch | 0.79% | 2.18% | 2.15% | 3.37% | 3.30% | missed |
-| drift -40 to 125 C, card, 20 mismatch samples at tt | ≤ 4% | 2.11 to 2.45% | | | | | met |
+| drift -40 to 125 C, card, 20 mismatch samples at tt | ≤ 4% | 2.11 to 2.40% | | | | | met |
 | drift -40 to 125 C, kit's flat resistor | ≤ 4% | 45.0% | 44.6% | 45.1% | 47.5% | 42.5% | open (tool) |
-| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 168 | 212 | 187 | 204 | 211 | met |
-| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 123 | 85 | 286 | 296 | 84 | met |
+| supply regulation 4.5 to 5.5 V | ≤ 5000 ppm/V, stretch 2500 | 168 | 213 | 188 | 205 | 212 | met |
+| load regulation 0.5 to 3.0 V | ≤ 5000 ppm/V | 124 | 85 | 286 | 296 | 84 | met |
 | error after trim, 27 C | ±2.5% | +0.67% | -0.75% | +0.66% | -0.71% | +0.83% | met |
-| error after trim, 20 mismatch samples at tt | ±2.5% | -1.03 to +1.15% | | | | | met |
-| untrimmed output, 20 mismatch samples at tt | reported | 4.79 to 5.21 µA | | | | | |
-| untrimmed output at 27 C | reported | 5.03 µA | 4.46 µA | 5.83 µA | 5.60 µA | 4.62 µA | |
+| error after trim, 20 mismatch samples at tt | ±2.5% | -1.08 to +0.91% | | | | | met |
+| untrimmed output, 20 mismatch samples at tt | reported | 4.81 to 5.23 µA | | | | | |
+| untrimmed output at 27 C | reported | 5.03 µA | 4.46 µA | 5.82 µA | 5.60 µA | 4.62 µA | |
 | trim span, code 31 over code 0 | ≥ 2 | 2.102 | 2.101 | 2.102 | 2.102 | 2.101 | met |
 | trim step | 3 to 4% | 3.553% | 3.553% | 3.554% | 3.553% | 3.553% | met |
 | uneven trim steps after settling (project row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs; ≤ 13 µs (project row) | 10.90 to 10.92 µs | 11.61 to 11.67 µs | 10.10 to 10.39 µs | 10.10 to 10.47 µs | 11.59 to 11.99 µs | met |
-| start-up peak over final, card (project row) | ≤ 1.5 | 1.09 to 1.29 | 1.07 to 1.27 | 1.11 to 1.29 | 1.12 to 1.25 | 1.09 to 1.34 | met |
+| start-up to 1%, -40 and 125 C, 4.5 V, card | ≤ 20 µs; ≤ 13 µs (project row) | 11.26 to 11.56 µs | 12.03 to 12.46 µs | 10.59 to 10.72 µs | 10.41 to 10.69 µs | 12.04 to 12.68 µs | met |
+| start-up peak over final, card (project row) | ≤ 1.5 | 1.05 to 1.28 | 1.05 to 1.28 | 1.07 to 1.29 | 1.08 to 1.28 | 1.07 to 1.35 | met |
 | start-up's kick gate once settled, card (project row) | ≤ 0.1 V | 1.4 to 3.4 mV | 1.2 to 2.9 mV | 1.7 to 3.9 mV | 1.9 to 4.2 mV | 1.1 to 2.7 mV | met |
-| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 9.94 to 10.57 µs | 10.00 to 10.70 µs | 60 µs at 125 C | open (tool) |
-| loop phase margin at M2's gate, -40 and 125 C, card (project row) | ≥ 45° | 55.2 to 63.3° | 56.7 to 64.3° | 53.4 to 62.1° | 53.9 to 63.2° | 56.0 to 63.7° | met |
-| loop phase margin at M4's gates, the same (project row) | ≥ 45° | 57.3 to 58.3° | 57.8 to 58.6° | 58.0 to 58.3° | 56.7 to 58.8° | 58.1 to 58.3° | met |
+| start-up, kit's flat resistor | ≤ 20 µs | 60 µs at 125 C | 60 µs at 125 C | 10.27 to 10.78 µs | 10.22 to 10.89 µs | 60 µs at 125 C | open (tool) |
+| loop phase margin at M2's gate, -40 and 125 C, card (project row) | ≥ 45° | 55.3 to 63.4° | 56.7 to 64.3° | 53.5 to 62.2° | 54.0 to 63.3° | 56.1 to 63.7° | met |
+| loop phase margin at M4's gates, the same (project row) | ≥ 45° | 57.2 to 58.2° | 57.8 to 58.5° | 58.0 to 58.2° | 56.6 to 58.7° | 58.0 to 58.3° | met |
 | self-bias loop's DC return ratio, the same (project row) | 0 to 1 | 0.044 to 0.122 | 0.043 to 0.119 | 0.045 to 0.125 | 0.047 to 0.133 | 0.042 to 0.112 | met |
-| vdd step 4.5 to 5.5 to 4.5 V in 1 µs: excursion, settling to 1% (project rows) | ≤ 10%, ≤ 5 µs | 4.63%, 1.26 µs | 5.20%, 1.24 µs | 4.58%, 1.32 µs | 4.78%, 1.34 µs | 4.99%, 1.22 µs | met |
+| vdd step 4.5 to 5.5 to 4.5 V in 1 µs: excursion, settling to 1% (project rows) | ≤ 10%, ≤ 5 µs | 4.02%, 1.23 µs | 4.52%, 1.21 µs | 3.97%, 1.29 µs | 4.14%, 1.30 µs | 4.34%, 1.20 µs | met |
 | pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | 0.008 nA | 0.002 nA | met |
 | output with vccd off against code 16 | ±1% | 0% | 0% | 0% | 0% | 0% | met |
 | the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.00002% | | | | | met |
 | settled code steps against their share | ≤ 5% | 0.14% | 0.15% | 0.13% | 0.13% | 0.15% | met |
-| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.00002%, 0.003 nA | 0.00002%, 0.002 nA | 0.00007%, 0.008 nA | 0%, 0.008 nA | 0.00002%, 0.002 nA | met |
-| 5 V supply current with enable low, -40 and 125 C (project row) | ≤ 1000 nA, stretch 100 nA at tt | 70 to 121 nA (85 nA at 27 C) | 21 to 60 nA | 172 to 236 nA | 173 to 274 nA | 12 to 52 nA | met |
-| iout, pad with enable low (project rows) | ≤ 1 nA | 0.56, 0.009 nA | 0.54, 0.010 nA | 0.62, 0.009 nA | 0.65, 0.009 nA | 0.53, 0.010 nA | met |
+| falling vccd: output, pad | ±1%, ≤ 1 nA | 0.00002%, 0.003 nA | 0%, 0.002 nA | 0.00009%, 0.008 nA | 0.00002%, 0.008 nA | 0%, 0.002 nA | met |
+| 5 V supply current with enable low, -40 and 125 C (project row) | ≤ 1000 nA, stretch 100 nA at tt | 70 to 120 nA (85 nA at 27 C) | 21 to 60 nA | 172 to 235 nA | 173 to 273 nA | 12 to 52 nA | met |
+| iout, pad with enable low (project rows) | ≤ 1 nA | 0.47, 0.009 nA | 0.46, 0.010 nA | 0.50, 0.009 nA | 0.51, 0.009 nA | 0.46, 0.010 nA | met |
 | start-up resistor with enable low (project row) | ≤ 10 mV | 0.08 mV | 0.07 mV | 0.09 mV | 0.10 mV | 0.08 mV | met |
-| wake-up to 1%, -40 and 125 C, 4.5 V, card (project row) | ≤ 20 µs | 5.64 to 5.66 µs | 6.34 to 7.29 µs | 4.73 to 5.01 µs | 4.44 to 5.07 µs | 6.33 to 8.24 µs | met |
-| wake-up peak over final (project row) | ≤ 1.5 | 1.02 to 1.08 | 1.03 to 1.14 | 1.02 to 1.03 | 1.02 to 1.03 | 1.02 to 1.19 | met |
-| enable low with vccd off and back: supply, iout (project rows) | ≤ 1 µA, ≤ 1 nA | 0.43 µA, 0.58 nA | 0.30 µA, 0.44 nA | 0.69 µA, 0.78 nA | 0.68 µA, 0.78 nA | 0.32 µA, 0.43 nA | met |
-| enable low in test mode: iout and pad (project row) | ≤ 1 nA | 0.58 nA | 0.44 nA | 0.78 nA | 0.78 nA | 0.43 nA | met |
-| current after enable returns, against before (project row) | ±1% | 0.002% | 0.001% | 0.007% | 0.008% | 0.001% | met |
-| level shifter delay, rising and falling | ≤ 50 ns | 1.55, 0.89 ns | 1.73, 1.35 ns | 1.44, 0.68 ns | 1.71, 1.14 ns | 1.40, 0.69 ns | met |
-| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 10.56 to 11.05 µs | 11.23 to 11.78 µs | 10.00 to 10.42 µs | 10.00 to 10.55 µs | 11.48 to 11.80 µs | met |
-| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 158 | 137 | 232 | 267 | 129 | met |
-| array span (array configuration) | ≥ 2 | 2.101 | 2.101 | 2.101 | 2.101 | 2.102 | met |
-| DRC, LVS of the core and the array | none, match | pass | | | | | met |
+| wake-up to 1%, -40 and 125 C, 4.5 V, card (project row) | ≤ 20 µs | 5.97 to 6.50 µs | 6.68 to 8.33 µs | 5.22 to 5.31 µs | 4.93 to 5.29 µs | 6.76 to 9.57 µs | met |
+| wake-up peak over final (project row) | ≤ 1.5 | 1.02 to 1.12 | 1.02 to 1.18 | 1.01 to 1.03 | 1.02 to 1.02 | 1.02 to 1.20 | met |
+| enable low with vccd off and back: supply, iout (project rows) | ≤ 1 µA, ≤ 1 nA | 0.59 µA, 0.49 nA | 0.45 µA, 0.37 nA | 0.87 µA, 0.67 nA | 0.85 µA, 0.68 nA | 0.48 µA, 0.37 nA | met |
+| enable low in test mode: iout and pad (project row) | ≤ 1 nA | 0.49 nA | 0.37 nA | 0.67 nA | 0.68 nA | 0.37 nA | met |
+| current after enable returns, against before (project row) | ±1% | 0.001% | 0.0003% | 0.004% | 0.004% | 0.0003% | met |
+| level shifter delay in the macro, rising and falling | ≤ 50 ns | 1.88, 1.32 ns | 2.09, 2.15 ns | 1.77, 0.98 ns | 2.11, 1.73 ns | 1.69, 0.99 ns | met |
+| core start-up, -40 and 125 C, 4.5 V (core configuration) | ≤ 20 µs | 10.60 to 11.11 µs | 11.27 to 11.83 µs | 10.00 to 10.46 µs | 10.00 to 10.60 µs | 11.50 to 11.83 µs | met |
+| core supply term (core configuration) | ≤ 1200 ppm/V, stretch | 158 | 137 | 232 | 268 | 129 | met |
+| core output at code 16 with its surroundings (core configuration, project row) | 4.75 to 5.25 µA, tt | 5.03 µA | | | | | met |
+| array span (array configuration) | ≥ 2 | 2.1015 | 2.1015 | 2.1015 | 2.1015 | 2.1015 | met |
+| pcas headroom of a unit and the cascode, code 31, output at 3.0 V (cascode bias configuration) | ≥ 0.1 V | 0.226 V | 0.191 V | 0.273 V | 0.270 V | 0.194 V | met |
+| start-up's kick gate 45 to 50 µs after the ramp (start-up configuration) | ≤ 0.1 V | 2.3 mV | 1.3 mV | 4.1 mV | 4.3 mV | 1.2 mV | met |
+| steering on-resistance at 0.5 and 3.0 V (steering configuration) | ≤ 10 kΩ | 1.68, 4.98 kΩ | 1.42, 8.55 kΩ | 2.16, 4.31 kΩ | 2.20, 4.44 kΩ | 1.40, 7.54 kΩ | met |
+| level shifter rising delay alone (level shifter configuration) | ≤ 50 ns | 1.87 ns | 2.08 ns | 1.76 ns | 2.10 ns | 1.68 ns | met |
+| vccd at which the detector releases its presets (vccd detector configuration) | ≤ 1.62 V | 1.08 V | 1.15 V | 0.98 V | 0.91 V | 1.21 V | met |
+| power-on latch preset on a vdd ramp, as a share of vdd (power-on configuration) | ≥ 0.9 | 0.9999 | 0.9998 | 0.9999 | 0.9999 | 0.9998 | met |
+| DRC (the kit's KLayout deck and Magic), LVS of every drawn block | none, match | pass | | | | | met |
 | model against the transistors, fitted in the run | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
 | model against the transistors, committed parameters (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
-| model against the transistors with enable low (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.24 nA | 0.23 nA | 0.24 nA | met |
+| model against the transistors with enable low (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.23 nA | 0.23 nA | 0.24 nA | met |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | met |
 | flow: setup and hold slack at slow and fast Liberty, 5% derate | ≥ 0 ns | 22.93, 0.117 ns | | | | | met |
 | flow: detailed router's violations | 0 | 0 | | | | | met |
-| planted faults caught (two circuit, one layout, one logic, two start-up) | 6 of 6 | 6 | | | | | met |
+| planted faults caught (two in circuits, four in layouts, one in the logic) | 7 of 7 | 7 | | | | | met |
 
 ![Output against temperature at the five corners](doc/drift_corners.png)
 
 The plot comes from `make plots` (doc/plot_curves.py), which runs the drift_card bench at the five
-corners on the extracted core and array, at commit fc850a7, whose circuits are those of the table.
+corners, at commit fc850a7, on the extracted core and array with the other blocks as schematics; the
+core's and the array's circuits are those of the table, and its drifts agree with the table's to 0.01%.
 Every corner keeps a bow of 1.4 to 2.7%. ss_cold and fs_cold add a rising tilt (+3.9 and +5.8% over
 the range) and ff_hot and sf_hot a falling one (-2.6 and -4.8%), which come from M1's threshold and
 the resistor's sheet corner, so the drift reads 4.1% at ss_cold and ff_hot and 5.6 to 5.8% at the
 skewed corners (see Status).
 
-The start-up figure is the worse of -40 and 125 C. A start-up run that ends outside its capture range,
+The start-up figure is the worse of -40 and 125 C. Early in every power-up, at 1.7 to 2.7 µs of the
+10 µs ramp, the output carries a pulse of a few nanoseconds, at most 3.71 µA (fs_cold, -40 C, against
+4.49 µA final): the array's drain, which floats until the steering decides, reaches the load when
+the presets of the vccd detector set the shifters (startup_card runs of the same run). A start-up run that ends outside its capture range,
 or still moves by 0.1% in its last 10 µs, reads as the whole 60 µs run. On the kit's flat resistor the
 core, compensated against the card's coefficient, ends below the capture range at 125 C, which is why
 those runs read 60 µs.
 
-After a code step the output settles to 1% within 1.21 to 2.03 µs over the five corners, longest at
+After a code step the output settles to 1% within 1.11 to 1.81 µs over the five corners, longest at
 sf_hot. Its worst excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads
-199 to 254% of the settled output (top bench, same run, no row judges these). The settled currents
+606 to 752% of the settled output, up from 199 to 254% with the shifters and the steering as
+schematics; the rise has not been traced yet (top bench, same run; no row judges these). The settled currents
 after every step are within 0.15% of their share (row code_steps).
+
+Each planted fault in `tests/faults/` is applied to a copy, rebuilt and caught by its row in the
+same run: the 16 leg's R4 units at 100 µm in the schematic give a trim step of 2.90% (trim_step);
+the R3 units at 39.5 µm leave the committed model 2.17% off (model_committed); the key compared
+one bit short lets 412 logic checks fail (logic_bench); the start-up's sense strap left short of
+Mdisable's gate leaves the kick gate at 4.17 V (startup_kick_released); a metal1 bar across
+Mpull_off puts 5.50 V across the pull-up in power-down (power_down_startup_resistors); R1 drawn
+long in the core's layout gives 4.14 µA (core_output_typical); and the 16 leg's R4 units drawn 100
+times long in the array's tiles give a span of 1.89 (array_span). The figures are each fault's
+worst corner.
 
 ## Layout
 
@@ -189,7 +212,7 @@ committed). The scripts share the painting helpers and the netlist reader of `la
 
 - core (`layout/core.tcl`): M3 and M4 units share one row in common-centroid order, each M3 unit
   under its own R3 unit; R1 and the R3 units stand in one row over p-substrate with dummies at both
-  ends; M1, M2, the cascodes, the off switches and Ccomp stand in the rows below. Each net runs on a
+  ends; M1, M2 and the core's other devices stand in the rows below. Each net runs on a
   metal2 track in the channel that its terminals reach, joined on metal3 past the right-hand end.
   The 21 tracks at a 0.8 µm pitch across the block's 308 µm width take about 5200 µm², 7% of its
   area, so the core keeps its channels.
@@ -212,9 +235,27 @@ committed). The scripts share the painting helpers and the netlist reader of `la
   and its 1.8 V-driven gates stay out of the vdd well; the cross-coupled pair and the input pair
   stand side by side, and the one cell serves all seven copies.
 
-AREA_TABLE
+| block | drawn area (µm²) | copies in the macro | wiring capacitance (fF) |
+|---|---|---|---|
+| core | 74040 | 1 | 2870 |
+| output array | 10302 | 1 | 1954 |
+| cascode bias | 6497 | 1 | 406 |
+| start-up | 6471 | 1 | 325 |
+| vccd detector | 1387 | 1 | 100 |
+| power-on latch | 974 | 1 | 78 |
+| level shifter | 512 | 7 | 34 |
+| steering | 132 | 1 | 19 |
+| sum, one of each | 100314 | | |
+| sum, with seven shifters | 103383 | | |
 
-The plots come from `make plots` (doc/plot_layout.py) on the GDS of the same commit.
+The areas are the bounding boxes that `signoff run` reports for each block's own configuration, and
+the wiring capacitance its extracted wiring, in the CI run at commit d9fe2ef. The sum leaves out
+the space and the routing between the blocks, since the macro is not yet drawn as a whole. The
+output array shrank from 57689 µm² when it was redrawn as tiles, and the vccd detector from
+1562 to 1387 µm² when its sense capacitor became a MIM capacitor (doc/failures.rst, "The vccd
+detector's presets late on the drawn layout").
+
+The plots come from doc/plot_layout.py, part of `make plots`, on the GDS of the same commit.
 
 ## Building and testing
 
@@ -228,46 +269,48 @@ machine that has these, two commands are the whole set-up.
 
 `make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
 them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI
-runs. On 8 cores the whole of `.ci/run` took 2703 s (45 min 3 s) on a clean clone at commit ddc3b84
-with an empty HOME, the first run at the five corners, against an aim of 40 minutes. Of that, the
-rows of `signoff/indwidref.toml` took 1136 s and its six planted faults 1479 s; the core's
-configuration took about 150 s and the array's about 25 s. A second clean-clone run at commit 5022491, which
-changed only documents and records, took 2455 s (40 min 55 s) with the same verdicts (rows 997 s,
-faults 1357 s). `signoff` prints its verdict on its last
+runs. On 8 cores the whole of `.ci/run` took 2340 s (39 min) on a clean clone at commit d9fe2ef
+with an empty HOME, the first run with every analog block drawn, against an aim of 45 minutes. Of
+that, the rows of `signoff/indwidref.toml` took 1045 s and its five planted faults 1148 s; the
+core's configuration took about 90 s, the array's about 12 s and each of the six other blocks'
+under 5 s. An earlier clean-clone run at commit 1f2960c, before the benches' operating points and
+the start-up's faults were reworked (doc/failures.rst, "False operating points with the start-up
+drawn"), took 1756 s and failed on seven rows and three faults. `signoff` prints its verdict on its last
 line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is
 SIGNOFF OPEN, and this macro is not signed off.
 
 The time of each bench in that run, from `python3 doc/bench_times.py` on its run folders: the summed
 time of its runs (corners, temperatures and mismatch samples), and the span from the first run's
 start to the last run's end, shorter where runs overlapped. The planted faults rerun the benches of
-their rows (top at tt for the layout fault, the model at five corners for the R3 fault, power_down and
-startup_card at five corners and two temperatures, trim at five corners) and are not in the table.
+their rows (the model at five corners for the R3 fault, power_down and startup_card at five corners
+and two temperatures for the start-up's two faults, trim at five corners for the R16 fault) and are
+not in the table.
 
 | configuration | bench | runs | summed time (s) | span (s) |
 |---|---|---|---|---|
-| indwidref | top | 5 | 2157 | 470 |
-| indwidref | power_down | 21 | 1637 | 254 |
-| indwidref | model | 5 | 1539 | 383 |
-| indwidref | drift_card | 25 | 1334 | 813 |
-| indwidref | preset | 20 | 477 | 141 |
-| indwidref | startup_card | 10 | 399 | 170 |
-| indwidref | line_step | 5 | 351 | 81 |
-| indwidref | trim | 25 | 320 | 107 |
-| indwidref | startup | 10 | 288 | 63 |
-| indwidref | drift | 5 | 242 | 139 |
-| indwidref | loop | 10 | 160 | 70 |
-| indwidref | supply | 5 | 104 | 60 |
-| indwidref | load | 5 | 99 | 47 |
-| indwidref | flow | 1 | 80 | 80 |
+| indwidref | top | 5 | 2175 | 452 |
+| indwidref | model | 5 | 1530 | 575 |
+| indwidref | power_down | 21 | 1435 | 239 |
+| indwidref | drift_card | 25 | 1292 | 720 |
+| indwidref | preset | 20 | 381 | 104 |
+| indwidref | trim | 25 | 339 | 119 |
+| indwidref | startup_card | 10 | 336 | 144 |
+| indwidref | line_step | 5 | 290 | 75 |
+| indwidref | startup | 10 | 234 | 50 |
+| indwidref | drift | 5 | 196 | 87 |
+| indwidref | loop | 10 | 115 | 82 |
+| indwidref | supply | 5 | 92 | 51 |
+| indwidref | load | 5 | 89 | 47 |
+| indwidref | flow | 1 | 81 | 81 |
 | indwidref | shifter | 5 | 3 | 3 |
 | indwidref | logic | 1 | under 1 | under 1 |
-| core | core_startup | 10 | 123 | 21 |
-| core | core_supply | 5 | 34 | 12 |
-| output_array | array | 5 | 23 | 5 |
+| core | core_startup | 10 | 116 | 20 |
+| core | core_supply | 6 | 39 | 12 |
+| output_array | array | 5 | 14 | 3 |
 
 The longest span is drift_card's, whose 20 mismatch samples at tt follow the corners, and the faults
 take longer than the rows: the R3 fault alone reruns the model bench at five corners, whose own runs
-sum to 1539 s. No gate leaves CI for time; the faults' choice of rows is the place to gain.
+sum to 1530 s. The six small blocks' benches take a few seconds each and are not in the table. No gate leaves CI for time; the faults' choice of rows is the place to gain.
 
 Other targets run outside CI, and each writes a record that is committed.
 
@@ -313,7 +356,8 @@ a row of the project) the worst error of the committed parameter file, so a desi
 `make model-params` fails. The planted fault `tests/faults/r3_digits_swapped.patch` draws the R3
 units at 39.5 um instead of 93.5 um, which moved the fitted first-order term from 182 to 233 ppm/C
 at tt on the design of commit c2b7c38 (a scratch run of the model bench). In the CI run at commit
-ddc3b84 the fault check found the committed model 2.12 to 2.17% off at the five corners and caught it by model_committed.
+d9fe2ef the fault check found the committed model 2.11 to 2.17% off at the five corners and caught it
+by model_committed.
 
 ## Test access and production trim
 
@@ -419,7 +463,8 @@ points are these.
 
 Every part of the specification is built: the circuit, every analog block drawn, the real-number
 model and its bench, the logic testbench, the flow and the planted faults (two in circuits, two in
-layouts, one in the logic, one in the power-down mode and one in the start-up's sense). The macro is
+the core's and the array's layouts, one in the logic, and two in the start-up's layout, one for
+the power-down mode and one for the start-up's sense). The macro is
 not yet drawn as a whole and has no LEF.
 
 `doc/failures.rst` keeps each design failure with its cause, and `doc/design_review.rst` the cases of
