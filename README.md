@@ -180,8 +180,11 @@ those runs read 60 µs.
 
 After a code step the output settles to 1% within 1.11 to 1.81 µs over the five corners, longest at
 sf_hot. Its worst excursion, a spike of about 10 ns through the units' gate-drain capacitance, reads
-606 to 752% of the settled output, up from 199 to 254% with the shifters and the steering as
-schematics; the rise has not been traced yet (top bench, same run; no row judges these). The settled currents
+606 to 752% of the settled output, up from 199 to 254% in the run at commit ddc3b84 (top bench,
+same run; no row judges these). Reruns of the top deck at tt with blocks swapped for their
+schematics read 691% with all six small blocks as schematics and 897% with the output array as its
+schematic, so the rise follows the array's own wiring: the former channel layout loaded its nodes
+with far more capacitance than the tiles do. The settled currents
 after every step are within 0.15% of their share (row code_steps).
 
 Each planted fault in `tests/faults/` is applied to a copy, rebuilt and caught by its row in the

@@ -272,7 +272,8 @@ and moves the current to the pad, and the tester loads codes 15, 16, 0, 31 and 1
 After each code step the output settles to within 1% in 1.11 to 1.81 µs over the five corners,
 longest at sf_hot. Each switching event also makes a spike of about 10 ns through the units'
 gate-drain capacitance, whose worst excursion reads 606 to 752% of the settled output (199 to 254%
-when the shifters and the steering were schematics; cut off in the plot), and pbias rises while a
+with the former channel layout of the array, whose wiring loaded its nodes more; cut off in the
+plot), and pbias rises while a
 leg's gates join it. The settled current after every step lies within 0.15% of its share of the
 code-16 output (row code_steps). These figures come from the top bench in the CI run at commit
 d9fe2ef, every block extracted; the plot is of commit fc850a7. No row judges the spike or the settling
