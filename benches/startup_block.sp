@@ -6,12 +6,8 @@ indwidref start-up: the kick released by the sense at the macro's unit current, 
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
-* pbias from one diode-connected unit with its own R4 unit at the macro's unit current, which
-* rises once the supply can carry it, as the core's does (a current drawn from pbias while the unit
-* cannot conduct drives the poly resistor to a false state); pcas from the cascode bias on that pbias
-xunit pbias pbias unit_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xunit_r unit_source vdd vdd sky130_fd_pr__res_xhigh_po_0p35 l={r4_length}
-ibias pbias 0 pwl(0 0 5u 0 10u {unit_current})
+* pbias from one unit, and pcas from the cascode bias on it
+.include benches/unit_bias.inc
 xbias vdd 0 pbias pcas pd_hv cascode_bias
 
 * enable high: the level shifters hold pd_hv at vss and pd_hv_b at vdd through their output resistance
@@ -41,6 +37,10 @@ meas tran supply_v avg v(vdd) from=55u to=60u
 meas tran pcas_v avg v(pcas) from=55u to=60u
 if supply_v - pcas_v < 0.5 or supply_v - pcas_v > 4.0
   echo Error: pcas at a false operating point
+end
+* a kick gate that never rose reads as released too
+if kick_peak_v < 2.0
+  echo Error: the kick never turned on
 end
 if abs(pull_top_v - supply_v) > 0.1
   echo Error: pull_top is not at vdd with enable high
