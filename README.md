@@ -273,10 +273,11 @@ machine that has these, two commands are the whole set-up.
 `make` installs the Python packages of `requirements.txt` (numpy, pytest and matplotlib) when one of
 them is missing, as `.ci/run` does, and took 17 min 40 s at commit 079568b. `make test` is what CI
 runs. On 8 cores the whole of `.ci/run` took 2340 s (39 min) on a clean clone at commit d9fe2ef
-with an empty HOME, the first run with every analog block drawn, against an aim of 45 minutes. Of
-that, the rows of `signoff/indwidref.toml` took 1045 s and its five planted faults 1148 s; the
+with an empty HOME, the first run with every analog block drawn, over the specification's aim of 30
+minutes. Of that, the rows of `signoff/indwidref.toml` took 1045 s and its five planted faults 1148 s; the
 core's configuration took about 90 s, the array's about 12 s and each of the six other blocks'
-under 5 s. An earlier clean-clone run at commit 1f2960c, before the benches' operating points and
+under 5 s. A later clean-clone run at commit be7ff0f, which changed only documents, took 2000 s
+with the same verdicts. An earlier clean-clone run at commit 1f2960c, before the benches' operating points and
 the start-up's faults were reworked (doc/failures.rst, "False operating points with the start-up
 drawn"), took 1756 s and failed on seven rows and three faults. `signoff` prints its verdict on its last
 line, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is
