@@ -215,25 +215,20 @@ def simulate(points, header, netlist, vccd, folder):
     currents = [current_of(point, reading) for point, reading in zip(points, readings)]
 
     settled = set()
-    for attempt in range(1, SETTLE_ROUNDS + 2):
-        if attempt == 1:
-            doubtful = [index for index, reading in enumerate(readings) if implausible(reading, currents[index])]
-        else:
-            doubtful = doubtful_points(points, currents, settled)
+    doubtful = [index for index, reading in enumerate(readings) if implausible(reading, currents[index])]
+    for attempt in range(1, SETTLE_ROUNDS + 1):
+        if doubtful:
+            chosen = [points[index] for index in doubtful]
+            lines = deck_lines(chosen, header, netlist, vccd, True)
+            for index, reading in zip(doubtful, parse_readings(card_header.run_ngspice(folder, lines, f"model_settle_{attempt}"), len(chosen))):
+                if reading["still"] > 5e-4:
+                    raise BenchError(f"the settling transient at {points[index].describe()} still moves")
+                currents[index] = current_of(points[index], reading)
+            settled.update(doubtful)
+        doubtful = doubtful_points(points, currents, settled)
         if not doubtful:
-            if attempt > 1:
-                return currents, len(settled)
-            continue
-        if attempt > SETTLE_ROUNDS:
-            raise BenchError(f"{len(doubtful)} points still doubtful after {SETTLE_ROUNDS} rounds of settling, first {points[doubtful[0]].describe()}")
-        chosen = [points[index] for index in doubtful]
-        lines = deck_lines(chosen, header, netlist, vccd, True)
-        for index, reading in zip(doubtful, parse_readings(card_header.run_ngspice(folder, lines, f"model_settle_{attempt}"), len(chosen))):
-            if reading["still"] > 5e-4:
-                raise BenchError(f"the settling transient at {points[index].describe()} still moves")
-            currents[index] = current_of(points[index], reading)
-        settled.update(doubtful)
-    return currents, len(settled)
+            return currents, len(settled)
+    raise BenchError(f"{len(doubtful)} points still doubtful after {SETTLE_ROUNDS} rounds of settling, first {points[doubtful[0]].describe()}")
 
 
 def simulate_disabled(points, header, netlist, vccd, folder):
