@@ -97,7 +97,8 @@ extracted block alone with its neighbours as schematics. The corners are tt (5.0
 (ss, 4.5 V, -40 C, resistors and capacitors high, vccd 1.62 V), ff_hot (ff, 5.5 V, 125 C, low, vccd
 1.98 V), sf_hot (sf, 5.5 V, 125 C, low, vccd 1.62 V) and fs_cold (fs, 4.5 V, -40 C, high, vccd
 1.98 V). Rows marked "card" run the same deck with the res_xhigh_po body temperature coefficient of
-the kit's model card restored, because ngspice drops it. Where a row runs at -40 and 125 C, a cell
+the kit's model card restored, because ngspice drops it. The other rows, the supply and load
+regulation among them, run on the kit's flat resistor. Where a row runs at -40 and 125 C, a cell
 gives both ends of its range.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | status |
@@ -170,7 +171,8 @@ the range) and ff_hot and sf_hot a falling one (-2.6 and -4.8%), which come from
 the resistor's sheet corner, so the drift reads 4.1% at ss_cold and ff_hot and 5.6 to 5.8% at the
 skewed corners (see Status).
 
-The start-up figure is the worse of -40 and 125 C. Early in every power-up, at 1.7 to 2.7 µs of the
+The start-up figure is the worse of -40 and 125 C, from a discharged supply. A restart after a short
+supply drop fails 20 µs at fs_cold and -40 C. Early in every power-up, at 1.7 to 2.7 µs of the
 10 µs ramp, the output carries a pulse of a few nanoseconds, at most 3.71 µA (fs_cold, -40 C, against
 4.49 µA final): the array's drain, which floats until the steering decides, reaches the load when
 the presets of the vccd detector set the shifters (startup_card runs of the same run). A start-up run that ends outside its capture range,

@@ -76,7 +76,8 @@ analog block from its extracted layout; only the wires between the blocks are es
 that block extracted, with its neighbours as schematics. The logic and flow rows run once, apart from the analog corners, and carry the name tt.
 
 ngspice drops the body temperature coefficient of res_xhigh_po, so the rows on the kit's resistor
-model (drift and start-up) read what a flat resistor would give. The rows marked "resistor body TC as
+model (every row not marked as on the model card, among them drift, start-up and the supply and load
+regulation) read what a flat resistor would give. The rows marked "resistor body TC as
 on the kit's model card" run the same decks with the coefficient restored, and they are the ones that
 describe silicon. The drift on the restored resistor misses 4% at four of the five corners (4.07 to
 5.82%, see "Temperature drift over the process corners"), and that row is open.
@@ -290,7 +291,9 @@ the kick go at 3 to 6% of their final current; pcas then rises to its level with
 10 µs ramp to 4.5 V the output stays within 1% of its final value from 10.41 to 12.68 µs after the ramp
 begins, and its highest value is at most 1.35 times the final one (rows startup_settle,
 startup_card_tc and startup_peak in the CI run at commit d9fe2ef, every corner at -40 and 125 C,
-every block extracted, resistor body coefficient as on the kit's model card). The kick gate then
+every block extracted, resistor body coefficient as on the kit's model card). These figures are for a
+power-up from a discharged supply, with every node at 0 V. After a short supply drop the internal
+nodes keep their charge and a restart is slower: it fails the 20 µs at fs_cold and -40 C. The kick gate then
 reads 1 to 4 mV (row startup_kick_released). Early in the ramp, at 1.7 to 2.7 µs, the output
 carries a pulse of a few nanoseconds, at most 3.71 µA (fs_cold, -40 C): the array's drain floats
 until the steering decides and reaches the load when the vccd detector's presets set the shifters.
