@@ -127,17 +127,17 @@ gives both ends of its range.
 | loop phase margin at M2's gate, -40 and 125 C, card (project row) | ≥ 45° | 55.3 to 63.4° | 56.7 to 64.3° | 53.5 to 62.2° | 54.0 to 63.3° | 56.1 to 63.7° | met |
 | loop phase margin at M4's gates, the same (project row) | ≥ 45° | 57.2 to 58.2° | 57.8 to 58.5° | 58.0 to 58.2° | 56.6 to 58.7° | 58.0 to 58.3° | met |
 | self-bias loop's DC return ratio, the same (project row) | 0 to 1 | 0.044 to 0.122 | 0.043 to 0.119 | 0.045 to 0.125 | 0.047 to 0.133 | 0.042 to 0.112 | met |
-| vdd step 4.5 to 5.5 to 4.5 V in 1 µs: excursion, settling to 1% (project rows) | ≤ 10%, ≤ 5 µs | 4.02%, 1.23 µs | 4.52%, 1.21 µs | 3.97%, 1.29 µs | 4.14%, 1.30 µs | 4.34%, 1.20 µs | met |
+| vdd step 4.5 to 5.5 to 4.5 V in 1 µs, card: excursion, settling to 1% (project rows) | ≤ 10%, ≤ 5 µs | 4.02%, 1.23 µs | 4.52%, 1.21 µs | 3.97%, 1.29 µs | 4.14%, 1.30 µs | 4.34%, 1.20 µs | met |
 | pad current with vccd off after power-up | ≤ 1 nA | 0.003 nA | 0.002 nA | 0.008 nA | 0.008 nA | 0.002 nA | met |
 | output with vccd off against code 16 | ±1% | 0% | 0% | 0% | 0% | 0% | met |
 | the same two over 20 mismatch samples at tt | ≤ 1 nA, ±1% | at most 0.0026 nA and 0.00002% | | | | | met |
 | settled code steps against their share | ≤ 5% | 0.14% | 0.15% | 0.13% | 0.13% | 0.15% | met |
 | falling vccd: output, pad | ±1%, ≤ 1 nA | 0.00002%, 0.003 nA | 0%, 0.002 nA | 0.00009%, 0.008 nA | 0.00002%, 0.008 nA | 0%, 0.002 nA | met |
-| 5 V supply current with enable low, -40 and 125 C (project row) | ≤ 1000 nA, stretch 100 nA at tt | 70 to 120 nA (85 nA at 27 C) | 21 to 60 nA | 172 to 235 nA | 173 to 273 nA | 12 to 52 nA | met |
-| iout, pad with enable low (project rows) | ≤ 1 nA | 0.47, 0.009 nA | 0.46, 0.010 nA | 0.50, 0.009 nA | 0.51, 0.009 nA | 0.46, 0.010 nA | met |
-| start-up resistor with enable low (project row) | ≤ 10 mV | 0.08 mV | 0.07 mV | 0.09 mV | 0.10 mV | 0.08 mV | met |
+| 5 V supply current with enable low, -40 and 125 C, card (project row) | ≤ 1000 nA, stretch 100 nA at tt | 70 to 120 nA (85 nA at 27 C) | 21 to 60 nA | 172 to 235 nA | 173 to 273 nA | 12 to 52 nA | met |
+| iout, pad with enable low, card (project rows) | ≤ 1 nA | 0.47, 0.009 nA | 0.46, 0.010 nA | 0.50, 0.009 nA | 0.51, 0.009 nA | 0.46, 0.010 nA | met |
+| start-up resistor with enable low, card (project row) | ≤ 10 mV | 0.08 mV | 0.07 mV | 0.09 mV | 0.10 mV | 0.08 mV | met |
 | wake-up to 1%, -40 and 125 C, 4.5 V, card (project row) | ≤ 20 µs | 5.97 to 6.50 µs | 6.68 to 8.33 µs | 5.22 to 5.31 µs | 4.93 to 5.29 µs | 6.76 to 9.57 µs | met |
-| wake-up peak over final (project row) | ≤ 1.5 | 1.02 to 1.12 | 1.02 to 1.18 | 1.01 to 1.03 | 1.02 to 1.02 | 1.02 to 1.20 | met |
+| wake-up peak over final, card (project row) | ≤ 1.5 | 1.02 to 1.12 | 1.02 to 1.18 | 1.01 to 1.03 | 1.02 to 1.02 | 1.02 to 1.20 | met |
 | enable low with vccd off and back: supply, iout (project rows) | ≤ 1 µA, ≤ 1 nA | 0.59 µA, 0.49 nA | 0.45 µA, 0.37 nA | 0.87 µA, 0.67 nA | 0.85 µA, 0.68 nA | 0.48 µA, 0.37 nA | met |
 | enable low in test mode: iout and pad (project row) | ≤ 1 nA | 0.49 nA | 0.37 nA | 0.67 nA | 0.68 nA | 0.37 nA | met |
 | current after enable returns, against before (project row) | ±1% | 0.001% | 0.0003% | 0.004% | 0.004% | 0.0003% | met |
@@ -153,9 +153,9 @@ gives both ends of its range.
 | vccd at which the detector releases its presets (vccd detector configuration) | ≤ 1.62 V | 1.08 V | 1.15 V | 0.98 V | 0.91 V | 1.21 V | met |
 | power-on latch preset on a vdd ramp, as a share of vdd (power-on configuration) | ≥ 0.9 | 0.9999 | 0.9998 | 0.9999 | 0.9999 | 0.9998 | met |
 | DRC (the kit's KLayout deck and Magic), LVS of every drawn block | none, match | pass | | | | | met |
-| model against the transistors, fitted in the run | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
-| model against the transistors, committed parameters (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
-| model against the transistors with enable low (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.23 nA | 0.23 nA | 0.24 nA | met |
+| model against the transistors, fitted in the run, card | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
+| model against the transistors, committed parameters, card (project row) | ≤ 1% | 0.20% | 0.19% | 0.21% | 0.22% | 0.18% | met |
+| model against the transistors with enable low, card (project row) | ≤ 1 nA | 0.23 nA | 0.23 nA | 0.23 nA | 0.23 nA | 0.24 nA | met |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | met |
 | flow: setup and hold slack at slow and fast Liberty, 5% derate | ≥ 0 ns | 22.93, 0.117 ns | | | | | met |
 | flow: detailed router's violations | 0 | 0 | | | | | met |
